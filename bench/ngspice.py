@@ -1,0 +1,72 @@
+"""ngspice runs"""
+
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                    r"unable to open|no such command|undefined parameter|unknown subckt|could not find", re.I | re.M)
+
+
+class SimulationError(Exception):
+    """A run that failed, stopped early or printed an error."""
+
+
+class Corner:
+    """The corner that signoff hands to a command bench."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"not set: {', '.join(missing)}; run this script through signoff (signoff sim)")
+        self.name = environ["SIGNOFF_CORNER"]
+        self.process = environ.get("SIGNOFF_PROCESS", self.name[:2])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.rscale = float(environ.get("SIGNOFF_RSCALE", "1"))
+        self.cscale = float(environ.get("SIGNOFF_CSCALE", "1"))
+        self.cwire = float(environ.get("SIGNOFF_CWIRE", "0.15e-15"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+
+def run(deck_text, folder, name, stop_time=None):
+    """Write and run one deck; return its log and the CPU seconds it took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    print(f"running {deck.name} in {folder}", flush=True)
+    started = time.monotonic()
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        # Take this child's own CPU time, since other runs may go on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {log}")
+    if found := ERRORS.search(text):
+        raise SimulationError(f"ngspice printed '{found.group(0).strip()}' on {deck}; see {log}")
+    if stop_time is not None:
+        reached = re.findall(r"^reached\s*=\s*(\S+)", text, re.M)
+        if not reached:
+            raise SimulationError(f"{deck} did not print how far it ran; see {log}")
+        if float(reached[-1]) < 0.999 * stop_time:
+            raise SimulationError(f"{deck} stopped at {float(reached[-1]):.4g} s of {stop_time:.4g} s; see {log}")
+    print(f"  done in {cpu:.1f} CPU seconds ({time.monotonic() - started:.1f} s wall)", flush=True)
+    return text, cpu
+
+
+def reached_line():
+    """Control lines that print how far the transient ran, for run()'s check."""
+    return ["let reached_time = time[length(time) - 1]", "echo reached = $&reached_time"]

@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""vastdeskew benches"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import ngspice
+from measure import MeasureError
+from ngspice import Corner, SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD_32 = 1 / 3.2e9
+PERIOD_24 = 1 / 2.4e9
+SWEEP_CODES = (0, 256, 512, 768, 1023)
+PHASE_STEP_PS = 60
+WARM_STEP = 2
+MAX_CPU_MINUTES = 30
+WORKERS = 2
+HOLD_UPDATES = 16
+SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
+
+
+def bits_of(code):
+    """DAC inputs for a code: six binary bits and a thermometer of the upper four bits."""
+    if not 0 <= code <= 1023:
+        raise ValueError(f"code {code} is outside 0 to 1023")
+    binary = [(code >> bit) & 1 for bit in range(6)]
+    units = code >> 6
+    return binary + [1 if unit < units else 0 for unit in range(15)]
+
+
+def bit_names():
+    return [f"bin{bit}" for bit in range(6)] + [f"therm{unit}" for unit in range(15)]
+
+
+# Deck pieces
+
+STAND_INS = []
+
+
+def subcircuits(text, names, keep):
+    """The text with the named subcircuits kept alone (keep) or taken out."""
+    out, inside = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = words[1].lower() in names
+        if inside == keep or (inside is None and not keep):
+            out.append(line)
+        if words[:1] and words[0].lower() == ".ends":
+            inside = None
+    return "\n".join(out) + "\n"
+
+
+def netlist_includes(corner, folder):
+    """The cells to include, with any behavioural stand-ins in place of their transistors."""
+    if not STAND_INS:
+        return [f'.include "{corner.netlist}"']
+    names = {name.lower() for name in STAND_INS}
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells_with_stand_ins.spice"
+    cells.write_text(subcircuits(corner.netlist.read_text(), names, keep=False)
+                     + subcircuits((ROOT / "bench" / "stand_ins.sp").read_text(), names, keep=True))
+    return [f'.include "{cells}"']
+
+
+def head(corner, title, folder):
+    return [f"* {title}",
+            f'.include "{corner.header}"',
+            *netlist_includes(corner, folder),
+            *([] if "delay_line" in STAND_INS else [f'.include "{ROOT / "spice" / "delay_line.sp"}"']),
+            f'.include "{ROOT / "spice" / "vastdeskew_top.sp"}"',
+            "vdd vdd 0 {vdd}"]
+
+
+def input_clock(period, start=100e-12):
+    """Controller's clock: 0.3 V per side below vdd, 30 ps 20-80% edges, through 50 ohm per side."""
+    ramp = 50e-12
+    width = period / 2 - ramp
+    return [f"vck_t src_t 0 pulse({{vdd-0.3}} {{vdd}} {start} {ramp} {ramp} {width} {period})",
+            f"vck_c src_c 0 pulse({{vdd}} {{vdd-0.3}} {start} {ramp} {ramp} {width} {period})",
+            "rs_t src_t ck_t {50*rscale}",
+            "rs_c src_c ck_c {50*rscale}"]
+
+
+def top_instance():
+    return ["xtop ck_t ck_c " + " ".join(bit_names()) + " en_dac en_line en_conv en_out wake dll_clk upd_clk late vdd 0 vastdeskew_top",
+            "cload dll_clk 0 {30f*cscale}"]
+
+
+def fixed_controls(code):
+    lines = [f"v{name} {name} 0 {{vdd*{bit}}}" for name, bit in zip(bit_names(), bits_of(code))]
+    lines += [f"v{name} {name} 0 {{vdd}}" for name in ("en_dac", "en_line", "en_conv", "en_out", "wake")]
+    return lines
+
+
+def probes():
+    return ["let src = v(src_t) - v(src_c)",
+            "let rx = v(xtop.rxp) - v(xtop.rxn)",
+            "let line = v(xtop.linep) - v(xtop.linen)",
+            "let ref = v(xtop.ref)",
+            "let fb = v(xtop.fb)"]
+
+
+# Open-loop code sweep
+
+def sweep_deck(corner, code, period, cycles, folder):
+    stop = cycles * period
+    lines = head(corner, f"vastdeskew open loop at code {code}", folder)
+    lines += input_clock(period) + top_instance() + fixed_controls(code)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
+              f"wrdata wave.txt {' '.join(SIGNALS)} supply", *ngspice.reached_line(), ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def paired_delay(start_edges, end_edges, period, what):
+    """Delay of the last edges, pairing edges by count from the start of the run."""
+    count = min(len(start_edges), len(end_edges))
+    if count < 3:
+        raise MeasureError(f"{what}: only {len(end_edges)} edges came through")
+    delays = end_edges[count - 3:count] - start_edges[count - 3:count]
+    if np.ptp(delays) > 0.02 * period:
+        raise MeasureError(f"{what}: the last delays differ by {np.ptp(delays) * 1e12:.1f} ps, so edges were lost or the bias had not settled")
+    return float(np.mean(delays))
+
+
+def swing(time, value, start):
+    kept = value[time >= start]
+    return float(kept.max() - kept.min())
+
+
+def open_loop(corner, code, period, cycles, folder):
+    text, stop = sweep_deck(corner, code, period, cycles, Path(folder))
+    name = f"open_{code}_{round(1e-6 / period)}mhz"
+    ngspice.run(text, folder, name, stop_time=stop)
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", [*SIGNALS, "supply"])
+    return analyse_open_loop(wave, period, corner.vdd, stop)
+
+
+def analyse_open_loop(wave, period, vdd, stop):
+    time = wave["time"]
+    edge = {name: measure.crossings(time, wave[name], 0.0, "rise") for name in ("src", "rx", "line")}
+    edge |= {name: measure.crossings(time, wave[name], vdd / 2, "rise") for name in ("ref", "fb", "dll_clk")}
+    return {"line": paired_delay(edge["rx"], edge["line"], period, "line"),
+            "loop": paired_delay(edge["ref"], edge["fb"], period, "replica loop"),
+            "output": paired_delay(edge["src"], edge["dll_clk"], period, "output path"),
+            "line_swing": swing(time, wave["line"], stop - 2 * period),
+            "power": measure.average_power(time, wave["supply"], vdd, stop - 4 * period, stop)}
+
+
+def sweep(corner, codes, period, cycles, tag):
+    """Open-loop figures at each code, each in a run folder of its own."""
+    def one(code):
+        return code, open_loop(corner, code, period, cycles, corner.folder / f"{tag}_{code}")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return dict(pool.map(one, codes))
+
+
+def cycles_for(corner, period):
+    """Enough cycles for the slowest line to fill and give three settled edges."""
+    return int(math.ceil(2.6e-9 / period)) + 6
+
+
+# Lock point
+
+def lock_point(results, period):
+    """Code and period count of the lock point that the search would find, from the open-loop sweep."""
+    codes = sorted(results)
+    delays = np.array([results[code]["loop"] for code in codes])
+    if np.any(np.diff(delays) >= 0):
+        raise MeasureError("the replica loop's delay does not fall as the code rises")
+    inverse = np.array([1 / (1024 + code) for code in codes])
+    fit = np.polyfit(inverse, delays, 2)
+
+    def delay_at(code):
+        return float(np.polyval(fit, 1 / (1024 + code)))
+
+    grid = np.arange(0, 1024)
+    curve = np.array([delay_at(code) for code in grid])
+    for periods in range(1, 12):
+        below = np.nonzero(curve <= periods * period)[0]
+        if len(below) and below[0] <= 1007 and curve[0] >= periods * period:
+            lock = int(below[0])
+            step = abs(delay_at(lock) - delay_at(lock - 1)) if lock > 0 else abs(delay_at(1) - delay_at(0))
+            preset_candidates = np.nonzero(curve >= periods * period + PHASE_STEP_PS * 1e-12)[0]
+            if not len(preset_candidates):
+                raise MeasureError(f"no code gives {PHASE_STEP_PS} ps of phase error below the lock point {lock}")
+            preset = int(preset_candidates[-1])
+            return {"lock_code": lock, "periods": periods, "preset_code": preset, "step_ps": step * 1e12,
+                    "delay_at": delay_at}
+    raise MeasureError("the replica loop's delay meets no whole number of periods within the code range")
+
+
+# Mode: model
+
+def model(corner):
+    figures = {}
+    folder = corner.folder
+    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
+    for code in SWEEP_CODES:
+        figures[f"line_delay_code{code}_ps"] = results[code]["line"] * 1e12
+        figures[f"loop_delay_code{code}_ps"] = results[code]["loop"] * 1e12
+    figures["line_range_ps"] = (results[0]["line"] - results[1023]["line"]) * 1e12
+    inverse = [1 / (1024 + code) for code in SWEEP_CODES]
+    fit = np.polyfit(inverse, [results[code]["line"] for code in SWEEP_CODES], 2)
+    steps = [abs(np.polyval(fit, 1 / (1024 + code)) - np.polyval(fit, 1 / (1025 + code))) for code in range(1023)]
+    figures["code_step_nominal_max_ps"] = max(steps) * 1e12
+    slow = sweep(corner, (0, 1023), PERIOD_24, cycles_for(corner, PERIOD_24), "sweep24")
+    dead = 0
+    for period, table in ((PERIOD_32, results), (PERIOD_24, slow)):
+        for code in (0, 1023):
+            if table[code]["line_swing"] < 0.8 * 2 * 0.3:
+                dead += 1
+    figures["dead_clock_cases"] = dead
+    figures["line_swing_code0_mv"] = results[0]["line_swing"] * 1e3
+    return figures
+
+
+# Mode: loop
+
+def controller(folder, preset):
+    """Compile the controller with a bus master that writes PRESET and starts the warm start."""
+    wrapper = folder / "dll_ctrl_cosim.sv"
+    wrapper.write_text(COSIM_WRAPPER.format(preset=preset))
+    program = folder / "dll_ctrl.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl" / "dll_ctrl.sv"), str(wrapper)],
+                   check=True, cwd=folder)
+    return program
+
+
+COSIM_WRAPPER = """`timescale 1ps/1ps
+module dll_ctrl_cosim(input [3:0] in, output [22:0] out);
+  wire upd_clk = in[3];
+  wire rst_n = in[2];
+  wire late = in[1];
+  wire stby = in[0];
+  wire [5:0] bin;
+  wire [14:0] therm;
+  wire en_dac, en_line, en_conv, en_out, asleep, lock;
+  wire [9:0] code;
+  wire [7:0] reg_rdata;
+  reg [2:0] reg_addr;
+  reg [7:0] reg_wdata;
+  reg reg_we;
+  reg [2:0] step;
+
+  dll_ctrl ctrl(.upd_clk(upd_clk), .rst_n(rst_n), .late(late), .stby(stby),
+                .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_re(1'b0), .reg_rdata(reg_rdata),
+                .bin(bin), .therm(therm), .en_dac(en_dac), .en_line(en_line), .en_conv(en_conv), .en_out(en_out),
+                .asleep(asleep), .lock(lock), .code(code));
+
+  // write PRESET, then CTRL with preset_go and the reset search_wait
+  always @(negedge upd_clk or negedge rst_n)
+    if (!rst_n) begin
+      step <= 0; reg_we <= 0; reg_addr <= 0; reg_wdata <= 0;
+    end else if (step < 3) begin
+      step <= step + 1;
+      reg_we <= 1;
+      case (step)
+        0: begin reg_addr <= 3'd2; reg_wdata <= {preset} & 8'hff; end
+        1: begin reg_addr <= 3'd3; reg_wdata <= {preset} >> 8; end
+        default: begin reg_addr <= 3'd0; reg_wdata <= 8'h18; end
+      endcase
+    end else
+      reg_we <= 0;
+
+  assign out = {{therm, bin, lock, en_dac}};
+endmodule
+"""
+
+
+def loop_deck(corner, program, stop, reset_at, folder):
+    names = list(reversed(bit_names()))
+    lines = head(corner, "vastdeskew closed loop at 3.2 GHz", folder)
+    lines += input_clock(PERIOD_32) + top_instance()
+    lines += ["vwake wake 0 {vdd}", "vstby stby 0 0",
+              f"vrst rst 0 pwl(0 0 {reset_at:.6g} 0 {reset_at + 20e-12:.6g} {{vdd}})",
+              "* controller in Icarus Verilog",
+              "abridge_in [upd_clk rst late stby] [d_clk d_rst d_late d_stby] to_logic",
+              ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+              f"actl [d_clk d_rst d_late d_stby] [{' '.join('d_' + name for name in names)} d_lock d_en] null ctl",
+              f'.model ctl d_cosim simulation="ivlng" sim_args=["{program}"] delay=1p',
+              f"abridge_out [{' '.join('d_' + name for name in names)} d_lock d_en] [{' '.join(names)} lock en_dac] to_analog",
+              ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
+              "ven_line en_line en_dac 0", "ven_conv en_conv en_dac 0", "ven_out en_out en_dac 0"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
+              f"wrdata wave.txt {' '.join(SIGNALS)} supply v(upd_clk) v(lock) {' '.join('v(' + n + ')' for n in bit_names())}",
+              *ngspice.reached_line(), "rusage", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def analyse_loop(wave, vdd, reset_at, preset):
+    """Code trajectory, lock and the output's phase error from a closed-loop run."""
+    time = wave["time"]
+    updates = measure.crossings(time, wave["v(upd_clk)"], vdd / 2, "fall")
+    updates = updates[updates > reset_at]
+    if len(updates) < HOLD_UPDATES + 4:
+        raise MeasureError(f"only {len(updates)} updates after reset")
+    bits = np.array([np.interp(updates, time, wave[f"v({name})"]) for name in bit_names()])
+    ones = bits > vdd / 2
+    codes = ones[:6].T @ (2 ** np.arange(6)) + 64 * ones[6:].sum(axis=0)
+    lock = np.interp(updates, time, wave["v(lock)"]) > vdd / 2
+    held = int(np.argmax(~lock[::-1])) if not lock.all() else len(lock)
+    window = (updates[-HOLD_UPDATES], time[-1])
+    src = measure.crossings(time, wave["src"], 0.0, "rise")
+    out = measure.crossings(time, wave["dll_clk"], vdd / 2, "rise")
+    ref = measure.crossings(time, wave["ref"], vdd / 2, "rise")
+    fb = measure.crossings(time, wave["fb"], vdd / 2, "rise")
+    out_times, out_error = measure.phase_errors(out, src, PERIOD_32)
+    fb_times, fb_error = measure.phase_errors(fb, ref, PERIOD_32)
+    in_window = (out_times >= window[0]) & (out_times <= window[1])
+    fb_window = (fb_times >= window[0]) & (fb_times <= window[1])
+    loaded = np.nonzero(codes == preset)[0]
+    if not len(loaded):
+        raise MeasureError(f"the code never took the preset {preset}")
+    # Take the starting error while the line still carries the preset, a line delay after it was loaded
+    start = (fb_times > updates[loaded[0]] + 1.5e-9) & (fb_times < updates[loaded[0]] + 2.5e-9)
+    if in_window.sum() < 8 or not start.any():
+        raise MeasureError("too few output edges in the hold window or after reset")
+    span = int(codes[-HOLD_UPDATES:].max() - codes[-HOLD_UPDATES:].min())
+    locked = held >= HOLD_UPDATES and span <= 2
+    lock_update = len(lock) - held if held else len(lock)
+    return {
+        "locked": 1 if locked else 0,
+        "lock_updates": lock_update,
+        "hold_code_span": span,
+        "final_code": int(codes[-1]),
+        "initial_phase_error_ps": float(np.mean(fb_error[start])) * 1e12,
+        "static_phase_error_ps": float(np.mean(out_error[in_window])) * 1e12,
+        "det_jitter_pp_ps": measure.peak_to_peak(out_error[in_window]) * 1e12,
+        "arbiter_phase_error_ps": float(np.mean(fb_error[fb_window])) * 1e12,
+        "power_lock_analog_mw": measure.average_power(time, wave["supply"], vdd, *window) * 1e3,
+    }, np.column_stack([updates, codes, lock])
+
+
+def loop(corner):
+    figures = {}
+    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
+    point = lock_point(results, PERIOD_32)
+    figures |= {"lock_code_open_loop": point["lock_code"], "lock_periods": point["periods"], "preset_code": point["preset_code"],
+                "code_step_at_lock_ps": point["step_ps"]}
+    print(f"lock point near code {point['lock_code']} at {point['periods']} periods; preset {point['preset_code']}", flush=True)
+
+    # Measure the CPU rate on a short closed-loop run
+    folder = corner.folder / "closed"
+    folder.mkdir(parents=True, exist_ok=True)
+    program = controller(folder, point["preset_code"])
+    reset_at = 2e-9
+    probe_stop = reset_at + 2e-9
+    _, probe_cpu = ngspice.run(loop_deck(corner, program, probe_stop, reset_at, folder), folder, "rate", stop_time=probe_stop)
+    distance = abs(point["lock_code"] - point["preset_code"])
+    updates = int(math.ceil(distance / WARM_STEP)) + 3 * 8 + 2 * HOLD_UPDATES
+    stop = reset_at + updates * 4 * PERIOD_32
+    estimate = probe_cpu / probe_stop * stop / 60
+    figures |= {"cpu_rate_s_per_ns": probe_cpu / probe_stop * 1e-9, "cpu_estimate_min": estimate}
+    print(f"closed loop: {updates} updates, {stop * 1e9:.1f} ns, about {estimate:.1f} CPU minutes", flush=True)
+    if estimate > MAX_CPU_MINUTES:
+        print(f"the whole transistor loop would take {estimate:.0f} CPU minutes, over {MAX_CPU_MINUTES}; "
+              "the two-run form is needed at this corner and is not built, so no loop figure is given", flush=True)
+        return figures
+
+    # Run the whole loop
+    _, cpu = ngspice.run(loop_deck(corner, program, stop, reset_at, folder), folder, "loop", stop_time=stop)
+    wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", "v(upd_clk)", "v(lock)", *(f"v({n})" for n in bit_names())])
+    found, trajectory = analyse_loop(wave, corner.vdd, reset_at, point["preset_code"])
+    np.savetxt(folder / "trajectory.csv", trajectory, delimiter=",", header="time,code,lock", comments="")
+    figures |= found | {"loop_cpu_s": cpu, "form_full": 1}
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("model", "loop"))
+    parser.add_argument("--stand-ins", default="", help="blocks to replace by behavioural stand-ins, comma separated (bring-up only)")
+    arguments = parser.parse_args()
+    mode = arguments.mode
+    STAND_INS.extend(name for name in arguments.stand_ins.split(",") if name)
+    if STAND_INS:
+        print(f"behavioural stand-ins for {', '.join(STAND_INS)}: not a signed-off run", flush=True)
+    try:
+        corner = Corner()
+        print(f"{mode} bench at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
+        figures = {"model": model, "loop": loop}[mode](corner)
+    except (SimulationError, MeasureError, subprocess.CalledProcessError) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

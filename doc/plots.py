@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Datasheet plots"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("ss_0p665v_100c", "tt_0p70v_25c", "ff_0p735v_0c")
+CODES = (0, 256, 512, 768, 1023)
+
+
+def figures(log):
+    """The 'name = number' lines of a bench log."""
+    if not log.is_file():
+        sys.exit(f"error: {log} is missing; run the bench first")
+    return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
+
+
+def tuning_curves(runs, out):
+    plt.figure(figsize=(5, 3.4), dpi=100)
+    for corner in CORNERS:
+        found = figures(runs / "model" / corner / "command.log")
+        delays = [found[f"line_delay_code{code}_ps"] for code in CODES]
+        plt.plot(CODES, delays, "o-", label=corner)
+    plt.xlabel("DAC code")
+    plt.ylabel("line delay (ps)")
+    plt.title("Delay line against code, schematic")
+    plt.grid(alpha=0.3)
+    plt.legend(fontsize=8)
+    plt.tight_layout()
+    plt.savefig(out)
+    print(f"wrote {out}")
+
+
+def lock_transient(runs, out):
+    table = runs / "loop" / "tt_0p70v_25c" / "closed" / "trajectory.csv"
+    if not table.is_file():
+        sys.exit(f"error: {table} is missing; run the loop bench at tt first")
+    data = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
+    time, code, lock = data[:, 0] * 1e9, data[:, 1], data[:, 2]
+    figure, left = plt.subplots(figsize=(5, 3.4), dpi=100)
+    left.step(time, code, where="post", label="code")
+    left.set_xlabel("time (ns)")
+    left.set_ylabel("DAC code")
+    right = left.twinx()
+    right.step(time, lock, where="post", color="tab:red", label="lock")
+    right.set_ylabel("lock")
+    right.set_ylim(-0.1, 1.5)
+    left.set_title("Lock at tt, 3.2 GHz, transistors")
+    left.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "vastdeskew" / "spec"),
+                        help="folder of bench runs, one folder per bench and corner")
+    runs = Path(parser.parse_args().runs)
+    tuning_curves(runs, ROOT / "doc" / "tuning_curves.png")
+    lock_transient(runs, ROOT / "doc" / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,77 @@
+* vastdeskew analog top
+.subckt vastdeskew_top ck_t ck_c bin0 bin1 bin2 bin3 bin4 bin5 therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 en_dac en_line en_conv en_out wake dll_clk upd_clk late vdd vss
+
+* pads
+cpad_t ck_t vss {150f*cscale}
+cpad_c ck_c vss {150f*cscale}
+
+* bias
+xbias iref_dac iref_rx iref_aux vdd vss bias_ref
+
+* receiver, DAC and line
+xrx ck_t ck_c wake rxp rxn iref_rx vdd vss clk_rx
+xdac bin0 bin1 bin2 bin3 bin4 bin5 therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 en_dac iref_dac idac vdd vss dac
+xline_bias idac en_line vbn vbp vdd vss line_bias
+xline rxp rxn linep linen vbn vbp vdd vss delay_line
+
+* output path
+xd2s linep linen en_conv d2s_out vdd vss d2s
+xdrv d2s_out en_out drv_out vdd vss out_drv
+
+* Four splitters carry dll_clk so the output sees the replica splitter's delay at four times its load.
+xsplit_out1 drv_out dll_clk split_spare1 vdd vss splitter
+xsplit_out2 drv_out dll_clk split_spare2 vdd vss splitter
+xsplit_out3 drv_out dll_clk split_spare3 vdd vss splitter
+xsplit_out4 drv_out dll_clk split_spare4 vdd vss splitter
+
+* replica branch
+xd2s_r linep linen en_conv d2s_r_out vdd vss d2s
+xdrv_r d2s_r_out en_conv drv_r_out vdd vss out_drv_quarter
+xsplit_r drv_r_out pad_t pad_c vdd vss splitter
+xpad pad_t pad_c emu_p emu_n vdd vss pad_emu
+xrx_r emu_p emu_n en_conv rx_r_p rx_r_n iref_aux vdd vss clk_rx_quarter
+
+* phase detector inputs
+xd2s_ref rxp rxn wake ref vdd vss d2s
+xd2s_fb rx_r_p rx_r_n en_conv fb vdd vss d2s
+xarb ref fb late vdd vss arbiter_pd
+
+* update clock buffer and its equal dummy on fb
+nbuf1_p ref_b ref vdd vdd pmos_lvt nfin=2 $ smallest that keeps the divider's edge under 20 ps
+nbuf1_n ref_b ref vss vss nmos_lvt nfin=1
+nbuf2_p div_clk ref_b vdd vdd pmos_lvt nfin=4 $ drives div4's first TSPC stage
+nbuf2_n div_clk ref_b vss vss nmos_lvt nfin=2
+ndum_p fb_b fb vdd vdd pmos_lvt nfin=2 $ same load on fb as on ref
+ndum_n fb_b fb vss vss nmos_lvt nfin=1
+nwake_p wake_n wake vdd vdd pmos_lvt nfin=1 $ minimum, static
+nwake_n wake_n wake vss vss nmos_lvt nfin=1
+xdiv div_clk wake_n upd_clk vdd vss div4
+
+* wire loads
+cw_rxp rxp vss {cwire}
+cw_rxn rxn vss {cwire}
+cw_idac idac vss {cwire}
+cw_vbn vbn vss {cwire}
+cw_vbp vbp vss {cwire}
+cw_linep linep vss {cwire}
+cw_linen linen vss {cwire}
+cw_d2s_out d2s_out vss {cwire}
+cw_drv_out drv_out vss {cwire}
+cw_d2s_r_out d2s_r_out vss {cwire}
+cw_drv_r_out drv_r_out vss {cwire}
+cw_pad_t pad_t vss {cwire}
+cw_pad_c pad_c vss {cwire}
+cw_emu_p emu_p vss {cwire}
+cw_emu_n emu_n vss {cwire}
+cw_rx_r_p rx_r_p vss {cwire}
+cw_rx_r_n rx_r_n vss {cwire}
+cw_ref ref vss {cwire}
+cw_fb fb vss {cwire}
+cw_ref_b ref_b vss {cwire}
+cw_fb_b fb_b vss {cwire}
+cw_div_clk div_clk vss {cwire}
+cw_wake_n wake_n vss {cwire}
+cw_iref_dac iref_dac vss {cwire}
+cw_iref_rx iref_rx vss {cwire}
+cw_iref_aux iref_aux vss {cwire}
+.ends vastdeskew_top
