@@ -25,6 +25,8 @@ WARM_STEP = 2
 MAX_CPU_MINUTES = 30
 WORKERS = 2
 HOLD_UPDATES = 16
+POWER_RAMP = 0.5e-9
+CLOCK_START = 2.5e-9
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
 
 
@@ -78,10 +80,10 @@ def head(corner, title, folder):
             *netlist_includes(corner, folder),
             *([] if "delay_line" in STAND_INS else [f'.include "{ROOT / "spice" / "delay_line.sp"}"']),
             f'.include "{ROOT / "spice" / "vastdeskew_top.sp"}"',
-            "vdd vdd 0 {vdd}"]
+            f"vdd vdd 0 pwl(0 0 {POWER_RAMP:.3g} {{vdd}})"]
 
 
-def input_clock(period, start=100e-12):
+def input_clock(period, start=CLOCK_START):
     """Controller's clock: 0.3 V per side below vdd, 30 ps 20-80% edges, through 50 ohm per side."""
     ramp = 50e-12
     width = period / 2 - ramp
@@ -113,11 +115,11 @@ def probes():
 # Open-loop code sweep
 
 def sweep_deck(corner, code, period, cycles, folder):
-    stop = cycles * period
+    stop = CLOCK_START + cycles * period
     lines = head(corner, f"vastdeskew open loop at code {code}", folder)
     lines += input_clock(period) + top_instance() + fixed_controls(code)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
+              f"tran 1p {stop:.6g} 0 2p uic", *probes(), "let supply = i(vdd)",
               f"wrdata wave.txt {' '.join(SIGNALS)} supply", *ngspice.reached_line(), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
@@ -293,7 +295,7 @@ def loop_deck(corner, program, stop, reset_at, folder):
               ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
               "ven_line en_line en_dac 0", "ven_conv en_conv en_dac 0", "ven_out en_out en_dac 0"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
+              f"tran 1p {stop:.6g} 0 2p uic", *probes(), "let supply = i(vdd)",
               f"wrdata wave.txt {' '.join(SIGNALS)} supply v(upd_clk) v(lock) {' '.join('v(' + n + ')' for n in bit_names())}",
               *ngspice.reached_line(), "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -355,8 +357,8 @@ def loop(corner):
     folder = corner.folder / "closed"
     folder.mkdir(parents=True, exist_ok=True)
     program = controller(folder, point["preset_code"])
-    reset_at = 2e-9
-    probe_stop = reset_at + 2e-9
+    reset_at = CLOCK_START + 3.5e-9
+    probe_stop = reset_at + 1e-9
     _, probe_cpu = ngspice.run(loop_deck(corner, program, probe_stop, reset_at, folder), folder, "rate", stop_time=probe_stop)
     distance = abs(point["lock_code"] - point["preset_code"])
     updates = int(math.ceil(distance / WARM_STEP)) + 3 * 8 + 2 * HOLD_UPDATES
