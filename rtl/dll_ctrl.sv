@@ -4,6 +4,7 @@
 
 module dll_ctrl #(
   parameter int WARM_STEP    = 2,
+  parameter int PRESET_STEP  = 8,
   parameter int PRESET_RESET = 1023,
   parameter int START_WARM   = 0
 ) (
@@ -49,6 +50,7 @@ module dll_ctrl #(
   localparam logic [9:0]  CODE_INIT    = (START_WARM != 0) ? PRESET_INIT : CODE_TOP;
   localparam logic [2:0]  STATE_INIT   = (START_WARM != 0) ? S_WARM : S_SEARCH;
   localparam logic signed [12:0] STEP_WARM = WARM_STEP;
+  localparam logic signed [12:0] STEP_PRESET = PRESET_STEP;
 
   // Decisions captured on the two updates after a jump still reflect the old
   // code when L is 3, so they are discarded.
@@ -130,7 +132,10 @@ module dll_ctrl #(
   assign step_go   = take && (state == S_FINE ||
                               state == S_WARM && !reversal ||
                               state == S_LOCK && run_next >= win_min);
-  assign step_size = (state == S_WARM) ? STEP_WARM : 13'sd1;
+  // A preset can be 200 codes off, so its warm start takes larger steps than a relock
+  logic signed [12:0] warm_step;
+  assign warm_step = relock ? STEP_WARM : STEP_PRESET;
+  assign step_size = (state == S_WARM) ? warm_step : 13'sd1;
   assign step      = !step_go ? 13'sd0 : late ? step_size : -step_size;
 
   // Saturating step
@@ -153,7 +158,7 @@ module dll_ctrl #(
   logic signed [12:0] mid_sum, mid_half;
   logic [9:0]         midpoint;
   assign mid_sum  = $signed({3'b000, code_d1}) + $signed({3'b000, code_d2})
-                    + (last ? -STEP_WARM : STEP_WARM);
+                    + (last ? -warm_step : warm_step);
   assign mid_half = mid_sum >>> 1;
   assign midpoint = (mid_half < 0) ? 10'd0 :
                     (mid_half > 13'sd1023) ? CODE_TOP : mid_half[9:0];
@@ -300,6 +305,14 @@ module dll_ctrl #(
       power_down_n   = 1'b0;
       asleep_n       = 1'b0;
       en_out_n       = 1'b1;
+    end else if (go_midpoint && !relock) begin
+      // Finish a preset's warm start in one-code steps, since its midpoint can be half a step off
+      state_n      = S_FINE;
+      code_n       = midpoint;
+      blank_n      = SETTLE;
+      last_valid_n = 1'b0;
+      reversals_n  = 2'd0;
+      push_n       = 4'd0;
     end else if (go_midpoint || go_lock) begin
       state_n     = S_LOCK;
       run_n       = 4'd0;

@@ -114,7 +114,7 @@ module tb_dll_ctrl;
       if (prev_state == dut.state && (dut.state == S_FINE || dut.state == S_LOCK) &&
           (code > prev_code + 1 || prev_code > code + 1) ||
           prev_state == dut.state && dut.state == S_WARM && !preset_edge &&
-          (code > prev_code + 2 || prev_code > code + 2)) begin
+          (code > prev_code + dut.warm_step || prev_code > code + dut.warm_step)) begin
         $display("  code jumps from %0d to %0d in state %0d at %0t ps", prev_code, code, dut.state, $time);
         step_errors++;
       end
@@ -212,7 +212,8 @@ module tb_dll_ctrl;
     reg_write(ADDR_PRESET_HI, {6'd0, preset[9:8]});
     reg_write(ADDR_CTRL, 8'h18 | div[1:0]);
     check(code == preset[9:0], $sformatf("preset_go loads %0d", preset));
-    limit = (distance(preset, target) / 2 + 12) * (1 << div);
+    // Eight-code steps to the first reversal, then one-code steps to two reversals
+    limit = (distance(preset, target) / 8 + 24) * (1 << div);
     wait_lock(limit, count);
     code_at_lock = code;
     $display("  warm start %0d to %0d, L = %0d, upd_div = %0d: lock after %0d updates at code %0d",
