@@ -70,3 +70,28 @@ def run(deck_text, folder, name, stop_time=None):
 def reached_line():
     """Control lines that print how far the transient ran, for run()'s check."""
     return ["let reached_time = time[length(time) - 1]", "echo reached = $&reached_time"]
+
+
+def last_values(path):
+    """Node voltages at the last point of an ASCII rawfile."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path} is not an ASCII rawfile") from None
+    variables = [lines[start + index].split() for index in range(count)]
+    numbers = " ".join(lines[values_at:]).split()
+    points = len(numbers) // (count + 1)
+    if points < 1 or len(numbers) != points * (count + 1):
+        raise SimulationError(f"{path} holds {len(numbers)} numbers, not whole points of {count} variables")
+    last = numbers[(points - 1) * (count + 1) + 1:]
+    found = {}
+    for (_, name, kind, *_), value in zip(variables, last):
+        if kind == "voltage":
+            found[name.removeprefix("v(").removesuffix(")")] = float(value)
+    return found

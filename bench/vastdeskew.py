@@ -19,14 +19,15 @@ from ngspice import Corner, SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD_32 = 1 / 3.2e9
 PERIOD_24 = 1 / 2.4e9
-SWEEP_CODES = (0, 256, 512, 768, 1023)
+SWEEP_CODES = (0, 341, 682, 1023)
 PHASE_STEP_PS = 60
 WARM_STEP = 2
 MAX_CPU_MINUTES = 30
 WORKERS = 2
 HOLD_UPDATES = 16
-POWER_RAMP = 0.5e-9
-CLOCK_START = 2.5e-9
+NODESETS = []
+OPERATING_CODES = (0, 1023, 512)
+CLOCK_START = 0.2e-9
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
 
 
@@ -80,7 +81,10 @@ def head(corner, title, folder):
             *netlist_includes(corner, folder),
             *([] if "delay_line" in STAND_INS else [f'.include "{ROOT / "spice" / "delay_line.sp"}"']),
             f'.include "{ROOT / "spice" / "vastdeskew_top.sp"}"',
-            f"vdd vdd 0 pwl(0 0 {POWER_RAMP:.3g} {{vdd}})"]
+            "vdd vdd 0 {vdd}",
+            # Give the dynamic nodes of the flops a path to ground, without which no DC solution is found
+            ".option rshunt=1e9 itl1=500",
+            *(f'.include "{path}"' for path in NODESETS)]
 
 
 def input_clock(period, start=CLOCK_START):
@@ -112,6 +116,41 @@ def probes():
             "let fb = v(xtop.fb)"]
 
 
+# Operating point
+
+def operating_point(corner):
+    """Node voltages with the clock stopped, as initial conditions for every later run of the corner.
+
+    The whole deck reaches its DC solution only through source stepping, which takes minutes and fails at
+    some codes, so each corner solves it once and each transient finds its own operating point from these voltages.
+    """
+    for code in OPERATING_CODES:
+        folder = corner.folder / f"operating_point_{code}"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = head(corner, f"vastdeskew operating point at code {code}", folder)
+        lines += ["vck_t src_t 0 {vdd-0.3}", "vck_c src_c 0 {vdd}", "rs_t src_t ck_t {50*rscale}", "rs_c src_c ck_c {50*rscale}"]
+        lines += top_instance() + fixed_controls(code)
+        lines += [".control", "set filetype=ascii", "op", "write state.raw", ".endc", ".end"]
+        try:
+            ngspice.run("\n".join(lines) + "\n", folder, "operating_point")
+        except SimulationError as error:
+            print(f"no operating point at code {code}: {error}", flush=True)
+            continue
+        state = ngspice.last_values(folder / "state.raw")
+        if not state:
+            raise SimulationError(f"the operating point in {folder} holds no node voltage")
+        conditions = [f".ic v({name})={value:.6g}" for name, value in state.items()
+                      if "#" not in name and name not in ("vdd", "src_t", "src_c") and not name.startswith(bit_prefixes())]
+        path = folder / "initial.spice"
+        path.write_text("\n".join(conditions) + "\n")
+        return path
+    raise SimulationError(f"no operating point at any of the codes {OPERATING_CODES}")
+
+
+def bit_prefixes():
+    return ("bin", "therm", "en_", "wake")
+
+
 # Open-loop code sweep
 
 def sweep_deck(corner, code, period, cycles, folder):
@@ -119,7 +158,7 @@ def sweep_deck(corner, code, period, cycles, folder):
     lines = head(corner, f"vastdeskew open loop at code {code}", folder)
     lines += input_clock(period) + top_instance() + fixed_controls(code)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran 1p {stop:.6g} 0 2p uic", *probes(), "let supply = i(vdd)",
+              f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
               f"wrdata wave.txt {' '.join(SIGNALS)} supply", *ngspice.reached_line(), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
@@ -206,6 +245,7 @@ def lock_point(results, period):
 
 def model(corner):
     figures = {}
+    NODESETS.append(operating_point(corner))
     folder = corner.folder
     results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
     for code in SWEEP_CODES:
@@ -295,7 +335,7 @@ def loop_deck(corner, program, stop, reset_at, folder):
               ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
               "ven_line en_line en_dac 0", "ven_conv en_conv en_dac 0", "ven_out en_out en_dac 0"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran 1p {stop:.6g} 0 2p uic", *probes(), "let supply = i(vdd)",
+              f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
               f"wrdata wave.txt {' '.join(SIGNALS)} supply v(upd_clk) v(lock) {' '.join('v(' + n + ')' for n in bit_names())}",
               *ngspice.reached_line(), "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -347,6 +387,7 @@ def analyse_loop(wave, vdd, reset_at, preset):
 
 def loop(corner):
     figures = {}
+    NODESETS.append(operating_point(corner))
     results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
     point = lock_point(results, PERIOD_32)
     figures |= {"lock_code_open_loop": point["lock_code"], "lock_periods": point["periods"], "preset_code": point["preset_code"],

@@ -3,3 +3,50 @@ Design failures
 
 Each entry is a failure met while the loop was brought up, with its cause and its fix.
 
+Device names
+   ASAP7's BSIM-CMG devices are found only under names that start with N. A PMOS named ``p...`` stopped ngspice with a model type mismatch. Every device name now starts with ``n``.
+
+Loop operating point
+   The whole analog top found no DC solution. The dynamic nodes of the TSPC and C2MOS flops float at DC and the MOS load capacitors of the line have no DC path, so gmin and source stepping failed. A power-up transient instead took tens of nanoseconds, because the DAC's 2 pF cascode line charges from 10 uA. ``.option rshunt=1e9`` gives every node a path to ground, and each corner now solves its operating point once with the clock stopped, at the first of codes 0, 1023 and 512 that converges. Every later run holds its nodes at those voltages with ``.ic`` while it finds its own operating point.
+
+Initial conditions with uic
+   Started with ``uic`` from the saved voltages, the line's delay drifted by 40 ps over 4 ns, because ngspice applies ``.ic`` under ``uic`` only to its built-in devices, and the OSDI transistors started from zero. Without ``uic`` the ``.ic`` voltages seed a real operating point, and the bias stays put from the first cycle.
+
+Power-up timestep
+   The power-up transient stopped with a timestep too small in bias_ref's start-up at a 20 ps maximum step, and on the pad nodes at 5 and 10 ps. The power-up run was dropped for the operating point above.
+
+Behavioural line at zero current
+   With every block behavioural, the loop's operating point failed while the controller still held the DAC off, because the stand-in delay cell had no conductance at zero current. A 100 kohm leak on each output fixed it. The stand-ins serve only for bring-up.
+
+Bias reference mirrors
+   Plain or stacked PMOS outputs moved 8 to 14% over 0.25 to 0.45 V, and a true cascode has no headroom at ss. Each leg is now an slvt device over an rvt device on one gate. The first sizing spread 43% (one sigma) under mismatch, because weak-inversion mirrors amplify threshold offsets. 60 mV source resistors, four times the fins and K = 16 bring it to 10.6%.
+
+Bias reference start-up check
+   A ``uic`` transient starts even without the start-up devices, so it proves nothing about a zero-current state. A forced PMOS gate is swept instead, and its zero crossings are counted.
+
+Receiver enable switch
+   A 16-fin enable switch at the tail dropped 26 mV, so the mirror gave 7.8 times instead of 12. An always-on matching switch was added in the diode leg.
+
+Receiver replica
+   Without the input device in the replica, its tail ran at another drain voltage and the low level sat 11 mV high. A fully-on input device was added to the replica. A 5 uA servo with 20 fF left the low level unsettled for more than 2.5 ns after wake, so it now runs at 10 uA with 10 fF.
+
+Splitter skew
+   The splitter's first inverter was 3.5 ps slower than the pass gate. The pass gate was cut to 1 N and 2 P fins. Its output resistance at 0.86 mA is about 200 ohm, not 170, so pad_emu's lower resistor is now 270 ohm.
+
+Converter mismatch
+   The first d2s, a five-transistor mirror amplifier, gave 48.8% duty on one seed. A 16-fin pair, an 8-fin mirror, a stacked tail and a skewed first inverter give 0.32% sigma. Source resistors in the mirror cut the mismatch but spread the duty over corners, since they scale with rscale, so they were dropped.
+
+Output driver enable
+   Clearing the synchronizer straight from ``en`` could change the latch input at a rising edge of the clock and cut a pulse. Disable now passes through both flops, and keepers hold the state. Keepers driven by the next stage's node restored the old value before it could flip, so each keeper is now driven by its own feedback inverter.
+
+Replica driver load
+   out_drv_quarter tuned to a 10 fF stand-in was 3.4 to 4.6 ps fast in the top's one-to-four splitter arrangement. Its last two stages are now an exact quarter of out_drv's, with a dummy on the first stage.
+
+Arbiter release
+   The first delay chain of four bare inverters gave only 35 ps before the retiming sample, so two stages are loaded. A 2-fin release stack was too slow, so wrong decisions persisted 12 ps or more around half a period. A 4-fin release PMOS with the other input on top brings the band to about 5 ps at tt and 9 ps at ss.
+
+DAC reference
+   A low-voltage cascode reference can't bias deep-subthreshold sources, whose gate sits at 0.05 V at ss, below the drain voltage it needs, and the current read 29% high. A stacked cascode-diode reference puts every unit drain at the gate line's voltage. Tail swings at a code change moved the cascode gate line and left a 1.3 ns tail, which 2 pF of decoupling on that line removed.
+
+DAC wake-up
+   The series enable devices let the source drains fall to 0 V in standby, and on wake 0.65 pF of drain-to-gate capacitance lifts the source gate line by 25 mV, which recovers over about 10 ns. The current is 66% high three updates after wake. Steering every unit to the dump in standby settles within 1% in 0.15 ns at 28 uW of standby power. That change is not made yet, and standby is open.

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("ss_0p665v_100c", "tt_0p70v_25c", "ff_0p735v_0c")
-CODES = (0, 256, 512, 768, 1023)
+CODES = (0, 341, 682, 1023)
 
 
 def figures(log):

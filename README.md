@@ -1,0 +1,59 @@
+# vastdeskew
+
+vastdeskew is the read-path delay-locked loop of a DRAM device, designed on the ASAP7 predictive FinFET models for one supply of 0.7 V plus or minus 5% over 0 to 100 C. It takes the controller's differential clock (CK_t, CK_c) at 2.4 to 3.2 GHz and delivers `dll_clk`, which clocks the read-data output path, so that data leaves the pin aligned with the controller's clock edge. The loop holds receiver, delay line and output path at a whole number of clock periods and keeps its code through standby for a fast relock.
+
+The delay line is a chain of differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units above a fixed leg of 1024 LSBs) sets the cells' tail current over a 2:1 span, so delay falls as the code rises. A replica of receiver and output path closes the loop, an arbiter compares the reference and feedback edges, and a SystemVerilog controller on a divide-by-4 update clock moves the code.
+
+```
+ CK_t/CK_c --Rs,Cpad--> clk_rx ==> delay_line ==> d2s --> out_drv --> 4 x splitter --> dll_clk (30 fF)
+                          |            ^ vbn,vbp   |
+                          |            |           +--> d2s_r --> drv_r --> splitter --> pad_emu (4 Rs, Cpad/4) --> clk_rx_r --> d2s_fb --fb--+
+                          v            |                                                                                                       |
+                        d2s_ref --ref--|-----------------------------------------> arbiter_pd <-----------------------------------------------------+
+                          |            |                                              | late (retimed on ref)
+                          +--> buffer --> div4 --upd_clk--> dll_ctrl (SV) --bin[5:0], therm[14:0]--> dac --Idac--> line_bias
+                                                              ^ rst_n, stby, registers                   ^
+                                                 bias_ref (always on) -----------------------------------+
+```
+
+## Results
+
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools of the chip image this project runs on: ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts in `$FLOW_HOME`, the ASAP7 kit in `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+Run the main job, the closed loop at the typical corner on transistors, and print its figures:
+
+```
+make loop
+```
+
+Run every test, the whole sign-off and the list of open items (this is what CI runs):
+
+```
+make test
+```
+
+`make model CORNER=ss_0p665v_100c` runs the block measurements at one corner, and `make plots` redraws the plots in `doc/` from the last sign-off run.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One hand-written subcircuit per analog block, and the analog top `vastdeskew_top` |
+| `rtl/` | The controller `dll_ctrl` |
+| `bench/` | The bench script `vastdeskew.py` (modes `model` and `loop`), its measurements, and behavioural stand-ins used only while bringing the loop up |
+| `tests/` | pytest for the measurements, and the controller's Icarus testbench |
+| `flow/` | The stock OpenROAD flow for the controller on asap7 |
+| `signoff/` | The locked limits, the configuration and the list of open items |
+| `doc/` | Design review, design failures, plots and the script that draws them |
+
+## Benches
+
+The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top with the clock stopped, and every transient starts from it. The `model` mode sweeps the DAC code open loop through the whole analog top at 3.2 GHz and 2.4 GHz and reports the line's delay against code, its range and the clock's swing at the line output. The `loop` mode repeats the sweep, picks the lock point that the start-up search would find and a preset code 60 ps from it, and runs the whole loop on transistors with the controller in Icarus Verilog through ngspice's d_cosim. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the replica's splitter, input network and receiver are all inside the figure.
+
+CPU_TABLE
