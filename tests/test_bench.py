@@ -1,0 +1,115 @@
+"""Bench figures from known waveforms"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import vastdeskew  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = vastdeskew.PERIOD_32
+
+
+# DAC inputs
+
+def test_bits_of_codes_at_the_carries():
+    assert vastdeskew.bits_of(0) == [0] * 21
+    assert vastdeskew.bits_of(63) == [1] * 6 + [0] * 15
+    assert vastdeskew.bits_of(64) == [0] * 6 + [1] + [0] * 14
+    assert vastdeskew.bits_of(1023) == [1] * 21
+    with pytest.raises(ValueError):
+        vastdeskew.bits_of(1024)
+
+
+# Delays by edge count
+
+def test_paired_delay_spans_whole_periods():
+    start = np.arange(10) * PERIOD
+    end = start[:8] + 2.5 * PERIOD
+    assert vastdeskew.paired_delay(start, end, PERIOD, "line") == pytest.approx(2.5 * PERIOD)
+
+
+def test_paired_delay_with_a_lost_edge_fails():
+    start = np.arange(10) * PERIOD
+    end = np.delete(start[:8] + 2.5 * PERIOD, 6)
+    with pytest.raises(MeasureError):
+        vastdeskew.paired_delay(start, end, PERIOD, "line")
+
+
+def test_paired_delay_with_too_few_edges_fails():
+    with pytest.raises(MeasureError):
+        vastdeskew.paired_delay(np.arange(5) * PERIOD, np.array([1e-9, 1.3e-9]), PERIOD, "line")
+
+
+# Lock point
+
+def sweep_of(delay):
+    return {code: {"loop": delay(code)} for code in vastdeskew.SWEEP_CODES}
+
+
+def test_lock_point_of_a_known_curve():
+    # Loop delay 600 ps at code 1023 rising to 1200 ps at code 0, in 1/(1024 + code)
+    def delay(code):
+        return 1e-12 * (600 + 600 * (2047 / (1024 + code) - 1) / (2047 / 1024 - 1))
+    point = vastdeskew.lock_point(sweep_of(delay), PERIOD)
+    codes = np.arange(1024)
+    curve = np.array([delay(code) for code in codes])
+    expected = int(np.nonzero(curve <= 2 * PERIOD)[0][0])
+    assert point["periods"] == 2
+    assert abs(point["lock_code"] - expected) <= 1
+    assert point["delay_at"](point["preset_code"]) == pytest.approx(2 * PERIOD + 60e-12, abs=1.5e-12)
+    assert point["preset_code"] < point["lock_code"]
+
+
+def test_lock_point_needs_delay_falling_with_code():
+    with pytest.raises(MeasureError):
+        vastdeskew.lock_point(sweep_of(lambda code: 1e-12 * (600 + 0.5 * code)), PERIOD)
+
+
+# Closed-loop figures
+
+def square(time, delay, period, high, duty=0.5, edge=20e-12):
+    """A trapezoid clock whose rising edges are centred on delay."""
+    phase = np.mod(time - delay + edge / 2, period)
+    return high * (np.clip(phase / edge, 0, 1) - np.clip((phase - duty * period) / edge, 0, 1))
+
+
+def loop_wave(output_offset, final_code=300, held_from=40e-9, stop=80e-9, vdd=0.7):
+    time = np.arange(0, stop, 0.5e-12)
+    source = square(time, 0.2e-9, PERIOD, 0.6) - 0.3
+    wave = {"time": time, "src": source, "dll_clk": square(time, 0.2e-9 + output_offset, PERIOD, vdd),
+            "ref": square(time, 0.2e-9 + 20e-12, PERIOD, vdd), "fb": square(time, 0.2e-9 + 23e-12, PERIOD, vdd),
+            "supply": np.full_like(time, -2e-3), "v(upd_clk)": square(time, 0.0, 4 * PERIOD, vdd)}
+    code = np.where(time < 10e-9, 1023, np.where(time < held_from, 200, final_code))
+    for bit, name in enumerate(vastdeskew.bit_names()):
+        value = (code >> bit) & 1 if bit < 6 else (code >> 6) > bit - 6
+        wave[f"v({name})"] = np.where(value, vdd, 0.0)
+    wave["v(lock)"] = np.where(time > held_from, vdd, 0.0)
+    return wave
+
+
+@pytest.mark.parametrize("offset", [4e-12, -6e-12])
+def test_loop_figures_keep_the_sign_of_the_output_error(offset):
+    found, trajectory = vastdeskew.analyse_loop(loop_wave(offset), 0.7, 2e-9, 200)
+    assert found["locked"] == 1
+    assert found["static_phase_error_ps"] == pytest.approx(offset * 1e12, abs=0.05)
+    assert found["det_jitter_pp_ps"] == pytest.approx(0, abs=0.05)
+    assert found["arbiter_phase_error_ps"] == pytest.approx(3, abs=0.05)
+    assert found["final_code"] == 300
+    assert found["power_lock_analog_mw"] == pytest.approx(1.4, rel=1e-3)
+    assert set(trajectory[:, 1]) == {1023, 200, 300}
+
+
+def test_loop_without_lock_at_the_end_is_not_locked():
+    wave = loop_wave(4e-12)
+    wave["v(lock)"] = np.where(wave["time"] > 78e-9, 0.7, 0.0)
+    found, _ = vastdeskew.analyse_loop(wave, 0.7, 2e-9, 200)
+    assert found["locked"] == 0
+
+
+def test_loop_that_never_took_the_preset_fails():
+    with pytest.raises(MeasureError):
+        vastdeskew.analyse_loop(loop_wave(4e-12), 0.7, 2e-9, 555)
