@@ -21,10 +21,11 @@ PERIOD_32 = 1 / 3.2e9
 PERIOD_24 = 1 / 2.4e9
 SWEEP_CODES = (0, 341, 682, 1023)
 PHASE_STEP_PS = 60
-WARM_STEP = 2
+PRESET_STEP = 8
+SETTLE_UPDATES = 12
 MAX_CPU_MINUTES = 30
 WORKERS = 2
-HOLD_UPDATES = 16
+HOLD_UPDATES = 12
 NODESETS = []
 OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
@@ -182,9 +183,9 @@ def swing(time, value, start):
 def open_loop(corner, code, period, cycles, folder):
     text, stop = sweep_deck(corner, code, period, cycles, Path(folder))
     name = f"open_{code}_{round(1e-6 / period)}mhz"
-    ngspice.run(text, folder, name, stop_time=stop)
+    _, cpu = ngspice.run(text, folder, name, stop_time=stop)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", [*SIGNALS, "supply"])
-    return analyse_open_loop(wave, period, corner.vdd, stop)
+    return analyse_open_loop(wave, period, corner.vdd, stop) | {"cpu": cpu, "stop": stop}
 
 
 def analyse_open_loop(wave, period, vdd, stop):
@@ -394,18 +395,17 @@ def loop(corner):
                 "code_step_at_lock_ps": point["step_ps"]}
     print(f"lock point near code {point['lock_code']} at {point['periods']} periods; preset {point['preset_code']}", flush=True)
 
-    # Measure the CPU rate on a short closed-loop run
+    # Estimate the CPU time from the open-loop runs, which carry the whole deck but the controller
     folder = corner.folder / "closed"
     folder.mkdir(parents=True, exist_ok=True)
     program = controller(folder, point["preset_code"])
     reset_at = CLOCK_START + 3.5e-9
-    probe_stop = reset_at + 1e-9
-    _, probe_cpu = ngspice.run(loop_deck(corner, program, probe_stop, reset_at, folder), folder, "rate", stop_time=probe_stop)
     distance = abs(point["lock_code"] - point["preset_code"])
-    updates = int(math.ceil(distance / WARM_STEP)) + 3 * 8 + 2 * HOLD_UPDATES
+    updates = int(math.ceil(distance / PRESET_STEP)) + SETTLE_UPDATES + HOLD_UPDATES
     stop = reset_at + updates * 4 * PERIOD_32
-    estimate = probe_cpu / probe_stop * stop / 60
-    figures |= {"cpu_rate_s_per_ns": probe_cpu / probe_stop * 1e-9, "cpu_estimate_min": estimate}
+    rate = max(result["cpu"] / result["stop"] for result in results.values())
+    estimate = rate * stop / 60
+    figures |= {"cpu_rate_s_per_ns": rate * 1e-9, "cpu_estimate_min": estimate}
     print(f"closed loop: {updates} updates, {stop * 1e9:.1f} ns, about {estimate:.1f} CPU minutes", flush=True)
     if estimate > MAX_CPU_MINUTES:
         print(f"the whole transistor loop would take {estimate:.0f} CPU minutes, over {MAX_CPU_MINUTES}; "
