@@ -22,7 +22,7 @@ PERIOD_24 = 1 / 2.4e9
 SWEEP_CODES = (0, 341, 682, 1023)
 PHASE_STEP_PS = 60
 PRESET_STEP = 8
-SETTLE_UPDATES = 12
+SETTLE_UPDATES = 20
 MAX_CPU_MINUTES = 30
 WORKERS = 2
 HOLD_UPDATES = 12
@@ -391,10 +391,24 @@ def loop(corner):
     NODESETS.append(operating_point(corner))
     results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
     point = lock_point(results, PERIOD_32)
-    figures |= {"lock_code_open_loop": point["lock_code"], "lock_periods": point["periods"], "preset_code": point["preset_code"],
-                "code_step_at_lock_ps": point["step_ps"]}
-    print(f"lock point near code {point['lock_code']} at {point['periods']} periods; preset {point['preset_code']}", flush=True)
+    print(f"lock point near code {point['lock_code']} at {point['periods']} periods; preset near {point['preset_code']}", flush=True)
 
+    # Measure the lock point and the preset again, since the fit over the sweep can be 20 codes off
+    target = point["periods"] * PERIOD_32
+    near = sweep(corner, (point["preset_code"], point["lock_code"]), PERIOD_32, cycles_for(corner, PERIOD_32), "near")
+    slope = (near[point["preset_code"]]["loop"] - near[point["lock_code"]]["loop"]) / (point["lock_code"] - point["preset_code"])
+    if slope <= 0:
+        raise MeasureError("the loop delay does not fall from the preset to the lock point")
+    lock_code = int(round(point["lock_code"] + (near[point["lock_code"]]["loop"] - target) / slope))
+    preset = int(round(point["preset_code"] + (near[point["preset_code"]]["loop"] - target - PHASE_STEP_PS * 1e-12) / slope))
+    if not 0 <= preset < lock_code <= 1023:
+        raise MeasureError(f"preset {preset} and lock code {lock_code} are out of order or out of range")
+    figures |= {"lock_code_open_loop": lock_code, "lock_periods": point["periods"], "preset_code": preset,
+                "code_step_at_lock_ps": slope * 1e12, "open_loop_check_code": point["preset_code"],
+                "open_loop_check_error_ps": (near[point["preset_code"]]["loop"] - target) * 1e12}
+    print(f"measured lock code {lock_code}, preset {preset} for {PHASE_STEP_PS} ps", flush=True)
+    point |= {"lock_code": lock_code, "preset_code": preset}
+    results |= near
     # Estimate the CPU time from the open-loop runs, which carry the whole deck but the controller
     folder = corner.folder / "closed"
     folder.mkdir(parents=True, exist_ok=True)

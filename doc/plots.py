@@ -24,10 +24,18 @@ def figures(log):
     return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
 
 
+def find(runs, bench, corner):
+    """The run folder of a bench at a corner, in any of the run trees given."""
+    for tree in runs:
+        if (tree / bench / corner).is_dir():
+            return tree / bench / corner
+    sys.exit(f"error: no run of {bench} at {corner} in {', '.join(map(str, runs))}")
+
+
 def tuning_curves(runs, out):
     plt.figure(figsize=(5, 3.4), dpi=100)
     for corner in CORNERS:
-        found = figures(runs / "model" / corner / "command.log")
+        found = figures(find(runs, "model", corner) / "command.log")
         delays = [found[f"line_delay_code{code}_ps"] for code in CODES]
         plt.plot(CODES, delays, "o-", label=corner)
     plt.xlabel("DAC code")
@@ -41,7 +49,7 @@ def tuning_curves(runs, out):
 
 
 def lock_transient(runs, out):
-    table = runs / "loop" / "tt_0p70v_25c" / "closed" / "trajectory.csv"
+    table = find(runs, "loop", "tt_0p70v_25c") / "closed" / "trajectory.csv"
     if not table.is_file():
         sys.exit(f"error: {table} is missing; run the loop bench at tt first")
     data = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
@@ -63,9 +71,9 @@ def lock_transient(runs, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", default=str(ROOT / "build" / "signoff" / "vastdeskew" / "spec"),
-                        help="folder of bench runs, one folder per bench and corner")
-    runs = Path(parser.parse_args().runs)
+    parser.add_argument("--runs", nargs="+", default=[str(ROOT / "build" / "signoff" / "vastdeskew" / "spec")],
+                        help="folders of bench runs, each holding BENCH/CORNER folders")
+    runs = [Path(tree) for tree in parser.parse_args().runs]
     tuning_curves(runs, ROOT / "doc" / "tuning_curves.png")
     lock_transient(runs, ROOT / "doc" / "lock_transient.png")
 

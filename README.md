@@ -20,7 +20,21 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run | Source |
+|---|---|---|---|---|---|
+| Lock on transistors from a preset with 60 ps error, 3.2 GHz | locks | lock asserted 24 updates after reset and held to the end of a 45 ns run, code span 1; the bench's run is 55 ns, so it judges 12 held updates | tt | `loop` bench, closed-loop run of the tt lock point found by the open-loop sweep | schematic |
+| Static phase error, input clock source to dll_clk | 8 ps | 1.9 ps | tt | same run, last 9 updates | schematic |
+| Deterministic jitter | 10 ps pp | 2.6 ps pp | tt | same run, last 9 updates | schematic |
+| Power in lock, analog part | 3 mW in all | 2.50 mW | tt | same run, last 9 updates | schematic |
+| Power of the controller, routed | in the 3 mW | 472 uW at an input activity of 0.1 | typical library | `flow` bench, OpenSTA on the routed netlist | extracted layout of the logic |
+| Line range | 460 ps at ff | 707 ps at ss; no figure at ff, where no operating point is found | ss | `model` bench | schematic |
+| Code step | 6 ps at ss | 2.5 ps from the nominal fit, no mismatch seeds yet | ss | `model` bench | schematic |
+| Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | ss | `model` bench | schematic |
+| Controller reset, unknown outputs | 0 | 0 | none | `logic` bench (Icarus) | RTL |
+| Controller setup and hold slack, slow and fast, 5% derate | 0 ns or more | 0.095 ns and 0.024 ns | slow and fast libraries | `flow` bench | extracted layout of the logic |
+| Routing violations | 0 | 0 | none | `flow` bench | extracted layout of the logic |
+
+The tt figures come from one run of the closed loop at the lock point and preset that an earlier sweep of the same netlist gave (code 355 and 289). The sign-off run measures the lock point again and presets 60 ps from it. Every other row of the specification is open and listed in `signoff/pending`.
 
 ## Getting started
 
@@ -56,4 +70,14 @@ make test
 
 The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top with the clock stopped, and every transient starts from it. The `model` mode sweeps the DAC code open loop through the whole analog top at 3.2 GHz and 2.4 GHz and reports the line's delay against code, its range and the clock's swing at the line output. The `loop` mode repeats the sweep, picks the lock point that the start-up search would find and a preset code 60 ps from it, and runs the whole loop on transistors with the controller in Icarus Verilog through ngspice's d_cosim. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the replica's splitter, input network and receiver are all inside the figure.
 
-CPU_TABLE
+## CPU time
+
+One ngspice run of the whole analog top takes about 30 CPU seconds per simulated nanosecond on this machine while other runs share it (measured on the tt open-loop runs, operating point included). The loop bench estimates the closed loop's CPU time from its own open-loop runs before it starts it, and runs the whole loop only where the estimate is under 30 minutes.
+
+| Corner | Form | CPU time | Run |
+|---|---|---|---|
+| tt | whole loop on transistors | about 21 minutes for 45 ns, plus about 9 minutes of operating point and open-loop sweep | closed-loop run at the tt lock point |
+| ss | whole loop on transistors where its estimate is under 30 minutes | not run yet | |
+| ff | none: no DC operating point of the whole top is found | | `model` bench at ff |
+
+The two-run form (a behavioural settling run and a short transistor run) is not built yet.
