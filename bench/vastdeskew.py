@@ -29,6 +29,7 @@ HOLD_UPDATES = 12
 NODESETS = []
 OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
+TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32)
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
 
 
@@ -110,7 +111,9 @@ def fixed_controls(code):
 
 
 def probes():
-    return ["let src = v(src_t) - v(src_c)",
+    taps = [f"let tap{cell} = v(xtop.xline.p{cell}) - v(xtop.xline.n{cell})" for cell in TAPS[1:-1]]
+    return [*taps,
+            "let src = v(src_t) - v(src_c)",
             "let rx = v(xtop.rxp) - v(xtop.rxn)",
             "let line = v(xtop.linep) - v(xtop.linen)",
             "let ref = v(xtop.ref)",
@@ -160,8 +163,36 @@ def sweep_deck(corner, code, period, cycles, folder):
     lines += input_clock(period) + top_instance() + fixed_controls(code)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
-              f"wrdata wave.txt {' '.join(SIGNALS)} supply", *ngspice.reached_line(), ".endc", ".end"]
+              f"wrdata wave.txt {' '.join(SIGNALS)} supply {' '.join(tap_names())}", *ngspice.reached_line(), ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
+
+
+def tap_names():
+    return [f"tap{cell}" for cell in TAPS[1:-1]]
+
+
+def segment_delay(start_edges, end_edges, period, what):
+    """Delay of a segment shorter than half a period: each start edge to the first end edge after it."""
+    following = np.searchsorted(end_edges, start_edges)
+    kept = following < len(end_edges)
+    if kept.sum() < 3:
+        raise MeasureError(f"{what}: too few edges")
+    delays = (end_edges[following[kept]] - start_edges[kept])[-3:]
+    if np.ptp(delays) > 0.02 * period or np.max(delays) > period / 2:
+        raise MeasureError(f"{what}: segment delays {np.round(delays * 1e12, 1)} ps are unsteady or over half a period")
+    return float(np.mean(delays))
+
+
+def line_by_segments(wave, period):
+    """Line delay as the sum of its four-cell segments, which a pulse lost at the start can't shift by a period."""
+    time = wave["time"]
+    nodes = ["rx", *tap_names(), "line"]
+    edges = [measure.crossings(time, wave[name], 0.0, "rise") for name in nodes]
+    total = 0.0
+    for index in range(len(nodes) - 1):
+        late = edges[index + 1][edges[index + 1] < time[-1] - period]
+        total += segment_delay(edges[index], late, period, f"line from {nodes[index]} to {nodes[index + 1]}")
+    return total
 
 
 def paired_delay(start_edges, end_edges, period, what):
@@ -180,12 +211,13 @@ def swing(time, value, start):
     return float(kept.max() - kept.min())
 
 
-def open_loop(corner, code, period, cycles, folder):
+def open_loop(corner, code, period, cycles, folder, segments=False):
     text, stop = sweep_deck(corner, code, period, cycles, Path(folder))
     name = f"open_{code}_{round(1e-6 / period)}mhz"
     _, cpu = ngspice.run(text, folder, name, stop_time=stop)
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", [*SIGNALS, "supply"])
-    return analyse_open_loop(wave, period, corner.vdd, stop) | {"cpu": cpu, "stop": stop}
+    wave = measure.read_wrdata(Path(folder) / "wave.txt", [*SIGNALS, "supply", *tap_names()])
+    found = analyse_open_loop(wave, period, corner.vdd, stop) | {"cpu": cpu, "stop": stop}
+    return found | ({"line_segments": line_by_segments(wave, period)} if segments else {})
 
 
 def analyse_open_loop(wave, period, vdd, stop):
@@ -199,10 +231,10 @@ def analyse_open_loop(wave, period, vdd, stop):
             "power": measure.average_power(time, wave["supply"], vdd, stop - 4 * period, stop)}
 
 
-def sweep(corner, codes, period, cycles, tag):
+def sweep(corner, codes, period, cycles, tag, segments=False):
     """Open-loop figures at each code, each in a run folder of its own."""
     def one(code):
-        return code, open_loop(corner, code, period, cycles, corner.folder / f"{tag}_{code}")
+        return code, open_loop(corner, code, period, cycles, corner.folder / f"{tag}_{code}", segments)
     with ThreadPoolExecutor(WORKERS) as pool:
         return dict(pool.map(one, codes))
 
@@ -248,13 +280,13 @@ def model(corner):
     figures = {}
     NODESETS.append(operating_point(corner))
     folder = corner.folder
-    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
+    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32", segments=True)
     for code in SWEEP_CODES:
-        figures[f"line_delay_code{code}_ps"] = results[code]["line"] * 1e12
+        figures[f"line_delay_code{code}_ps"] = results[code]["line_segments"] * 1e12
         figures[f"loop_delay_code{code}_ps"] = results[code]["loop"] * 1e12
-    figures["line_range_ps"] = (results[0]["line"] - results[1023]["line"]) * 1e12
+    figures["line_range_ps"] = (results[0]["line_segments"] - results[1023]["line_segments"]) * 1e12
     inverse = [1 / (1024 + code) for code in SWEEP_CODES]
-    fit = np.polyfit(inverse, [results[code]["line"] for code in SWEEP_CODES], 2)
+    fit = np.polyfit(inverse, [results[code]["line_segments"] for code in SWEEP_CODES], 2)
     steps = [abs(np.polyval(fit, 1 / (1024 + code)) - np.polyval(fit, 1 / (1025 + code))) for code in range(1023)]
     figures["code_step_nominal_max_ps"] = max(steps) * 1e12
     slow = sweep(corner, (0, 1023), PERIOD_24, cycles_for(corner, PERIOD_24), "sweep24")

@@ -50,3 +50,6 @@ DAC reference
 
 DAC wake-up
    The series enable devices let the source drains fall to 0 V in standby, and on wake 0.65 pF of drain-to-gate capacitance lifts the source gate line by 25 mV, which recovers over about 10 ns. The current is 66% high three updates after wake. Steering every unit to the dump in standby settles within 1% in 0.15 ns at 28 uW of standby power. That change is not made yet, and standby is open.
+
+Lost first pulse
+   At code 0 the line can swallow the first pulse after a long static state, so delays paired by edge count from the start of a run read one period long (1407 ps in place of 1094 ps at tt). The model bench now probes every fourth cell and sums the segment delays, each shorter than half a period, so a lost pulse can't shift them.

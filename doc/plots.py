@@ -25,19 +25,26 @@ def figures(log):
 
 
 def find(runs, bench, corner):
-    """The run folder of a bench at a corner, in any of the run trees given."""
+    """The run folder of a bench at a corner, in any of the run trees given, or None."""
     for tree in runs:
-        if (tree / bench / corner).is_dir():
+        if (tree / bench / corner / "command.log").is_file():
             return tree / bench / corner
-    sys.exit(f"error: no run of {bench} at {corner} in {', '.join(map(str, runs))}")
+    return None
 
 
 def tuning_curves(runs, out):
     plt.figure(figsize=(5, 3.4), dpi=100)
+    drawn = 0
     for corner in CORNERS:
-        found = figures(find(runs, "model", corner) / "command.log")
-        delays = [found[f"line_delay_code{code}_ps"] for code in CODES]
-        plt.plot(CODES, delays, "o-", label=corner)
+        folder = find(runs, "model", corner)
+        found = figures(folder / "command.log") if folder else {}
+        if not all(f"line_delay_code{code}_ps" in found for code in CODES):
+            print(f"no delay figures at {corner}; that curve is left out")
+            continue
+        plt.plot(CODES, [found[f"line_delay_code{code}_ps"] for code in CODES], "o-", label=corner)
+        drawn += 1
+    if not drawn:
+        sys.exit("error: no corner has delay figures")
     plt.xlabel("DAC code")
     plt.ylabel("line delay (ps)")
     plt.title("Delay line against code, schematic")
@@ -49,8 +56,9 @@ def tuning_curves(runs, out):
 
 
 def lock_transient(runs, out):
-    table = find(runs, "loop", "tt_0p70v_25c") / "closed" / "trajectory.csv"
-    if not table.is_file():
+    folder = find(runs, "loop", "tt_0p70v_25c")
+    table = folder / "closed" / "trajectory.csv" if folder else None
+    if not table or not table.is_file():
         sys.exit(f"error: {table} is missing; run the loop bench at tt first")
     data = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
     time, code, lock = data[:, 0] * 1e9, data[:, 1], data[:, 2]

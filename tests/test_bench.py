@@ -113,3 +113,32 @@ def test_loop_without_lock_at_the_end_is_not_locked():
 def test_loop_that_never_took_the_preset_fails():
     with pytest.raises(MeasureError):
         vastdeskew.analyse_loop(loop_wave(4e-12), 0.7, 2e-9, 555)
+
+
+# Line delay by segments
+
+def test_line_by_segments_ignores_a_pulse_lost_at_the_start():
+    time = np.arange(0, 16 * PERIOD, 0.5e-12)
+    wave = {"time": time, "rx": square(time, 0.2e-9, PERIOD, 0.6) - 0.3}
+    names = [*vastdeskew.tap_names(), "line"]
+    for index, name in enumerate(names):
+        delay = 0.2e-9 + (index + 1) * 100e-12
+        value = square(time, delay, PERIOD, 0.6) - 0.3
+        # Lose the first pulse at the line's end, as a line starting from rest can
+        value[time < delay + PERIOD / 2] = -0.3
+        wave[name] = value
+    assert vastdeskew.line_by_segments(wave, PERIOD) == pytest.approx(len(names) * 100e-12, abs=0.2e-12)
+    start = measure_rises(wave, "rx")
+    end = measure_rises(wave, "line")
+    assert vastdeskew.paired_delay(start, end, PERIOD, "line") == pytest.approx(len(names) * 100e-12 + PERIOD, abs=0.2e-12)
+
+
+def test_segment_longer_than_half_a_period_fails():
+    start = np.arange(10) * PERIOD
+    with pytest.raises(MeasureError):
+        vastdeskew.segment_delay(start, start + 0.6 * PERIOD, PERIOD, "segment")
+
+
+def measure_rises(wave, name):
+    from measure import crossings
+    return crossings(wave["time"], wave[name], 0.0, "rise")

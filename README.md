@@ -22,19 +22,20 @@ Every figure below names the run that made it and whether it comes from the sche
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors from a preset with 60 ps error, 3.2 GHz | locks | lock asserted 24 updates after reset and held to the end of a 45 ns run, code span 1; the bench's run is 55 ns, so it judges 12 held updates | tt | `loop` bench, closed-loop run of the tt lock point found by the open-loop sweep | schematic |
-| Static phase error, input clock source to dll_clk | 8 ps | 1.9 ps | tt | same run, last 9 updates | schematic |
-| Deterministic jitter | 10 ps pp | 2.6 ps pp | tt | same run, last 9 updates | schematic |
-| Power in lock, analog part | 3 mW in all | 2.50 mW | tt | same run, last 9 updates | schematic |
-| Power of the controller, routed | in the 3 mW | 472 uW at an input activity of 0.1 | typical library | `flow` bench, OpenSTA on the routed netlist | extracted layout of the logic |
-| Line range | 460 ps at ff | 707 ps at ss; no figure at ff, where no operating point is found | ss | `model` bench | schematic |
-| Code step | 6 ps at ss | 2.5 ps from the nominal fit, no mismatch seeds yet | ss | `model` bench | schematic |
-| Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | ss | `model` bench | schematic |
-| Controller reset, unknown outputs | 0 | 0 | none | `logic` bench (Icarus) | RTL |
-| Controller setup and hold slack, slow and fast, 5% derate | 0 ns or more | 0.095 ns and 0.024 ns | slow and fast libraries | `flow` bench | extracted layout of the logic |
-| Routing violations | 0 | 0 | none | `flow` bench | extracted layout of the logic |
+| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz | locks | locked: lock asserted 34 updates after reset and held for the last 12 updates, code span 1, final code 336 | tt | `loop` bench in the sign-off run of `.ci/run` | schematic |
+| Same, slow corner | locks | locked: final code 300, code span 1 | ss | same | schematic |
+| Static phase error, input clock source to dll_clk | 8 ps | 1.8 ps (tt), 2.6 ps (ss) | tt, ss | same, last 12 updates | schematic |
+| Deterministic jitter | 10 ps pp | 2.6 ps pp (tt), 0.8 ps pp (ss) | tt, ss | same, last 12 updates | schematic |
+| Power in lock, analog part | 3 mW in all | 2.50 mW (tt) | tt | same, last 12 updates | schematic |
+| Power of the controller, routed | in the 3 mW | 472 uW at an input activity of 0.1 | typical library | `flow` bench | the controller's routed layout |
+| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | 0.095 ns and 0.024 ns | slow, fast | `flow` bench | the controller's routed layout |
+| Routing violations | 0 | 0 | none | `flow` bench | the controller's routed layout |
+| Controller outputs unknown after reset | 0 | 0 | none | `logic` bench (Icarus) | RTL |
+| Line range | 460 ps at ff | no figure: no DC operating point of the whole top is found at ff | ff | `model` bench | schematic |
+| Code step | 6 ps at ss | no fixed-seed figure yet | ss | `model` bench | schematic |
+| Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | tt, ss | `model` bench | schematic |
 
-The tt figures come from one run of the closed loop at the lock point and preset that an earlier sweep of the same netlist gave (code 355 and 289). The sign-off run measures the lock point again and presets 60 ps from it. Every other row of the specification is open and listed in `signoff/pending`.
+The lock point and preset are found by the loop bench itself: an open-loop sweep over four codes, then two more open-loop runs near the fitted lock point and preset. At tt the open-loop error 59 codes above the preset was 26.8 ps with 0.565 ps a code, which places the preset 60 ps from the lock point. The closed-loop figure `initial_phase_error_ps` is taken 1.5 to 2.5 ns after the preset is loaded, while the warm start is already moving the code, so it is only a guide. The line's delay figures of the sign-off run at code 0 pair edges by count from the start of the run, and the line can lose its first pulse at code 0, so they may read one period long; the model bench now sums the delays of four-cell segments instead. Every other row of the specification is open and listed in `signoff/pending`.
 
 ## Getting started
 
@@ -72,12 +73,12 @@ The bench script is run by `signoff` at each corner of the specification with th
 
 ## CPU time
 
-One ngspice run of the whole analog top takes about 30 CPU seconds per simulated nanosecond on this machine while other runs share it (measured on the tt open-loop runs, operating point included). The loop bench estimates the closed loop's CPU time from its own open-loop runs before it starts it, and runs the whole loop only where the estimate is under 30 minutes.
+One ngspice run of the whole analog top takes 26 to 28 CPU seconds per simulated nanosecond on this machine while other runs share it (measured on the open-loop runs, operating point included). The loop bench estimates the closed loop's CPU time from its own open-loop runs before it starts it, and runs the whole loop only where the estimate is under 30 minutes.
 
 | Corner | Form | CPU time | Run |
 |---|---|---|---|
-| tt | whole loop on transistors | about 21 minutes for 45 ns, plus about 9 minutes of operating point and open-loop sweep | closed-loop run at the tt lock point |
-| ss | whole loop on transistors where its estimate is under 30 minutes | not run yet | |
-| ff | none: no DC operating point of the whole top is found | | `model` bench at ff |
+| tt | whole loop on transistors | 27 CPU minutes for 61 ns (estimate 28.2), plus about 10 minutes of operating point and open-loop runs | `loop` bench in the sign-off run of `.ci/run` |
+| ss | whole loop on transistors | 25 CPU minutes for 64 ns (estimate 27.4) | same |
+| ff | none: no DC operating point of the whole top is found at codes 0, 1023 or 512 | | same |
 
 The two-run form (a behavioural settling run and a short transistor run) is not built yet.
