@@ -45,8 +45,8 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - DR7
      - The transistor loop can't settle 60 ps in 100 ns at one code per update, and a run takes 50 to 100 minutes.
      - serious
-     - The warm start steps two codes per decision. The loop bench measures its CPU time and prints it.
-     - The loop bench prints its CPU seconds per corner.
+     - A preset's warm start steps eight codes per decision to the first reversal, then takes the midpoint and one-code steps, and relock steps two. The loop bench estimates its CPU time from its open-loop runs and prints it.
+     - The loop bench prints its CPU seconds per corner. The tt and ss loops ran whole in 27 and 25 CPU minutes.
    * - DR8
      - Unequal loads on d2s_ref and d2s_fb, on clk_rx and clk_rx_r, and a true and complement pair from two converters give 2 to 4 ps each.
      - moderate

@@ -35,6 +35,8 @@ Every figure below names the run that made it and whether it comes from the sche
 | Code step | 6 ps at ss | no fixed-seed figure yet | ss | `model` bench | schematic |
 | Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | tt, ss | `model` bench | schematic |
 
+`doc/lock_transient.png` shows the code and the lock flag of that tt run (drawn by `doc/plots.py`).
+
 The lock point and preset are found by the loop bench itself: an open-loop sweep over four codes, then two more open-loop runs near the fitted lock point and preset. At tt the open-loop error 59 codes above the preset was 26.8 ps with 0.565 ps a code, which places the preset 60 ps from the lock point. The closed-loop figure `initial_phase_error_ps` is taken 1.5 to 2.5 ns after the preset is loaded, while the warm start is already moving the code, so it is only a guide. The line's delay figures of the sign-off run at code 0 pair edges by count from the start of the run, and the line can lose its first pulse at code 0, so they may read one period long; the model bench now sums the delays of four-cell segments instead. Every other row of the specification is open and listed in `signoff/pending`.
 
 ## Getting started
