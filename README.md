@@ -31,8 +31,8 @@ Every figure below names the run that made it and whether it comes from the sche
 | Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | 0.095 ns and 0.024 ns | slow, fast | `flow` bench | the controller's routed layout |
 | Routing violations | 0 | 0 | none | `flow` bench | the controller's routed layout |
 | Controller outputs unknown after reset | 0 | 0 | none | `logic` bench (Icarus) | RTL |
-| Line range | 460 ps at ff | no figure: no DC operating point of the whole top is found at ff | ff | `model` bench | schematic |
-| Code step | 6 ps at ss | no fixed-seed figure yet | ss | `model` bench | schematic |
+| Line range | 460 ps at ff | no figure at ff, where no DC operating point of the whole top is found; 495 ps at tt (1094 ps at code 0, 599 ps at code 1023, by four-cell segments) | ff; tt | `model` bench, `signoff sim` at tt in a fresh clone of the final commit | schematic |
+| Code step | 6 ps at ss | no fixed-seed figure yet; 0.92 ps at tt from the nominal fit over four codes | ss; tt | `model` bench, same run | schematic |
 | Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | tt, ss | `model` bench | schematic |
 
 `doc/lock_transient.png` shows the code and the lock flag of that tt run (drawn by `doc/plots.py`).
