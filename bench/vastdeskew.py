@@ -26,7 +26,7 @@ SETTLE_UPDATES = 20
 MAX_CPU_MINUTES = 30
 WORKERS = 2
 HOLD_UPDATES = 12
-NODESETS = []
+INITIAL = []
 OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
 TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32)
@@ -86,7 +86,7 @@ def head(corner, title, folder):
             "vdd vdd 0 {vdd}",
             # Give the dynamic nodes of the flops a path to ground, without which no DC solution is found
             ".option rshunt=1e9 itl1=500",
-            *(f'.include "{path}"' for path in NODESETS)]
+            *(f'.include "{path}"' for path in INITIAL)]
 
 
 def input_clock(period, start=CLOCK_START):
@@ -264,13 +264,11 @@ def lock_point(results, period):
         below = np.nonzero(curve <= periods * period)[0]
         if len(below) and below[0] <= 1007 and curve[0] >= periods * period:
             lock = int(below[0])
-            step = abs(delay_at(lock) - delay_at(lock - 1)) if lock > 0 else abs(delay_at(1) - delay_at(0))
             preset_candidates = np.nonzero(curve >= periods * period + PHASE_STEP_PS * 1e-12)[0]
             if not len(preset_candidates):
                 raise MeasureError(f"no code gives {PHASE_STEP_PS} ps of phase error below the lock point {lock}")
             preset = int(preset_candidates[-1])
-            return {"lock_code": lock, "periods": periods, "preset_code": preset, "step_ps": step * 1e12,
-                    "delay_at": delay_at}
+            return {"lock_code": lock, "periods": periods, "preset_code": preset, "delay_at": delay_at}
     raise MeasureError("the replica loop's delay meets no whole number of periods within the code range")
 
 
@@ -278,7 +276,7 @@ def lock_point(results, period):
 
 def model(corner):
     figures = {}
-    NODESETS.append(operating_point(corner))
+    INITIAL.append(operating_point(corner))
     folder = corner.folder
     results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32", segments=True)
     for code in SWEEP_CODES:
@@ -420,7 +418,7 @@ def analyse_loop(wave, vdd, reset_at, preset):
 
 def loop(corner):
     figures = {}
-    NODESETS.append(operating_point(corner))
+    INITIAL.append(operating_point(corner))
     results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
     point = lock_point(results, PERIOD_32)
     print(f"lock point near code {point['lock_code']} at {point['periods']} periods; preset near {point['preset_code']}", flush=True)

@@ -142,3 +142,41 @@ def test_segment_longer_than_half_a_period_fails():
 def measure_rises(wave, name):
     from measure import crossings
     return crossings(wave["time"], wave[name], 0.0, "rise")
+
+
+# Saved operating point
+
+RAWFILE = """Title: op
+No. Variables: 3
+No. Points: 1
+Variables:
+\t0\tv(xtop.vbn)\tvoltage
+\t1\tv(xtop.vbp)\tvoltage
+\t2\tvdd#branch\tcurrent
+Values:
+ 0\t3.47e-01
+\t4.27e-01
+\t-1.5e-03
+"""
+
+
+def test_last_values_reads_node_voltages_only(tmp_path):
+    from ngspice import last_values
+    path = tmp_path / "state.raw"
+    path.write_text(RAWFILE)
+    assert last_values(path) == {"xtop.vbn": 0.347, "xtop.vbp": 0.427}
+
+
+@pytest.mark.parametrize("text", ["", RAWFILE.replace("\t-1.5e-03\n", ""), RAWFILE.replace("Values:", "Numbers:")])
+def test_last_values_of_a_garbled_rawfile_fails(tmp_path, text):
+    from ngspice import SimulationError, last_values
+    path = tmp_path / "state.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        last_values(path)
+
+
+def test_last_values_of_a_missing_rawfile_fails(tmp_path):
+    from ngspice import SimulationError, last_values
+    with pytest.raises(SimulationError):
+        last_values(tmp_path / "none.raw")
