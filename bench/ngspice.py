@@ -37,8 +37,11 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
-def run(deck_text, folder, name, stop_time=None):
-    """Write and run one deck; return its log and the CPU seconds it took."""
+def run(deck_text, folder, name, stop_time=None, planned=False):
+    """Write and run one deck; return its log and the CPU seconds it took.
+
+    A deck that sets its own end prints it as 'planned', and is then held to that instead of stop_time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -57,6 +60,11 @@ def run(deck_text, folder, name, stop_time=None):
         raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {log}")
     if found := ERRORS.search(text):
         raise SimulationError(f"ngspice printed '{found.group(0).strip()}' on {deck}; see {log}")
+    if planned:
+        ends = re.findall(r"^planned\s*=\s*(\S+)", text, re.M)
+        if not ends:
+            raise SimulationError(f"{deck} did not print where it planned to stop; see {log}")
+        stop_time = float(ends[-1])
     if stop_time is not None:
         reached = re.findall(r"^reached\s*=\s*(\S+)", text, re.M)
         if not reached:

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+import dac_steps
+import logic_power
 import measure
 import ngspice
 from measure import MeasureError
@@ -23,6 +25,7 @@ SWEEP_CODES = (0, 341, 682, 1023)
 PHASE_STEP_PS = 60
 PRESET_STEP = 8
 SETTLE_UPDATES = 20
+SPARE_UPDATES = 16
 MAX_CPU_MINUTES = 30
 WORKERS = 2
 HOLD_UPDATES = 12
@@ -31,6 +34,7 @@ OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
 TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32)
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
+LOGIC_NODES = ("v(upd_clk)", "v(lock)", "v(late)")
 
 
 def bits_of(code):
@@ -287,6 +291,10 @@ def model(corner):
     fit = np.polyfit(inverse, [results[code]["line_segments"] for code in SWEEP_CODES], 2)
     steps = [abs(np.polyval(fit, 1 / (1024 + code)) - np.polyval(fit, 1 / (1025 + code))) for code in range(1023)]
     figures["code_step_nominal_max_ps"] = max(steps) * 1e12
+
+    # Step the mismatched DACs through the line's fit, at the slow corner alone where the step is largest
+    if corner.process == "ss":
+        figures |= dac_steps.code_steps(corner, folder / "dac_steps", lambda code: float(np.polyval(fit, 1 / (1024 + code))))
     slow = sweep(corner, (0, 1023), PERIOD_24, cycles_for(corner, PERIOD_24), "sweep24")
     dead = 0
     for period, table in ((PERIOD_32, results), (PERIOD_24, slow)):
@@ -351,7 +359,7 @@ endmodule
 """
 
 
-def loop_deck(corner, program, stop, reset_at, folder):
+def loop_deck(corner, program, cap, hold, reset_at, folder):
     names = list(reversed(bit_names()))
     lines = head(corner, "vastdeskew closed loop at 3.2 GHz", folder)
     lines += input_clock(PERIOD_32) + top_instance()
@@ -365,9 +373,24 @@ def loop_deck(corner, program, stop, reset_at, folder):
               f"abridge_out [{' '.join('d_' + name for name in names)} d_lock d_en] [{' '.join(names)} lock en_dac] to_analog",
               ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
               "ven_line en_line en_dac 0", "ven_conv en_conv en_dac 0", "ven_out en_out en_dac 0"]
+    # Time how long lock has held, to stop the run once it has held for the hold window
+    # The timer charges 1 pF at 1 uA while lock is high and empties within about 1 ns when it falls.
+    # ngspice can't resume a paused run of this deck (its first step fails), so the run stops once, at the timer.
+    threshold = 1e6 * hold
+    lines += [f"bheld 0 held i = v(lock) > {corner.vdd / 2:.4g} ? 1u : -1m*v(held)", "cheld held 0 1p"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran 1p {stop:.6g} 0 2p", *probes(), "let supply = i(vdd)",
-              f"wrdata wave.txt {' '.join(SIGNALS)} supply v(upd_clk) v(lock) {' '.join('v(' + n + ')' for n in bit_names())}",
+              f"stop when v(held) > {threshold:.6g}",
+              f"tran 1p {cap:.6g} 0 2p",
+              "let first = time[length(time) - 1]",
+              "let timer = v(held)",
+              "let held_for = timer[length(timer) - 1]",
+              f"let planned = {cap:.6g}",
+              f"if held_for > {0.999 * threshold:.6g}",
+              "  let planned = first",
+              "end",
+              "echo planned = $&planned",
+              *probes(), "let supply = i(vdd)",
+              f"wrdata wave.txt {' '.join(SIGNALS)} supply {' '.join(LOGIC_NODES)} {' '.join('v(' + n + ')' for n in bit_names())}",
               *ngspice.reached_line(), "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -383,6 +406,7 @@ def analyse_loop(wave, vdd, reset_at, preset):
     ones = bits > vdd / 2
     codes = ones[:6].T @ (2 ** np.arange(6)) + 64 * ones[6:].sum(axis=0)
     lock = np.interp(updates, time, wave["v(lock)"]) > vdd / 2
+    late = np.interp(updates, time, wave["v(late)"]) > vdd / 2
     held = int(np.argmax(~lock[::-1])) if not lock.all() else len(lock)
     window = (updates[-HOLD_UPDATES], time[-1])
     src = measure.crossings(time, wave["src"], 0.0, "rise")
@@ -413,6 +437,7 @@ def analyse_loop(wave, vdd, reset_at, preset):
         "det_jitter_pp_ps": measure.peak_to_peak(out_error[in_window]) * 1e12,
         "arbiter_phase_error_ps": float(np.mean(fb_error[fb_window])) * 1e12,
         "power_lock_analog_mw": measure.average_power(time, wave["supply"], vdd, *window) * 1e3,
+        "late_toggles_per_update": float(np.mean(late[-HOLD_UPDATES:][1:] != late[-HOLD_UPDATES:][:-1])),
     }, np.column_stack([updates, codes, lock])
 
 
@@ -443,25 +468,32 @@ def loop(corner):
     folder = corner.folder / "closed"
     folder.mkdir(parents=True, exist_ok=True)
     program = controller(folder, point["preset_code"])
-    reset_at = CLOCK_START + 3.5e-9
+    reset_at = CLOCK_START + 0.5e-9
+    update = 4 * PERIOD_32
     distance = abs(point["lock_code"] - point["preset_code"])
     updates = int(math.ceil(distance / PRESET_STEP)) + SETTLE_UPDATES + HOLD_UPDATES
-    stop = reset_at + updates * 4 * PERIOD_32
+    cap = reset_at + (updates + SPARE_UPDATES) * update
     rate = max(result["cpu"] / result["stop"] for result in results.values())
-    estimate = rate * stop / 60
+    estimate = rate * (reset_at + updates * update) / 60
     figures |= {"cpu_rate_s_per_ns": rate * 1e-9, "cpu_estimate_min": estimate}
-    print(f"closed loop: {updates} updates, {stop * 1e9:.1f} ns, about {estimate:.1f} CPU minutes", flush=True)
+    print(f"closed loop: about {updates} updates and {estimate:.1f} CPU minutes, "
+          f"at most {updates + SPARE_UPDATES} updates ({cap * 1e9:.1f} ns)", flush=True)
+    # Run the whole loop even past the estimate, since the two-run form that would serve there is not built
     if estimate > MAX_CPU_MINUTES:
-        print(f"the whole transistor loop would take {estimate:.0f} CPU minutes, over {MAX_CPU_MINUTES}; "
-              "the two-run form is needed at this corner and is not built, so no loop figure is given", flush=True)
-        return figures
+        print(f"the whole transistor loop would take {estimate:.0f} CPU minutes, over {MAX_CPU_MINUTES}, where the "
+              "two-run form could serve; that form is not built, so the whole loop runs", flush=True)
 
     # Run the whole loop
-    _, cpu = ngspice.run(loop_deck(corner, program, stop, reset_at, folder), folder, "loop", stop_time=stop)
-    wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", "v(upd_clk)", "v(lock)", *(f"v({n})" for n in bit_names())])
+    hold = (HOLD_UPDATES + 1) * update
+    _, cpu = ngspice.run(loop_deck(corner, program, cap, hold, reset_at, folder), folder, "loop", planned=True)
+    wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", *LOGIC_NODES, *(f"v({n})" for n in bit_names())])
     found, trajectory = analyse_loop(wave, corner.vdd, reset_at, point["preset_code"])
     np.savetxt(folder / "trajectory.csv", trajectory, delimiter=",", header="time,code,lock", comments="")
     figures |= found | {"loop_cpu_s": cpu, "form_full": 1}
+
+    # Add the controller's power at the activity of late in lock, with the register bus still
+    logic = logic_power.logic_power_uw(corner.name, corner.folder / "logic_power", {"late": found["late_toggles_per_update"]})
+    figures |= {"power_lock_logic_uw": logic, "power_lock_mw": found["power_lock_analog_mw"] + logic * 1e-3}
     return figures
 
 
@@ -478,7 +510,7 @@ def main():
         corner = Corner()
         print(f"{mode} bench at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
         figures = {"model": model, "loop": loop}[mode](corner)
-    except (SimulationError, MeasureError, subprocess.CalledProcessError) as error:
+    except (SimulationError, MeasureError, logic_power.LogicPowerError, subprocess.CalledProcessError) as error:
         print(f"error: {error}", flush=True)
         return 1
     for name, value in figures.items():

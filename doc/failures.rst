@@ -53,3 +53,6 @@ DAC wake-up
 
 Lost first pulse
    At code 0 the line can swallow the first pulse after a long static state, so delays paired by edge count from the start of a run read one period long (1407 ps in place of 1094 ps at tt). The model bench now probes every fourth cell and sums the segment delays, each shorter than half a period, so a lost pulse can't shift them.
+
+Loop form chosen under load
+   The loop bench first chose its form from the CPU time of its own open-loop runs, with the whole loop only under 30 minutes. The typical corner's estimate was 28.2 minutes in one sign-off run. In the next, the bench printed its estimate and no closed-loop figure, which that code did only past 30 minutes, so lock at tt had no figure. The estimate is CPU time, which grows when other runs share the cores. Every corner now runs the whole loop and prints the estimate beside it, since the two-run form that could serve past 30 minutes is not built, and the closed loop stops at lock plus the hold window in place of a fixed length.

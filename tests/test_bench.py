@@ -77,7 +77,7 @@ def square(time, delay, period, high, duty=0.5, edge=20e-12):
     return high * (np.clip(phase / edge, 0, 1) - np.clip((phase - duty * period) / edge, 0, 1))
 
 
-def loop_wave(output_offset, final_code=300, held_from=40e-9, stop=80e-9, vdd=0.7):
+def loop_wave(output_offset, final_code=300, held_from=40e-9, stop=80e-9, vdd=0.7, late_updates=2):
     time = np.arange(0, stop, 0.5e-12)
     source = square(time, 0.2e-9, PERIOD, 0.6) - 0.3
     wave = {"time": time, "src": source, "dll_clk": square(time, 0.2e-9 + output_offset, PERIOD, vdd),
@@ -88,6 +88,7 @@ def loop_wave(output_offset, final_code=300, held_from=40e-9, stop=80e-9, vdd=0.
         value = (code >> bit) & 1 if bit < 6 else (code >> 6) > bit - 6
         wave[f"v({name})"] = np.where(value, vdd, 0.0)
     wave["v(lock)"] = np.where(time > held_from, vdd, 0.0)
+    wave["v(late)"] = square(time, PERIOD, late_updates * 4 * PERIOD, vdd) if late_updates else np.zeros_like(time)
     return wave
 
 
@@ -101,6 +102,12 @@ def test_loop_figures_keep_the_sign_of_the_output_error(offset):
     assert found["final_code"] == 300
     assert found["power_lock_analog_mw"] == pytest.approx(1.4, rel=1e-3)
     assert set(trajectory[:, 1]) == {1023, 200, 300}
+
+
+@pytest.mark.parametrize("late_updates, toggles", [(2, 1.0), (4, 0.5), (0, 0.0)])
+def test_loop_counts_the_toggles_of_late_in_lock(late_updates, toggles):
+    found, _ = vastdeskew.analyse_loop(loop_wave(4e-12, late_updates=late_updates), 0.7, 2e-9, 200)
+    assert found["late_toggles_per_update"] == pytest.approx(toggles, abs=0.1)
 
 
 def test_loop_without_lock_at_the_end_is_not_locked():
@@ -180,3 +187,50 @@ def test_last_values_of_a_missing_rawfile_fails(tmp_path):
     from ngspice import SimulationError, last_values
     with pytest.raises(SimulationError):
         last_values(tmp_path / "none.raw")
+
+
+# Runs that set their own end
+
+STOP_AT_CROSSING = """* stop at a crossing, then run on
+v1 a 0 pulse(0 1 5n 1n 1n 10n 100n)
+r1 a b 1k
+c1 b 0 1p
+.control
+stop when v(b) > {threshold}
+tran 10p 100n
+let first = time[length(time) - 1]
+let planned = 100e-9
+if first < 99.9e-9
+  let planned = first + 15e-9
+  delete all
+  stop when time > $&planned
+  {resume}
+end
+echo planned = $&planned
+let reached_time = time[length(time) - 1]
+echo reached = $&reached_time
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("threshold, end", [(0.5, 21.2e-9), (5, 100e-9)])
+def test_run_holds_a_deck_to_its_planned_end(tmp_path, threshold, end):
+    from ngspice import run
+    text, _ = run(STOP_AT_CROSSING.format(threshold=threshold, resume="resume"), tmp_path, "crossing", planned=True)
+    assert "planned" in text
+    reached = float(text.split("reached = ")[-1].split()[0])
+    assert reached == pytest.approx(end, rel=0.01)
+
+
+def test_run_that_stops_before_its_planned_end_fails(tmp_path):
+    from ngspice import SimulationError, run
+    with pytest.raises(SimulationError, match="stopped at"):
+        run(STOP_AT_CROSSING.format(threshold=0.5, resume=""), tmp_path, "crossing", planned=True)
+
+
+def test_run_without_a_planned_end_fails(tmp_path):
+    from ngspice import SimulationError, run
+    with pytest.raises(SimulationError, match="planned"):
+        run(STOP_AT_CROSSING.replace("echo planned = $&planned", "").format(threshold=0.5, resume="resume"),
+            tmp_path, "crossing", planned=True)
