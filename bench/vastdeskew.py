@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import dac_steps
+import line_noise
 import logic_power
 import measure
 import ngspice
@@ -250,30 +251,30 @@ def cycles_for(corner, period):
 
 # Lock point
 
-def lock_point(results, period):
-    """Code and period count of the lock point that the search would find, from the open-loop sweep."""
+def lock_fit(results, period):
+    """Code, period count and fitted delay curve of the lock point that the search would find."""
     codes = sorted(results)
     delays = np.array([results[code]["loop"] for code in codes])
     if np.any(np.diff(delays) >= 0):
         raise MeasureError("the replica loop's delay does not fall as the code rises")
     inverse = np.array([1 / (1024 + code) for code in codes])
     fit = np.polyfit(inverse, delays, 2)
-
-    def delay_at(code):
-        return float(np.polyval(fit, 1 / (1024 + code)))
-
-    grid = np.arange(0, 1024)
-    curve = np.array([delay_at(code) for code in grid])
+    curve = np.polyval(fit, 1 / (1024 + np.arange(0, 1024)))
     for periods in range(1, 12):
         below = np.nonzero(curve <= periods * period)[0]
         if len(below) and below[0] <= 1007 and curve[0] >= periods * period:
-            lock = int(below[0])
-            preset_candidates = np.nonzero(curve >= periods * period + PHASE_STEP_PS * 1e-12)[0]
-            if not len(preset_candidates):
-                raise MeasureError(f"no code gives {PHASE_STEP_PS} ps of phase error below the lock point {lock}")
-            preset = int(preset_candidates[-1])
-            return {"lock_code": lock, "periods": periods, "preset_code": preset, "delay_at": delay_at}
+            return {"lock_code": int(below[0]), "periods": periods, "curve": curve}
     raise MeasureError("the replica loop's delay meets no whole number of periods within the code range")
+
+
+def lock_point(results, period):
+    """The lock point, and the preset code that sits PHASE_STEP_PS before it."""
+    point = lock_fit(results, period)
+    target = point["periods"] * period + PHASE_STEP_PS * 1e-12
+    candidates = np.nonzero(point["curve"] >= target)[0]
+    if not len(candidates):
+        raise MeasureError(f"no code gives {PHASE_STEP_PS} ps of phase error below the lock point {point['lock_code']}")
+    return point | {"preset_code": int(candidates[-1])}
 
 
 # Mode: model
@@ -295,6 +296,11 @@ def model(corner):
     # Step the mismatched DACs through the line's fit, at the slow corner alone where the step is largest
     if corner.process == "ss":
         figures |= dac_steps.code_steps(corner, folder / "dac_steps", lambda code: float(np.polyval(fit, 1 / (1024 + code))))
+    # Take the line's thermal jitter at the lock point that the sweep gives
+    lock_code = lock_fit(results, PERIOD_32)["lock_code"]
+    figures["noise_code"] = lock_code
+    figures |= line_noise.line_noise(corner, folder / "line_noise", lock_code)
+
     slow = sweep(corner, (0, 1023), PERIOD_24, cycles_for(corner, PERIOD_24), "sweep24")
     dead = 0
     for period, table in ((PERIOD_32, results), (PERIOD_24, slow)):
@@ -438,7 +444,7 @@ def analyse_loop(wave, vdd, reset_at, preset):
         "arbiter_phase_error_ps": float(np.mean(fb_error[fb_window])) * 1e12,
         "power_lock_analog_mw": measure.average_power(time, wave["supply"], vdd, *window) * 1e3,
         "late_toggles_per_update": float(np.mean(late[-HOLD_UPDATES:][1:] != late[-HOLD_UPDATES:][:-1])),
-    }, np.column_stack([updates, codes, lock])
+    }, np.column_stack([updates, codes, lock]), np.column_stack([out_times, out_error])
 
 
 def loop(corner):
@@ -487,8 +493,9 @@ def loop(corner):
     hold = (HOLD_UPDATES + 1) * update
     _, cpu = ngspice.run(loop_deck(corner, program, cap, hold, reset_at, folder), folder, "loop", planned=True)
     wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", *LOGIC_NODES, *(f"v({n})" for n in bit_names())])
-    found, trajectory = analyse_loop(wave, corner.vdd, reset_at, point["preset_code"])
+    found, trajectory, phase = analyse_loop(wave, corner.vdd, reset_at, point["preset_code"])
     np.savetxt(folder / "trajectory.csv", trajectory, delimiter=",", header="time,code,lock", comments="")
+    np.savetxt(folder / "phase.csv", phase, delimiter=",", header="time,output_error", comments="")
     figures |= found | {"loop_cpu_s": cpu, "form_full": 1}
 
     # Add the controller's power at the activity of late in lock, with the register bus still

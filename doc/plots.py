@@ -57,21 +57,25 @@ def tuning_curves(runs, out):
 
 def lock_transient(runs, out):
     folder = find(runs, "loop", "tt_0p70v_25c")
-    table = folder / "closed" / "trajectory.csv" if folder else None
-    if not table or not table.is_file():
-        sys.exit(f"error: {table} is missing; run the loop bench at tt first")
-    data = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
+    tables = [folder / "closed" / name for name in ("trajectory.csv", "phase.csv")] if folder else []
+    if not tables or not all(table.is_file() for table in tables):
+        sys.exit("error: the trajectory or phase table of the loop bench at tt is missing; run the loop bench at tt first")
+    data = np.loadtxt(tables[0], delimiter=",", skiprows=1, ndmin=2)
+    phase = np.loadtxt(tables[1], delimiter=",", skiprows=1, ndmin=2)
     time, code, lock = data[:, 0] * 1e9, data[:, 1], data[:, 2]
     figure, left = plt.subplots(figsize=(5, 3.4), dpi=100)
     left.step(time, code, where="post", label="code")
+    locked = time[lock > 0.5]
+    if len(locked):
+        left.axvline(locked[0], color="tab:green", linestyle=":", label="lock")
     left.set_xlabel("time (ns)")
     left.set_ylabel("DAC code")
     right = left.twinx()
-    right.step(time, lock, where="post", color="tab:red", label="lock")
-    right.set_ylabel("lock")
-    right.set_ylim(-0.1, 1.5)
+    right.plot(phase[:, 0] * 1e9, phase[:, 1] * 1e12, ".", markersize=2, color="tab:red", label="phase error")
+    right.set_ylabel("phase error, source to dll_clk (ps)", color="tab:red")
     left.set_title("Lock at tt, 3.2 GHz, transistors")
     left.grid(alpha=0.3)
+    left.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     print(f"wrote {out}")

@@ -60,7 +60,7 @@ def test_lock_point_of_a_known_curve():
     expected = int(np.nonzero(curve <= 2 * PERIOD)[0][0])
     assert point["periods"] == 2
     assert abs(point["lock_code"] - expected) <= 1
-    assert point["delay_at"](point["preset_code"]) == pytest.approx(2 * PERIOD + 60e-12, abs=1.5e-12)
+    assert point["curve"][point["preset_code"]] == pytest.approx(2 * PERIOD + 60e-12, abs=1.5e-12)
     assert point["preset_code"] < point["lock_code"]
 
 
@@ -94,7 +94,7 @@ def loop_wave(output_offset, final_code=300, held_from=40e-9, stop=80e-9, vdd=0.
 
 @pytest.mark.parametrize("offset", [4e-12, -6e-12])
 def test_loop_figures_keep_the_sign_of_the_output_error(offset):
-    found, trajectory = vastdeskew.analyse_loop(loop_wave(offset), 0.7, 2e-9, 200)
+    found, trajectory, phase = vastdeskew.analyse_loop(loop_wave(offset), 0.7, 2e-9, 200)
     assert found["locked"] == 1
     assert found["static_phase_error_ps"] == pytest.approx(offset * 1e12, abs=0.05)
     assert found["det_jitter_pp_ps"] == pytest.approx(0, abs=0.05)
@@ -102,18 +102,19 @@ def test_loop_figures_keep_the_sign_of_the_output_error(offset):
     assert found["final_code"] == 300
     assert found["power_lock_analog_mw"] == pytest.approx(1.4, rel=1e-3)
     assert set(trajectory[:, 1]) == {1023, 200, 300}
+    assert np.allclose(phase[:, 1], offset, atol=0.05e-12)
 
 
 @pytest.mark.parametrize("late_updates, toggles", [(2, 1.0), (4, 0.5), (0, 0.0)])
 def test_loop_counts_the_toggles_of_late_in_lock(late_updates, toggles):
-    found, _ = vastdeskew.analyse_loop(loop_wave(4e-12, late_updates=late_updates), 0.7, 2e-9, 200)
+    found, _, _ = vastdeskew.analyse_loop(loop_wave(4e-12, late_updates=late_updates), 0.7, 2e-9, 200)
     assert found["late_toggles_per_update"] == pytest.approx(toggles, abs=0.1)
 
 
 def test_loop_without_lock_at_the_end_is_not_locked():
     wave = loop_wave(4e-12)
     wave["v(lock)"] = np.where(wave["time"] > 78e-9, 0.7, 0.0)
-    found, _ = vastdeskew.analyse_loop(wave, 0.7, 2e-9, 200)
+    found, _, _ = vastdeskew.analyse_loop(wave, 0.7, 2e-9, 200)
     assert found["locked"] == 0
 
 
