@@ -109,9 +109,10 @@ def top_instance():
             "cload dll_clk 0 {30f*cscale}"]
 
 
-def fixed_controls(code):
+def fixed_controls(code, en_conv="{vdd}"):
     lines = [f"v{name} {name} 0 {{vdd*{bit}}}" for name, bit in zip(bit_names(), bits_of(code))]
-    lines += [f"v{name} {name} 0 {{vdd}}" for name in ("en_dac", "en_line", "en_conv", "en_out", "wake")]
+    levels = {"en_dac": "{vdd}", "en_line": "{vdd}", "en_conv": en_conv, "en_out": "{vdd}", "wake": "{vdd}"}
+    lines += [f"v{name} {name} 0 {level}" for name, level in levels.items()]
     return lines
 
 
@@ -130,16 +131,27 @@ def probes():
 def operating_point(corner):
     """Node voltages with the clock stopped, as initial conditions for every later run of the corner.
 
-    The whole deck reaches its DC solution only through source stepping, which takes minutes and fails at
-    some codes, so each corner solves it once and each transient finds its own operating point from these voltages.
+    The whole deck reaches its DC solution only through source stepping, so each corner solves it once
+    and each transient finds its own operating point from these voltages.
+
+    Near 0.2 V of stepped supply the replica receiver's outputs are almost equal, so fb can rise while ref
+    stays low, and the arbiter's grant latch then has more than one solution. At ff and 0 C source stepping
+    stalled there at every code. The supplies are therefore stepped with en_conv low, which parks fb low,
+    and en_conv is then raised in DC steps from that solution.
     """
     for code in OPERATING_CODES:
         folder = corner.folder / f"operating_point_{code}"
         folder.mkdir(parents=True, exist_ok=True)
         lines = head(corner, f"vastdeskew operating point at code {code}", folder)
         lines += ["vck_t src_t 0 {vdd-0.3}", "vck_c src_c 0 {vdd}", "rs_t src_t ck_t {50*rscale}", "rs_c src_c ck_c {50*rscale}"]
-        lines += top_instance() + fixed_controls(code)
-        lines += [".control", "set filetype=ascii", "op", "write state.raw", ".endc", ".end"]
+        lines += top_instance() + fixed_controls(code, en_conv="0")
+
+        # Skip gmin stepping, which fails at every corner on this deck and only adds CPU time
+        lines += [".option gminsteps=0"]
+
+        # Raise en_conv in 50 steps; 20 steps needed a fresh source stepping near 0.3 V
+        lines += [".control", "set filetype=ascii", f"dc ven_conv 0 {corner.vdd:g} {corner.vdd / 50:.6g}",
+                  "write state.raw", ".endc", ".end"]
         try:
             ngspice.run("\n".join(lines) + "\n", folder, "operating_point")
         except SimulationError as error:
@@ -149,7 +161,7 @@ def operating_point(corner):
         if not state:
             raise SimulationError(f"the operating point in {folder} holds no node voltage")
         conditions = [f".ic v({name})={value:.6g}" for name, value in state.items()
-                      if "#" not in name and name not in ("vdd", "src_t", "src_c") and not name.startswith(bit_prefixes())]
+                      if "#" not in name and name not in ("vdd", "src_t", "src_c", "v-sweep") and not name.startswith(bit_prefixes())]
         path = folder / "initial.spice"
         path.write_text("\n".join(conditions) + "\n")
         return path

@@ -9,6 +9,9 @@ Device names
 Loop operating point
    The whole analog top found no DC solution. The dynamic nodes of the TSPC and C2MOS flops float at DC and the MOS load capacitors of the line have no DC path, so gmin and source stepping failed. A power-up transient instead took tens of nanoseconds, because the DAC's 2 pF cascode line charges from 10 uA. ``.option rshunt=1e9`` gives every node a path to ground, and each corner now solves its operating point once with the clock stopped, at the first of codes 0, 1023 and 512 that converges. Every later run holds its nodes at those voltages with ``.ic`` while it finds its own operating point.
 
+Operating point at ff
+   At ff and 0 C no code reached an operating point, and every node ended as NaN. Source stepping stalled at 26.9% of the supplies, about 0.2 V. There the replica receiver's outputs are almost equal, fb rises while ref stays low, and the arbiter's grant latch, which holds a grant while an input is high, has more than one solution. The same deck converged without the arbiter or with its fb input held low. More iterations per step (``itl2``) helped at code 0 only. The supplies are now stepped with en_conv low, which parks fb low, and en_conv is then raised to vdd in 50 DC steps. Gmin stepping, which fails at every corner on this deck, is skipped. With the clock stopped and both inputs low the arbiter has a single state, so the circuit is unchanged.
+
 Initial conditions with uic
    Started with ``uic`` from the saved voltages, the line's delay drifted by 40 ps over 4 ns, because ngspice applies ``.ic`` under ``uic`` only to its built-in devices, and the OSDI transistors started from zero. Without ``uic`` the ``.ic`` voltages seed a real operating point, and the bias stays put from the first cycle.
 
