@@ -12,7 +12,7 @@ import numpy as np
 
 import ngspice
 from measure import MeasureError
-from ngspice import Corner, SimulationError
+from ngspice import SimulationError
 
 CODES = 1024
 SEEDS = (1, 2, 3, 4, 5)
@@ -249,21 +249,12 @@ def main():
                         help=f"line delays in ps at codes {', '.join(map(str, LINE_CODES))}")
     parser.add_argument("--folder", type=Path, help="run folder (default: dac_steps in the corner's folder)")
     arguments = parser.parse_args()
-    try:
-        corner = Corner()
-        print(f"DAC code steps at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
 
-        # Fit the delay in 1/(1024 + code), as the model bench does
-        inverse = [1 / (1024 + code) for code in LINE_CODES]
-        fit = np.polyfit(inverse, [delay * 1e-12 for delay in arguments.delays], 2)
-        figures = code_steps(corner, arguments.folder or corner.folder / "dac_steps",
-                             lambda code: float(np.polyval(fit, 1 / (1024 + code))))
-    except (SimulationError, MeasureError) as error:
-        print(f"error: {error}", flush=True)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    # Fit the delay in 1/(1024 + code), as the model bench does
+    inverse = [1 / (1024 + code) for code in LINE_CODES]
+    fit = np.polyfit(inverse, [delay * 1e-12 for delay in arguments.delays], 2)
+    return ngspice.bench_main("DAC code steps", lambda corner: code_steps(corner, arguments.folder or corner.folder / "dac_steps",
+                                                                         lambda code: float(np.polyval(fit, 1 / (1024 + code)))))
 
 
 if __name__ == "__main__":

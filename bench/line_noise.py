@@ -12,10 +12,9 @@ import numpy as np
 import measure
 import ngspice
 from measure import MeasureError
-from ngspice import Corner, SimulationError
 
 BOLTZMANN = 1.380649e-23
-CELLS = 32
+LINE = Path(__file__).resolve().parents[1] / "spice" / "delay_line.sp"
 UNIT_CURRENT = 20e-9
 PERIOD = 1 / 3.2e9
 CLOCK_START = 0.2e-9
@@ -241,12 +240,23 @@ def cell_jitter(factor, load, slew, temp_c):
     return math.sqrt(factor * 2 * BOLTZMANN * (temp_c + 273.15) / load) / slew
 
 
-def line_jitter(cell, cells=CELLS):
+def line_cells(path=LINE):
+    """Number of delay cells that the line chains."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    count = len(re.findall(r"^x\S+\s.*\bdelay_cell\s*$", path.read_text(), re.M | re.I))
+    if not count:
+        raise MeasureError(f"{path} chains no delay_cell")
+    return count
+
+
+def line_jitter(cell, cells):
     """Rms jitter of cells whose noise is independent."""
     return math.sqrt(cells) * cell
 
 
-def figures_from(spectrum, totals_text, load_text, operating_text, slew_text, temp_c):
+def figures_from(spectrum, totals_text, load_text, operating_text, slew_text, temp_c, cells):
     """The cell's and the line's noise figures from the two runs' outputs."""
     # Integrate the output noise
     frequency, density = read_spectrum(spectrum)
@@ -271,7 +281,8 @@ def figures_from(spectrum, totals_text, load_text, operating_text, slew_text, te
     cell = cell_jitter(factor, load, slew, temp_c)
     figures = {"cell_noise_factor": factor,
                "cell_jitter_fs": cell * 1e15,
-               "line_jitter_rms_ps": line_jitter(cell) * 1e12,
+               "line_jitter_rms_ps": line_jitter(cell, cells) * 1e12,
+               "line_cells": cells,
                "cell_output_noise_mv": math.sqrt(variance) * 1e3,
                "cell_load_ff": load * 1e15,
                "cell_slew_v_per_ns": slew * 1e-9,
@@ -289,7 +300,7 @@ def printed(folder, name):
 
 
 def line_noise(corner, folder, code):
-    """Noise factor of one delay cell biased as in the line at a code, and the jitter of the 32-cell line."""
+    """Noise factor of one delay cell biased as in the line at a code, and the jitter of the whole line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     print(f"line noise at {corner.name}, code {code}, {dac_current(code) * 1e6:.2f} uA from the DAC", flush=True)
@@ -310,13 +321,13 @@ def line_noise(corner, folder, code):
     # Run the noise there
     _, noise_cpu = ngspice.run(noise_deck(corner, code, level), folder, "noise")
     figures = figures_from(folder / "spectrum.txt", printed(folder, "totals.txt"), printed(folder, "load.txt"),
-                           printed(folder, "operating.txt"), slew_text, corner.temp)
+                           printed(folder, "operating.txt"), slew_text, corner.temp, line_cells())
     figures["line_noise_cpu_s"] = slew_cpu + noise_cpu
 
     # Report the figures
     print(f"  F {figures['cell_noise_factor']:.2f} on {figures['cell_load_ff']:.2f} fF, "
           f"{figures['cell_output_noise_mv']:.3f} mV rms at the output, {figures['cell_jitter_fs']:.0f} fs a cell, "
-          f"{figures['line_jitter_rms_ps']:.3f} ps for {CELLS} cells", flush=True)
+          f"{figures['line_jitter_rms_ps']:.3f} ps for {figures['line_cells']} cells", flush=True)
     shares = ", ".join(f"{group.replace('_', ' ')} {figures[f'cell_noise_{group}_pct']:.1f}%" for group in (*GROUPS, "other"))
     print(f"  output noise power by source: {shares}", flush=True)
     return figures
@@ -327,16 +338,8 @@ def main():
     parser.add_argument("code", type=int, help="DAC code, such as the lock code")
     parser.add_argument("--folder", type=Path, help="run folder (default: line_noise in the corner's folder)")
     arguments = parser.parse_args()
-    try:
-        corner = Corner()
-        print(f"line noise bench at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
-        figures = line_noise(corner, arguments.folder or corner.folder / "line_noise", arguments.code)
-    except (SimulationError, MeasureError, ValueError) as error:
-        print(f"error: {error}", flush=True)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.bench_main("line noise bench",
+                              lambda corner: line_noise(corner, arguments.folder or corner.folder / "line_noise", arguments.code))
 
 
 if __name__ == "__main__":

@@ -103,3 +103,18 @@ def last_values(path):
         if kind == "voltage":
             found[name.removeprefix("v(").removesuffix(")")] = float(value)
     return found
+
+
+def bench_main(title, work, errors=()):
+    """Run a bench at the corner that signoff hands over and print its figures; return the exit status."""
+    from measure import MeasureError
+    try:
+        corner = Corner()
+        print(f"{title} at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
+        figures = work(corner)
+    except (SimulationError, MeasureError, ValueError, *errors) as error:
+        print(f"error: {error}", flush=True)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,13 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
+import arbiter_sweep
 import dac_steps
 import line_noise
 import logic_power
 import measure
 import ngspice
 from measure import MeasureError
-from ngspice import Corner, SimulationError
+from ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD_32 = 1 / 3.2e9
@@ -292,7 +292,8 @@ def lock_point(results, period):
 # Mode: model
 
 def model(corner):
-    figures = {}
+    # Sweep the arbiter on its own bench, which needs no operating point of the top
+    figures = arbiter_sweep.arbiter_sweep(corner, corner.folder / "arbiter")
     INITIAL.append(operating_point(corner))
     folder = corner.folder
     results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32", segments=True)
@@ -525,16 +526,8 @@ def main():
     STAND_INS.extend(name for name in arguments.stand_ins.split(",") if name)
     if STAND_INS:
         print(f"behavioural stand-ins for {', '.join(STAND_INS)}: not a signed-off run", flush=True)
-    try:
-        corner = Corner()
-        print(f"{mode} bench at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
-        figures = {"model": model, "loop": loop}[mode](corner)
-    except (SimulationError, MeasureError, logic_power.LogicPowerError, subprocess.CalledProcessError) as error:
-        print(f"error: {error}", flush=True)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.bench_main(f"{mode} bench", {"model": model, "loop": loop}[mode],
+                              (logic_power.LogicPowerError, subprocess.CalledProcessError))
 
 
 if __name__ == "__main__":

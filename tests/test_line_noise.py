@@ -195,8 +195,26 @@ def test_factor_form_equals_output_noise_over_slew():
     assert line_noise.cell_jitter(factor, load, slew, 25) == pytest.approx(math.sqrt(variance) / slew, rel=1e-12)
 
 
+def test_line_cells_are_counted_from_the_netlist(tmp_path):
+    line = tmp_path / "line.sp"
+    line.write_text(".subckt delay_line inp inn outp outn vbn vbp vdd vss\n"
+                    + "".join(f"xc{index} a{index} b{index} a{index + 1} b{index + 1} vbn vbp vdd vss delay_cell\n" for index in range(6))
+                    + "cw_a1 a1 vss {cwire}\n.ends delay_line\n")
+    assert line_noise.line_cells(line) == 6
+
+
+@pytest.mark.parametrize("text", ["", ".subckt delay_line a b\ncw a 0 1f\n.ends\n"])
+def test_line_without_cells_fails(tmp_path, text):
+    line = tmp_path / "line.sp"
+    line.write_text(text)
+    with pytest.raises(MeasureError):
+        line_noise.line_cells(line)
+    with pytest.raises(MeasureError):
+        line_noise.line_cells(tmp_path / "none.sp")
+
+
 def test_line_adds_its_cells_in_power():
-    assert line_noise.line_jitter(100e-15) == pytest.approx(math.sqrt(32) * 100e-15, rel=1e-12)
+    assert line_noise.line_jitter(100e-15, 32) == pytest.approx(math.sqrt(32) * 100e-15, rel=1e-12)
 
 
 def test_no_slew_fails():
@@ -232,7 +250,7 @@ def test_code_outside_the_range_fails():
 
 def recorded_figures(totals=None, slew=None):
     return line_noise.figures_from(CASES / "line_noise_tt_spectrum.txt", totals or recorded("totals"), recorded("load"),
-                                   recorded("operating"), slew or recorded("slew"), 25.0)
+                                   recorded("operating"), slew or recorded("slew"), 25.0, 32)
 
 
 def test_recorded_run_gives_its_figures():
