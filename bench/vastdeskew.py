@@ -33,7 +33,7 @@ HOLD_UPDATES = 12
 INITIAL = []
 OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
-TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32)
+TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32, 34)
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
 LOGIC_NODES = ("v(upd_clk)", "v(lock)", "v(late)")
 
@@ -233,19 +233,25 @@ def open_loop(corner, code, period, cycles, folder, segments=False):
     name = f"open_{code}_{round(1e-6 / period)}mhz"
     _, cpu = ngspice.run(text, folder, name, stop_time=stop)
     wave = measure.read_wrdata(Path(folder) / "wave.txt", [*SIGNALS, "supply", *tap_names()])
-    found = analyse_open_loop(wave, period, corner.vdd, stop) | {"cpu": cpu, "stop": stop}
-    return found | ({"line_segments": line_by_segments(wave, period)} if segments else {})
+    return analyse_open_loop(wave, period, corner.vdd, stop, segments) | {"cpu": cpu, "stop": stop}
 
 
-def analyse_open_loop(wave, period, vdd, stop):
+def analyse_open_loop(wave, period, vdd, stop, segments=False):
     time = wave["time"]
     edge = {name: measure.crossings(time, wave[name], 0.0, "rise") for name in ("src", "rx", "line")}
     edge |= {name: measure.crossings(time, wave[name], vdd / 2, "rise") for name in ("ref", "fb", "dll_clk")}
-    return {"line": paired_delay(edge["rx"], edge["line"], period, "line"),
-            "loop": paired_delay(edge["ref"], edge["fb"], period, "replica loop"),
-            "output": paired_delay(edge["src"], edge["dll_clk"], period, "output path"),
-            "line_swing": swing(time, wave["line"], stop - 2 * period),
-            "power": measure.average_power(time, wave["supply"], vdd, stop - 4 * period, stop)}
+    found = {"line": paired_delay(edge["rx"], edge["line"], period, "line"),
+             "loop": paired_delay(edge["ref"], edge["fb"], period, "replica loop"),
+             "output": paired_delay(edge["src"], edge["dll_clk"], period, "output path"),
+             "line_swing": swing(time, wave["line"], stop - 2 * period),
+             "power": measure.average_power(time, wave["supply"], vdd, stop - 4 * period, stop)}
+    if not segments:
+        return found
+
+    # Take out a pulse lost in the line, which shifts every delay paired through it by a whole period
+    found["line_segments"] = line_by_segments(wave, period)
+    lost = found["line"] - found["line_segments"]
+    return found | {"loop": found["loop"] - lost, "output": found["output"] - lost}
 
 
 def sweep(corner, codes, period, cycles, tag, segments=False):
@@ -463,13 +469,13 @@ def analyse_loop(wave, vdd, reset_at, preset):
 def loop(corner):
     figures = {}
     INITIAL.append(operating_point(corner))
-    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32")
+    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32", segments=True)
     point = lock_point(results, PERIOD_32)
     print(f"lock point near code {point['lock_code']} at {point['periods']} periods; preset near {point['preset_code']}", flush=True)
 
     # Measure the lock point and the preset again, since the fit over the sweep can be 20 codes off
     target = point["periods"] * PERIOD_32
-    near = sweep(corner, (point["preset_code"], point["lock_code"]), PERIOD_32, cycles_for(corner, PERIOD_32), "near")
+    near = sweep(corner, (point["preset_code"], point["lock_code"]), PERIOD_32, cycles_for(corner, PERIOD_32), "near", segments=True)
     slope = (near[point["preset_code"]]["loop"] - near[point["lock_code"]]["loop"]) / (point["lock_code"] - point["preset_code"])
     if slope <= 0:
         raise MeasureError("the loop delay does not fall from the preset to the lock point")

@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - An SR-latch arbiter hands its grant over when the winner falls first, so decisions near lock have the wrong sign.
      - serious
      - The arbiter holds its grant until both inputs are low. Retiming samples inside the valid window and a second flop registers on the next ref edge.
-     - The arbiter's own phase sweep at ss, tt and ff (block bench). Not yet a row of the model bench (listed as pending).
+     - The model bench sweeps the arbiter over a whole period at every corner and prints its wrong decisions (none at tt, ss or ff on the run of the model bench while designing), the early window's share of the period (50.0 to 50.1%) and the unsettled band around half a period (8 to 14 ps). The specification has no row for it, so the figures gate nothing.
    * - DR5
      - A lock point near code 1023 drifts into the rail, the code saturates and loss of lock is never flagged.
      - serious
@@ -41,12 +41,12 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The line's thermal jitter alone reaches the random-jitter limit at 31 uA per cell.
      - serious
      - Size the line from the jitter formula: about 60 uA per cell at the lock code, 0.3 V swing.
-     - The model bench counts dead-clock cases at codes 0 and 1023. The .noise estimate of random jitter is not built yet (listed as pending).
+     - The model bench counts dead-clock cases at codes 0 and 1023 and runs one cell's .noise at the fitted lock code. At tt the cell's F is 5.8 and the 34-cell line alone gives about 1.6 ps rms, over the 1 ps limit, so the case holds and the random-jitter row is open.
    * - DR7
      - The transistor loop can't settle 60 ps in 100 ns at one code per update, and a run takes 50 to 100 minutes.
      - serious
      - A preset's warm start steps eight codes per decision to the first reversal, then takes the midpoint and one-code steps, and relock steps two. The loop bench estimates its CPU time from its open-loop runs and prints it.
-     - The loop bench prints its CPU seconds per corner. The tt and ss loops ran whole in 27 and 25 CPU minutes.
+     - The loop bench prints its CPU estimate and CPU seconds per corner, runs the whole loop at every corner and stops once lock has held for the hold window.
    * - DR8
      - Unequal loads on d2s_ref and d2s_fb, on clk_rx and clk_rx_r, and a true and complement pair from two converters give 2 to 4 ps each.
      - moderate
@@ -70,8 +70,8 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - R2.2
      - In the two-run form ten reference cycles show no code update, so hold dither and the DAC glitch are never measured on transistors.
      - serious
-     - The transistor loop runs whole at tt, so it holds lock for many updates on transistors. Where a corner needs the two-run form, its transistor run must last until the code has stepped both ways.
-     - The loop bench at tt. The two-run form is not built yet.
+     - The transistor loop runs whole at every corner and holds lock for 13 updates on transistors. Where a corner needs the two-run form, its transistor run must last until the code has stepped both ways.
+     - The loop bench at every corner. The two-run form is not built.
    * - R2.3
      - A line too short for half a period ends the search at code 0 while still early, and neither lock nor search_fail is set.
      - serious

@@ -2,6 +2,7 @@
 .subckt delay_line inp inn outp outn vbn vbp vdd vss
 
 * Chain the cells
+* 34 cells, since 32 gave a range of 454 ps at ff, short of the 460 ps needed to cover a 2.4 GHz period there
 xc1 inp inn p1 n1 vbn vbp vdd vss delay_cell
 xc2 p1 n1 p2 n2 vbn vbp vdd vss delay_cell
 xc3 p2 n2 p3 n3 vbn vbp vdd vss delay_cell
@@ -33,7 +34,9 @@ xc28 p27 n27 p28 n28 vbn vbp vdd vss delay_cell
 xc29 p28 n28 p29 n29 vbn vbp vdd vss delay_cell
 xc30 p29 n29 p30 n30 vbn vbp vdd vss delay_cell
 xc31 p30 n30 p31 n31 vbn vbp vdd vss delay_cell
-xc32 p31 n31 outp outn vbn vbp vdd vss delay_cell
+xc32 p31 n31 p32 n32 vbn vbp vdd vss delay_cell
+xc33 p32 n32 p33 n33 vbn vbp vdd vss delay_cell
+xc34 p33 n33 outp outn vbn vbp vdd vss delay_cell
 
 * Add wire loads
 cw_p1 p1 vss {cwire}
@@ -98,4 +101,8 @@ cw_p30 p30 vss {cwire}
 cw_n30 n30 vss {cwire}
 cw_p31 p31 vss {cwire}
 cw_n31 n31 vss {cwire}
+cw_p32 p32 vss {cwire}
+cw_n32 n32 vss {cwire}
+cw_p33 p33 vss {cwire}
+cw_n33 n33 vss {cwire}
 .ends delay_line

@@ -141,6 +141,36 @@ def test_line_by_segments_ignores_a_pulse_lost_at_the_start():
     assert vastdeskew.paired_delay(start, end, PERIOD, "line") == pytest.approx(len(names) * 100e-12 + PERIOD, abs=0.2e-12)
 
 
+def lost_pulse_wave(vdd=0.7, rest=50e-12):
+    """Open-loop wave with 100 ps segments whose line loses its first pulse."""
+    time = np.arange(0, 16 * PERIOD, 0.5e-12)
+    wave = {"time": time, "rx": square(time, 0.2e-9, PERIOD, 0.6) - 0.3, "src": square(time, 0.18e-9, PERIOD, 0.6) - 0.3,
+            "ref": square(time, 0.22e-9, PERIOD, vdd), "supply": np.full_like(time, -1e-3)}
+    names = [*vastdeskew.tap_names(), "line"]
+    for index, name in enumerate(names):
+        delay = 0.2e-9 + (index + 1) * 100e-12
+        value = square(time, delay, PERIOD, 0.6) - 0.3
+        value[time < delay + PERIOD / 2] = -0.3
+        wave[name] = value
+    line = len(names) * 100e-12
+    for name, start in (("fb", 0.22e-9), ("dll_clk", 0.18e-9)):
+        delay = start + line + rest
+        value = square(time, delay, PERIOD, vdd)
+        value[time < delay + PERIOD / 2] = 0.0
+        wave[name] = value
+    return wave, line + rest
+
+
+def test_open_loop_takes_a_lost_pulse_out_of_the_loop_delay():
+    wave, loop = lost_pulse_wave()
+    paired = vastdeskew.analyse_open_loop(wave, PERIOD, 0.7, wave["time"][-1])
+    assert paired["loop"] == pytest.approx(loop + PERIOD, abs=0.3e-12)
+    found = vastdeskew.analyse_open_loop(wave, PERIOD, 0.7, wave["time"][-1], segments=True)
+    assert found["loop"] == pytest.approx(loop, abs=0.3e-12)
+    assert found["output"] == pytest.approx(loop, abs=0.3e-12)
+    assert found["line_segments"] == pytest.approx(loop - 50e-12, abs=0.3e-12)
+
+
 def test_segment_longer_than_half_a_period_fails():
     start = np.arange(10) * PERIOD
     with pytest.raises(MeasureError):

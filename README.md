@@ -71,16 +71,20 @@ make test
 
 ## Benches
 
-The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top with the clock stopped, and every transient starts from it. The `model` mode sweeps the DAC code open loop through the whole analog top at 3.2 GHz and 2.4 GHz and reports the line's delay against code, its range and the clock's swing at the line output. The `loop` mode repeats the sweep, picks the lock point that the start-up search would find and a preset code 60 ps from it, and runs the whole loop on transistors with the controller in Icarus Verilog through ngspice's d_cosim. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the replica's splitter, input network and receiver are all inside the figure.
+The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top with the clock stopped, and every transient starts from it.
+
+The `model` mode does the block measurements at each corner:
+
+- The arbiter's phase sweep over a whole period at 3.2 GHz, on its own bench: wrong decisions, the share of the period judged early and the unsettled band around half a period.
+- An open-loop sweep of the DAC code through the whole analog top at 3.2 GHz, with the line's delay summed over four-cell segments, its range, and the replica loop's delay.
+- At ss, the DAC alone at all 1024 codes with five fixed mismatch seeds (threshold shifts of 15 mV over the square root of the fin count), each code's current turned into a delay step through the line's fitted delay curve. The largest step and the largest DNL are printed.
+- One delay cell's `.noise` at the fitted lock code, giving its noise factor F on its own kT/C and the line's thermal jitter.
+- Dead clocks at codes 0 and 1023 at 2.4 and 3.2 GHz.
+
+The `loop` mode repeats the open-loop sweep, picks the lock point that the start-up search would find and a preset code 60 ps from it, and runs the whole loop on transistors with the controller in Icarus Verilog through ngspice's d_cosim. The run stops once lock has held for 13 updates. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the replica's splitter, input network and receiver are all inside the figure. The controller's power is added from OpenSTA on the netlist that Yosys maps onto the ASAP7 cells of the matching library corner, with `late` toggling as it did in the hold window and the register bus still. That netlist has no wires and no clock tree.
 
 ## CPU time
 
-One ngspice run of the whole analog top takes 26 to 28 CPU seconds per simulated nanosecond on this machine while other runs share it (measured on the open-loop runs, operating point included). The loop bench estimates the closed loop's CPU time from its own open-loop runs before it starts it, and runs the whole loop only where the estimate is under 30 minutes.
+One ngspice run of the whole analog top takes 25 to 29 CPU seconds per simulated nanosecond on this machine while other runs share it. The loop bench estimates the closed loop's CPU time from its own open-loop runs and prints it. Every corner runs the whole loop on transistors, since the two-run form that the specification allows past 30 minutes is not built.
 
-| Corner | Form | CPU time | Run |
-|---|---|---|---|
-| tt | whole loop on transistors | 27 CPU minutes for 61 ns (estimate 28.2), plus about 10 minutes of operating point and open-loop runs | `loop` bench in the sign-off run of `.ci/run` |
-| ss | whole loop on transistors | 25 CPU minutes for 64 ns (estimate 27.4) | same |
-| ff | none: no DC operating point of the whole top is found at codes 0, 1023 or 512 | | same |
-
-The two-run form (a behavioural settling run and a short transistor run) is not built yet.
+CPU_TABLE
