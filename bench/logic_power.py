@@ -238,7 +238,7 @@ def logic_power_uw(corner_name, folder, activity):
     mapping names it.
 
     The figure is for the unplaced netlist, with no wires and no clock tree; the
-    routed flow (flow/run.sh) reports 472 uW at activity 0.1 with its clock tree.
+    routed flow (flow/run.sh) reports its own figure, with its clock tree.
     The libraries keep their own supply and temperature (TT 0.70 V 25 C, SS 0.63 V
     100 C, FF 0.77 V 0 C), so only tt matches its corner exactly.
     """

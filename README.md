@@ -18,26 +18,24 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit cc84456. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz | locks | locked: lock asserted 34 updates after reset and held for the last 12 updates, code span 1, final code 336 | tt | `loop` bench in the sign-off run of `.ci/run` | schematic |
-| Same, slow corner | locks | locked: final code 300, code span 1 | ss | same | schematic |
-| Static phase error, input clock source to dll_clk | 8 ps | 1.8 ps (tt), 2.6 ps (ss) | tt, ss | same, last 12 updates | schematic |
-| Deterministic jitter | 10 ps pp | 2.6 ps pp (tt), 0.8 ps pp (ss) | tt, ss | same, last 12 updates | schematic |
-| Power in lock, analog part | 3 mW in all | 2.50 mW (tt) | tt | same, last 12 updates | schematic |
-| Power of the controller, routed | in the 3 mW | 472 uW at an input activity of 0.1 | typical library | `flow` bench | the controller's routed layout |
-| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | 0.095 ns and 0.024 ns | slow, fast | `flow` bench | the controller's routed layout |
+| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz | locks | locked at every corner: lock 35 (tt), 40 (ss) and 30 (ff) updates after reset, held for the last 12 updates, code span 2 or less; each preset measured open loop sat 60 ps (tt), 61 ps (ss) and 61 ps (ff) from the lock point | tt, ss, ff | `loop` bench in the sign-off run | schematic |
+| Static phase error, input clock source to dll_clk | 8 ps | 2.2 ps (tt), 2.8 ps (ss), 1.1 ps (ff) | tt, ss, ff | same, last 12 updates | schematic |
+| Deterministic jitter | 10 ps pp | 1.4 ps pp (tt), 0.8 ps pp (ss), 1.0 ps pp (ff) | tt, ss, ff | same | schematic |
+| Power in lock | 3 mW | 2.75 mW: 2.68 mW analog and 76 uW of controller | tt | same; the controller from OpenSTA on the unplaced Yosys netlist, TT library, `late` at 0.09 toggles an update | schematic and synthesised netlist |
+| Line range | 460 ps at ff | 483 ps (ff); 526 ps (tt) and 419 ps (ss) | ff | `model` bench in the sign-off run, four-cell segments | schematic |
+| Code step, five DAC mismatch seeds | 6 ps at ss | 1.35 ps (code 191 to 192, seed 3); largest DNL -2.2 LSB (code 383 to 384, seed 5), so the DAC is not monotonic under mismatch | ss | same | schematic |
+| Random jitter | 1.0 ps rms | not estimated yet; the 34-cell line alone gives 1.49 ps rms at the lock code (F 5.4 on the cell's own kT/C) | tt | same, one cell's `.noise` | schematic |
+| Arbiter, whole-period phase sweep | no row | 0 wrong decisions at every corner, 50.0% of the period judged early, unsettled band 8 to 14 ps wide around half a period | tt, ss, ff | same | schematic |
+| Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | tt, ss, ff | same | schematic |
+| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | 0.045 ns and 0.025 ns | slow, fast | `flow` bench | the controller's routed layout |
 | Routing violations | 0 | 0 | none | `flow` bench | the controller's routed layout |
 | Controller outputs unknown after reset | 0 | 0 | none | `logic` bench (Icarus) | RTL |
-| Line range | 460 ps at ff | no figure at ff, where no DC operating point of the whole top is found; 495 ps at tt (1094 ps at code 0, 599 ps at code 1023, by four-cell segments) | ff; tt | `model` bench, `signoff sim` at tt in a fresh clone of the final commit | schematic |
-| Code step | 6 ps at ss | no fixed-seed figure yet; 0.92 ps at tt from the nominal fit over four codes | ss; tt | `model` bench, same run | schematic |
-| Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | tt, ss | `model` bench | schematic |
 
-`doc/lock_transient.png` shows the code and the lock flag of that tt run (drawn by `doc/plots.py`).
-
-The lock point and preset are found by the loop bench itself: an open-loop sweep over four codes, then two more open-loop runs near the fitted lock point and preset. At tt the open-loop error 59 codes above the preset was 26.8 ps with 0.565 ps a code, which places the preset 60 ps from the lock point. The closed-loop figure `initial_phase_error_ps` is taken 1.5 to 2.5 ns after the preset is loaded, while the warm start is already moving the code, so it is only a guide. The line's delay figures of the sign-off run at code 0 pair edges by count from the start of the run, and the line can lose its first pulse at code 0, so they may read one period long; the model bench now sums the delays of four-cell segments instead. Every other row of the specification is open and listed in `signoff/pending`.
+`doc/lock_transient.png` shows the code and the phase error of the tt run, and `doc/tuning_curves.png` the line's delay against code at the three corners (both drawn by `doc/plots.py` from the sign-off run). The controller's routed power from the flow is 514 uW at an input activity of 0.1 on every input, with its clock tree; in lock only `late` moves, and the unplaced netlist then draws 76 uW.
 
 ## Getting started
 
@@ -87,4 +85,10 @@ The `loop` mode repeats the open-loop sweep, picks the lock point that the start
 
 One ngspice run of the whole analog top takes 25 to 29 CPU seconds per simulated nanosecond on this machine while other runs share it. The loop bench estimates the closed loop's CPU time from its own open-loop runs and prints it. Every corner runs the whole loop on transistors, since the two-run form that the specification allows past 30 minutes is not built.
 
-CPU_TABLE
+| Corner | Form | CPU estimate | CPU time of the closed loop | CPU time of the whole loop bench | Run |
+|---|---|---|---|---|---|
+| tt | whole loop on transistors | 26.8 minutes | 29 minutes (1730 s) | 42 minutes | `loop` bench in the sign-off run |
+| ss | whole loop on transistors | 27.5 minutes | 30 minutes (1793 s) | 42 minutes | same |
+| ff | whole loop on transistors | 25.8 minutes | 27 minutes (1636 s) | 40 minutes | same |
+
+The last column adds up every ngspice run of the bench: operating point, open-loop sweep and closed loop. In the sign-off run on an 8-core machine the specification's rows took 41 minutes of wall time (2444 s), with the three loop benches, the three model benches and the flow running side by side. The ngspice runs of the whole sign-off add up to 3.0 CPU hours, so a 2-core machine needs about 90 minutes for them alone.
