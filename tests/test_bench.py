@@ -125,22 +125,6 @@ def test_loop_that_never_took_the_preset_fails():
 
 # Line delay by segments
 
-def test_line_by_segments_ignores_a_pulse_lost_at_the_start():
-    time = np.arange(0, 16 * PERIOD, 0.5e-12)
-    wave = {"time": time, "rx": square(time, 0.2e-9, PERIOD, 0.6) - 0.3}
-    names = [*vastdeskew.tap_names(), "line"]
-    for index, name in enumerate(names):
-        delay = 0.2e-9 + (index + 1) * 100e-12
-        value = square(time, delay, PERIOD, 0.6) - 0.3
-        # Lose the first pulse at the line's end, as a line starting from rest can
-        value[time < delay + PERIOD / 2] = -0.3
-        wave[name] = value
-    assert vastdeskew.line_by_segments(wave, PERIOD) == pytest.approx(len(names) * 100e-12, abs=0.2e-12)
-    start = measure_rises(wave, "rx")
-    end = measure_rises(wave, "line")
-    assert vastdeskew.paired_delay(start, end, PERIOD, "line") == pytest.approx(len(names) * 100e-12 + PERIOD, abs=0.2e-12)
-
-
 def lost_pulse_wave(vdd=0.7, rest=50e-12):
     """Open-loop wave with 100 ps segments whose line loses its first pulse."""
     time = np.arange(0, 16 * PERIOD, 0.5e-12)
@@ -150,6 +134,7 @@ def lost_pulse_wave(vdd=0.7, rest=50e-12):
     for index, name in enumerate(names):
         delay = 0.2e-9 + (index + 1) * 100e-12
         value = square(time, delay, PERIOD, 0.6) - 0.3
+        # Lose the first pulse at the line's end, as a line starting from rest can
         value[time < delay + PERIOD / 2] = -0.3
         wave[name] = value
     line = len(names) * 100e-12
@@ -159,6 +144,15 @@ def lost_pulse_wave(vdd=0.7, rest=50e-12):
         value[time < delay + PERIOD / 2] = 0.0
         wave[name] = value
     return wave, line + rest
+
+
+def test_line_by_segments_ignores_a_pulse_lost_at_the_start():
+    wave, _ = lost_pulse_wave()
+    cells = len(vastdeskew.tap_names()) + 1
+    assert vastdeskew.line_by_segments(wave, PERIOD) == pytest.approx(cells * 100e-12, abs=0.2e-12)
+    start = measure_rises(wave, "rx")
+    end = measure_rises(wave, "line")
+    assert vastdeskew.paired_delay(start, end, PERIOD, "line") == pytest.approx(cells * 100e-12 + PERIOD, abs=0.2e-12)
 
 
 def test_open_loop_takes_a_lost_pulse_out_of_the_loop_delay():
