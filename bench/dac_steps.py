@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import ngspice
+from dac_code import bit_names, bits_of, delay_fit
 from measure import MeasureError
 from ngspice import SimulationError
 
@@ -19,16 +20,9 @@ SEEDS = (1, 2, 3, 4, 5)
 SIGMA_VT = 0.015
 IREF = 10e-6
 IOUT_LEVEL = 0.40
-BITS = [f"bin{bit}" for bit in range(6)] + [f"therm{unit}" for unit in range(15)]
+BITS = bit_names()
 PORTS = [*BITS, "en", "iref", "iout", "vdd", "vss"]
 LINE_CODES = (0, 341, 682, 1023)
-
-
-def bit_levels(code):
-    """DAC inputs for a code in BITS order, as bits_of in vastdeskew.py gives them."""
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
-    return [(code >> bit) & 1 for bit in range(6)] + [1 if unit < code >> 6 else 0 for unit in range(15)]
 
 
 def seed_name(seed):
@@ -109,10 +103,10 @@ def currents_deck(corner, subcircuit, seed, codes, table):
     levels = [0] * len(BITS)
     redirect = ">"
     for code in codes:
-        for name, old, new in zip(BITS, levels, bit_levels(code)):
+        for name, old, new in zip(BITS, levels, bits_of(code)):
             if new != old:
                 lines.append(f"alter v{name} dc = {corner.vdd * new:g}")
-        levels = bit_levels(code)
+        levels = bits_of(code)
         lines += ["op", f"let code{code} = -i(vout)", f"print code{code} {redirect} {table}", "destroy all"]
         redirect = ">>"
     lines += [".endc", ".end"]
@@ -249,12 +243,9 @@ def main():
                         help=f"line delays in ps at codes {', '.join(map(str, LINE_CODES))}")
     parser.add_argument("--folder", type=Path, help="run folder (default: dac_steps in the corner's folder)")
     arguments = parser.parse_args()
-
-    # Fit the delay in 1/(1024 + code), as the model bench does
-    inverse = [1 / (1024 + code) for code in LINE_CODES]
-    fit = np.polyfit(inverse, [delay * 1e-12 for delay in arguments.delays], 2)
-    return ngspice.bench_main("DAC code steps", lambda corner: code_steps(corner, arguments.folder or corner.folder / "dac_steps",
-                                                                         lambda code: float(np.polyval(fit, 1 / (1024 + code)))))
+    line_delay = delay_fit(LINE_CODES, [delay * 1e-12 for delay in arguments.delays])
+    return ngspice.bench_main("DAC code steps",
+                              lambda corner: code_steps(corner, arguments.folder or corner.folder / "dac_steps", line_delay))
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from measure import MeasureError
+
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"unable to open|no such command|undefined parameter|unknown subckt|could not find", re.I | re.M)
 
@@ -107,7 +109,6 @@ def last_values(path):
 
 def bench_main(title, work, errors=()):
     """Run a bench at the corner that signoff hands over and print its figures; return the exit status."""
-    from measure import MeasureError
     try:
         corner = Corner()
         print(f"{title} at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)

@@ -12,6 +12,7 @@ import numpy as np
 
 import arbiter_sweep
 import dac_steps
+from dac_code import bit_names, bits_of, delay_fit
 import line_noise
 import logic_power
 import measure
@@ -36,19 +37,6 @@ CLOCK_START = 0.2e-9
 TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32, 34)
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
 LOGIC_NODES = ("v(upd_clk)", "v(lock)", "v(late)")
-
-
-def bits_of(code):
-    """DAC inputs for a code: six binary bits and a thermometer of the upper four bits."""
-    if not 0 <= code <= 1023:
-        raise ValueError(f"code {code} is outside 0 to 1023")
-    binary = [(code >> bit) & 1 for bit in range(6)]
-    units = code >> 6
-    return binary + [1 if unit < units else 0 for unit in range(15)]
-
-
-def bit_names():
-    return [f"bin{bit}" for bit in range(6)] + [f"therm{unit}" for unit in range(15)]
 
 
 # Deck pieces
@@ -307,14 +295,12 @@ def model(corner):
         figures[f"line_delay_code{code}_ps"] = results[code]["line_segments"] * 1e12
         figures[f"loop_delay_code{code}_ps"] = results[code]["loop"] * 1e12
     figures["line_range_ps"] = (results[0]["line_segments"] - results[1023]["line_segments"]) * 1e12
-    inverse = [1 / (1024 + code) for code in SWEEP_CODES]
-    fit = np.polyfit(inverse, [results[code]["line_segments"] for code in SWEEP_CODES], 2)
-    steps = [abs(np.polyval(fit, 1 / (1024 + code)) - np.polyval(fit, 1 / (1025 + code))) for code in range(1023)]
-    figures["code_step_nominal_max_ps"] = max(steps) * 1e12
+    line_delay = delay_fit(SWEEP_CODES, [results[code]["line_segments"] for code in SWEEP_CODES])
+    figures["code_step_nominal_max_ps"] = max(abs(line_delay(code) - line_delay(code + 1)) for code in range(1023)) * 1e12
 
     # Step the mismatched DACs through the line's fit, at the slow corner alone where the step is largest
     if corner.process == "ss":
-        figures |= dac_steps.code_steps(corner, folder / "dac_steps", lambda code: float(np.polyval(fit, 1 / (1024 + code))))
+        figures |= dac_steps.code_steps(corner, folder / "dac_steps", line_delay)
     # Take the line's thermal jitter at the lock point that the sweep gives
     lock_code = lock_fit(results, PERIOD_32)["lock_code"]
     figures["noise_code"] = lock_code

@@ -259,3 +259,14 @@ def test_run_without_a_planned_end_fails(tmp_path):
     with pytest.raises(SimulationError, match="planned"):
         run(STOP_AT_CROSSING.replace("echo planned = $&planned", "").format(threshold=0.5, resume="resume"),
             tmp_path, "crossing", planned=True)
+
+
+# Delay fit
+
+def test_delay_fit_returns_a_curve_in_one_over_current():
+    from dac_code import delay_fit
+    exact = lambda code: 300e-12 + 1.2e-6 / (1024 + code)  # noqa: E731
+    line_delay = delay_fit((0, 341, 682, 1023), [exact(code) for code in (0, 341, 682, 1023)])
+    for code in (0, 100.5, 512, 1023):
+        assert line_delay(code) == pytest.approx(exact(code), rel=1e-9)
+    assert line_delay(0) > line_delay(1023)

@@ -9,7 +9,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import dac_steps  # noqa: E402
-import vastdeskew  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from ngspice import Corner, SimulationError  # noqa: E402
 
@@ -33,14 +32,6 @@ def with_jumps(jumps):
 def falling(code):
     """Delay falling by SLOPE a code, so that a larger current gives a shorter delay."""
     return 1e-9 - SLOPE * code
-
-
-# DAC inputs
-
-def test_bit_levels_match_the_model_bench():
-    for code in range(1024):
-        assert dac_steps.bit_levels(code) == vastdeskew.bits_of(code)
-    assert dac_steps.BITS == vastdeskew.bit_names()
 
 
 # Steps
