@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - An SR-latch arbiter hands its grant over when the winner falls first, so decisions near lock have the wrong sign.
      - serious
      - The arbiter holds its grant until both inputs are low. Retiming samples inside the valid window and a second flop registers on the next ref edge.
-     - The model bench sweeps the arbiter over a whole period at every corner and prints its wrong decisions (none at tt, ss or ff in the sign-off run), the early window's share of the period (50.0 to 50.1%) and the unsettled band around half a period (8 to 14 ps). The specification has no row for it, so the figures gate nothing.
+     - The model bench sweeps the arbiter over a whole period at every corner and prints its wrong decisions (none at tt, ss or ff in the sign-off run, schematic), the early window's share of the period (50.0 to 50.1%) and the unsettled band around half a period (8 to 14 ps). The specification has no row for it, so the figures gate nothing.
    * - DR5
      - A lock point near code 1023 drifts into the rail, the code saturates and loss of lock is never flagged.
      - serious
@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The line's thermal jitter alone reaches the random-jitter limit at 31 uA per cell.
      - serious
      - Size the line from the jitter formula: about 60 uA per cell at the lock code, 0.3 V swing.
-     - The model bench counts dead-clock cases at codes 0 and 1023 and runs one cell's .noise at the fitted lock code. In the sign-off run the cell's F is 5.4 at tt and the 34-cell line alone gives 1.49 ps rms at the lock code, over the 1 ps limit, so the case holds and the random-jitter row is open.
+     - The model bench counts dead-clock cases at codes 0 and 1023 and runs one cell's .noise at the fitted lock code. In the sign-off run (schematic) the cell's F is 5.4 at tt and the 34-cell line alone gives 1.49 ps rms at the lock code, over the 1 ps limit, so the case holds and the random-jitter row is open.
    * - DR7
      - The transistor loop can't settle 60 ps in 100 ns at one code per update, and a run takes 50 to 100 minutes.
      - serious

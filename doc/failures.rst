@@ -61,7 +61,7 @@ Loop form chosen under load
    The loop bench first chose its form from the CPU time of its own open-loop runs, with the whole loop only under 30 minutes. The typical corner's estimate was 28.2 minutes in one sign-off run. In the next, the bench printed its estimate and no closed-loop figure, which that code did only past 30 minutes, so lock at tt had no figure. The estimate is CPU time, which grows when other runs share the cores. Every corner now runs the whole loop and prints the estimate beside it, since the two-run form that could serve past 30 minutes is not built, and the closed loop stops at lock plus the hold window in place of a fixed length.
 
 Line range at ff
-   With 32 cells the whole top's line gave 454 ps between codes 0 and 1023 at ff, short of the 460 ps that covers a 2.4 GHz period there with margin, because the fixed parts of each cell's delay don't scale with the tail current. The line now has 34 cells and gives 483 ps at ff, The analog power in lock at tt rose from 2.50 mW to 2.68 mW, with the lock code moving from 336 to 434, and the line's jitter grows with the square root of the cell count.
+   With 32 cells the whole top's line gave 454 ps between codes 0 and 1023 at ff (model bench at ff while designing, schematic), short of the 460 ps that covers a 2.4 GHz period there with margin, because the fixed parts of each cell's delay don't scale with the tail current. The line now has 34 cells and gives 483 ps at ff in the sign-off run of commit cc84456 (schematic). The analog power in lock at tt rose from 2.50 mW (sign-off run of commit 6678ec8) to 2.68 mW (that of cc84456), with the lock code moving from 336 to 434, and the line's jitter grows with the square root of the cell count.
 
 Preset from a bent fit
-   With the longer line the loop bench's lock-point fit at tt was bent by a code-0 loop delay one period long, since the line had lost its first pulse and the loop delay was paired by count. The preset then sat 101 ps from the lock point in place of 60 ps. The open-loop runs now subtract the same lost period from the loop and output delays that the line's segment sum shows, and the preset sits 60 to 61 ps from the lock point at every corner.
+   With the longer line the loop bench's lock-point fit at tt was bent by a code-0 loop delay one period long, since the line had lost its first pulse and the loop delay was paired by count. The preset then sat 101 ps from the lock point in place of 60 ps (loop bench at tt while designing, schematic). The open-loop runs now subtract the same lost period from the loop and output delays that the line's segment sum shows, and in the sign-off run of commit cc84456 the preset sits 60 to 61 ps from the lock point at every corner (schematic).

@@ -31,9 +31,9 @@ Every figure below names the run that made it and whether it comes from the sche
 | Random jitter | 1.0 ps rms | not estimated yet; the 34-cell line alone gives 1.49 ps rms at the lock code (F 5.4 on the cell's own kT/C) | tt | same, one cell's `.noise` | schematic |
 | Arbiter, whole-period phase sweep | no row | 0 wrong decisions at every corner, 50.0% of the period judged early, unsettled band 8 to 14 ps wide around half a period | tt, ss, ff | same | schematic |
 | Dead-clock cases at codes 0 and 1023, 2.4 and 3.2 GHz | none | 0 | tt, ss, ff | same | schematic |
-| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | 0.045 ns and 0.025 ns | slow, fast | `flow` bench | the controller's routed layout |
-| Routing violations | 0 | 0 | none | `flow` bench | the controller's routed layout |
-| Controller outputs unknown after reset | 0 | 0 | none | `logic` bench (Icarus) | RTL |
+| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | 0.045 ns and 0.025 ns | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
+| Routing violations | 0 | 0 | none | `flow` bench in the sign-off run | the controller's routed layout |
+| Controller outputs unknown after reset | 0 | 0 | none | `logic` bench (Icarus) in the sign-off run | RTL |
 
 `doc/lock_transient.png` shows the code and the phase error of the tt run, and `doc/tuning_curves.png` the line's delay against code at the three corners (both drawn by `doc/plots.py` from the sign-off run). The controller's routed power from the flow is 514 uW at an input activity of 0.1 on every input, with its clock tree; in lock only `late` moves, and the unplaced netlist then draws 76 uW.
 
