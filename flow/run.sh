@@ -101,6 +101,8 @@ set report $::env(REPORTS_DIR)/7_timing_$corner.rpt
 check_setup -verbose > $report
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded >> $report
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded >> $report
+report_checks -path_delay max -from [get_ports late] -format full_clock_expanded >> $report
+report_checks -path_delay min -from [get_ports late] -format full_clock_expanded >> $report
 
 # Record the worst slacks in ns
 # A slack beyond one second means that no path was timed.
@@ -112,6 +114,14 @@ foreach {name check} {setup_slack_ns max hold_slack_ns min} {
   }
   puts $figures [format "%s %.4f" $name [expr {$slack * 1e9}]]
 }
+
+# Record the worst setup slack from late, timed against ref
+set late_paths [find_timing_paths -from [get_ports late] -path_delay max]
+if {[llength $late_paths] == 0} {
+  error "no path from late was timed at the $corner corner"
+}
+set late_slack [[lindex $late_paths 0] slack]
+puts $figures [format "late_setup_slack_ns %.4f" [expr {$late_slack * 1e9}]]
 close $figures
 EOF
 
@@ -128,8 +138,12 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 
 # Set the switching activity
 # The reset is held high in operation, so it gets no activity. The timer
-# propagates the rest from the inputs and the clock.
-set_power_activity -input -activity $::env(INPUT_ACTIVITY)
+# propagates the rest from the inputs and the clock. OpenSTA counts an input's
+# activity per period of the fastest clock, which is the virtual ref, so the
+# rate per update is scaled to that period.
+set fastest [lindex [lsort -real [lmap clock [all_clocks] {get_property $clock period}]] 0]
+set rate [expr {$::env(INPUT_ACTIVITY) * $fastest / [get_property [get_clocks upd_clk] period]}]
+set_power_activity -input -activity $rate
 set_power_activity -input_ports rst_n -activity 0 -duty 1
 
 # Record the total power in uW
@@ -149,15 +163,16 @@ for corner in slow fast; do
     tail -n 20 "$work_dir/timing_$corner.log" >&2
     fail "timing at the $corner corner failed, see $work_dir/timing_$corner.log"
   fi
-  for check in setup hold; do
+  for check in setup hold late_setup; do
     slack[$check,$corner]=$(figure "$work_dir/timing_$corner.txt" "${check}_slack_ns")
   done
-  echo "flow: $corner corner setup slack ${slack[setup,$corner]} ns, hold slack ${slack[hold,$corner]} ns"
+  echo "flow: $corner corner setup slack ${slack[setup,$corner]} ns, hold slack ${slack[hold,$corner]} ns," \
+    "late setup slack ${slack[late_setup,$corner]} ns"
 done
 
 # Take the worse corner for each check
 declare -A worst_corner worst_slack
-for check in setup hold; do
+for check in setup hold late_setup; do
   read -r worst_corner[$check] worst_slack[$check] < <(awk \
     -v slow="${slack[$check,slow]}" -v fast="${slack[$check,fast]}" \
     'BEGIN { if (slow + 0 <= fast + 0) print "slow", slow; else print "fast", fast }')
@@ -176,6 +191,7 @@ power_logic_uw=$(figure "$work_dir/power.txt" power_logic_uw)
 echo "flow: finished in $((SECONDS - run_start)) s"
 echo "setup_slack_ns = ${worst_slack[setup]}"
 echo "hold_slack_ns = ${worst_slack[hold]}"
+echo "late_setup_slack_ns = ${worst_slack[late_setup]}"
 echo "route_violations = $route_violations"
 echo "power_logic_uw = $power_logic_uw"
 echo "power_input_activity = $input_activity"

@@ -3,6 +3,8 @@
 // DLL loop controller
 
 module dll_ctrl #(
+  // Loop latency L in update edges
+  parameter int LATENCY      = 3,
   parameter int WARM_STEP    = 2,
   parameter int PRESET_STEP  = 8,
   parameter int PRESET_RESET = 1023,
@@ -37,25 +39,57 @@ module dll_ctrl #(
   localparam logic [2:0] ADDR_CODE_LO   = 3'd5;
   localparam logic [2:0] ADDR_CODE_HI   = 3'd6;
 
-  // States
+  // States as read in STATUS
   localparam logic [2:0] S_SEARCH = 3'd0;
   localparam logic [2:0] S_FINE   = 3'd1;
   localparam logic [2:0] S_LOCK   = 3'd2;
-  localparam logic [2:0] S_WARM   = 3'd3;
-  localparam logic [2:0] S_ENTRY  = 3'd4;
-  localparam logic [2:0] S_SLEEP  = 3'd5;
+  localparam logic [2:0] S_PRESET = 3'd3;
+  localparam logic [2:0] S_RELOCK = 3'd4;
+  localparam logic [2:0] S_ENTRY  = 3'd5;
+  localparam logic [2:0] S_SLEEP  = 3'd6;
 
-  localparam logic [9:0]  CODE_TOP     = 10'd1023;
-  localparam logic [9:0]  PRESET_INIT  = PRESET_RESET;
-  localparam logic [9:0]  CODE_INIT    = (START_WARM != 0) ? PRESET_INIT : CODE_TOP;
-  localparam logic [2:0]  STATE_INIT   = (START_WARM != 0) ? S_WARM : S_SEARCH;
-  localparam logic signed [12:0] STEP_WARM = WARM_STEP;
-  localparam logic signed [12:0] STEP_PRESET = PRESET_STEP;
+  // Codes
+  localparam logic [9:0] CODE_TOP    = 10'd1023;
+  localparam logic [9:0] COARSE_STEP = 10'd16;
+  localparam logic [9:0] LATE_MAX    = 10'd959;
+  localparam logic [1:0] EARLY_RUN   = 2'd3;
+  localparam logic [9:0] PRESET_INIT = PRESET_RESET;
 
-  // Decisions captured on the two updates after a jump still reflect the old
-  // code when L is 3, so they are discarded.
-  localparam logic [1:0]  SETTLE       = 2'd2;
-  localparam logic [6:0]  RELOCK_LIMIT = 7'd63;
+  // Decision counts
+  localparam logic [2:0] DISCARD_SEARCH = 3'(LATENCY + 1);
+  localparam logic [2:0] DISCARD_JUMP   = 3'(LATENCY);
+  localparam logic [5:0] RELOCK_LIMIT   = 6'd63;
+
+  localparam logic [2:0] STATE_INIT  = (START_WARM != 0) ? S_PRESET : S_SEARCH;
+  localparam logic [9:0] CODE_INIT   = (START_WARM != 0) ? PRESET_INIT : CODE_TOP;
+  localparam logic [2:0] BLANK_INIT  = (START_WARM != 0) ? DISCARD_JUMP : DISCARD_SEARCH;
+
+  // Loop state
+  typedef struct packed {
+    logic [2:0]  state;
+    logic [9:0]  code;
+    logic [14:0] therm;
+    logic        lock;
+    logic [2:0]  blank;
+    logic [1:0]  tally;
+    logic [1:0]  votes;
+    logic [1:0]  early_run;
+    logic        last;
+    logic        last_valid;
+    logic [9:0]  judged;
+    logic [3:0]  run;
+    logic [3:0]  push;
+    logic [3:0]  excursion;
+    logic        reversed;
+    logic        held_lock;
+    logic [1:0]  entry_count;
+    logic [5:0]  relock_timer;
+    logic        power_down;
+    logic        asleep;
+    logic        en_out;
+    logic        lol;
+    logic        search_fail;
+  } loop_t;
 
   // Register file
   logic [1:0] upd_div;
@@ -65,24 +99,8 @@ module dll_ctrl #(
   logic [9:0] preset;
   logic [1:0] code_hi_held;
 
-  // Loop state
-  logic [2:0] state, state_n;
-  logic [9:0] code_n, code_d1, code_d2;
+  loop_t      loop, loop_n;
   logic [2:0] act_count;
-  logic [1:0] blank, blank_n;
-  logic       last, last_n;
-  logic       last_valid, last_valid_n;
-  logic [3:0] run, run_n;
-  logic [3:0] push, push_n;
-  logic [3:0] excursion, excursion_n;
-  logic [1:0] reversals, reversals_n;
-  logic [1:0] entry_count, entry_count_n;
-  logic       relock, relock_n;
-  logic [6:0] relock_timer, relock_timer_n;
-  logic       power_down, power_down_n;
-  logic       asleep_n, en_out_n;
-  logic       lol, search_fail;
-  logic       lol_set;
   logic       stby_meta, stby_sync;
 
   // Bus commands
@@ -92,7 +110,7 @@ module dll_ctrl #(
   assign restart     = write_ctrl && reg_wdata[5];
   assign read_status = reg_re && reg_addr == ADDR_STATUS;
 
-  // Synchronize standby request
+  // Synchronize the standby request
   always_ff @(posedge upd_clk or negedge rst_n) begin
     if (!rst_n) begin
       stby_meta <= 1'b0;
@@ -116,260 +134,334 @@ module dll_ctrl #(
   end
   assign act = &(act_count | ~act_mask);
 
-  // Decision bookkeeping
-  logic [3:0] win_min;
-  logic       take, agree, reversal;
-  logic [3:0] run_next;
-  assign win_min  = (win == 4'd0) ? 4'd1 : win;
-  assign take     = act && blank == 2'd0;
-  assign agree    = last_valid && late == last;
-  assign reversal = last_valid && late != last;
-  assign run_next  = !agree ? 4'd1 : (run == 4'd15) ? run : run + 4'd1;
+  always_ff @(posedge upd_clk or negedge rst_n) begin
+    if (!rst_n)
+      act_count <= 3'd0;
+    else
+      act_count <= act_count + 3'd1;
+  end
 
-  // Requested step
-  logic               step_go;
-  logic signed [12:0] step_size, step;
-  assign step_go   = take && (state == S_FINE ||
-                              state == S_WARM && !reversal ||
-                              state == S_LOCK && run_next >= win_min);
-  // A preset can be 200 codes off, so its warm start takes larger steps than a relock
-  logic signed [12:0] warm_step;
-  assign warm_step = relock ? STEP_WARM : STEP_PRESET;
-  assign step_size = (state == S_WARM) ? warm_step : 13'sd1;
-  assign step      = !step_go ? 13'sd0 : late ? step_size : -step_size;
+  // Code history
+  // history[j] holds the code set j update edges ago, so a decision captured
+  // now reflects history[LATENCY - 1].
+  logic [9:0] history [LATENCY];
+  logic [9:0] judged_code;
+  assign judged_code = history[LATENCY - 1];
+
+  always_ff @(posedge upd_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int i = 0; i < LATENCY; i++)
+        history[i] <= CODE_INIT;
+    end else begin
+      history[0] <= loop_n.code;
+      for (int i = 1; i < LATENCY; i++)
+        history[i] <= history[i - 1];
+    end
+  end
+
+  // Inputs to the next-state logic
+  typedef struct packed {
+    logic       act;
+    logic       stby_sync;
+    logic       restart;
+    logic       preset_go;
+    logic       read_status;
+    logic [9:0] preset;
+    logic [3:0] win_min;
+    logic [1:0] votes_needed;
+    logic [3:0] lol_codes;
+    logic [9:0] judged_code;
+  } inputs_t;
+
+  inputs_t controls;
+  assign controls.act          = act;
+  assign controls.stby_sync    = stby_sync;
+  assign controls.restart      = restart;
+  assign controls.preset_go    = preset_go;
+  assign controls.read_status  = read_status;
+  assign controls.preset       = preset;
+  assign controls.win_min      = (win == 4'd0) ? 4'd1 : win;
+  assign controls.votes_needed = (search_wait == 2'd0) ? 2'd1 : search_wait;
+  assign controls.lol_codes    = lol_codes;
+  assign controls.judged_code  = judged_code;
+
+  // Thermometer decode
+  function automatic logic [14:0] decode(input logic [9:0] value);
+    for (int i = 0; i < 15; i++)
+      decode[i] = value[9:6] > i;
+  endfunction
 
   // Saturating step
-  logic signed [12:0] code_sum;
-  logic [9:0]         code_stepped;
-  logic               overflow;
-  assign code_sum     = $signed({3'b000, code}) + step;
-  assign code_stepped = (code_sum < 0) ? 10'd0 :
-                        (code_sum > 13'sd1023) ? CODE_TOP : code_sum[9:0];
-  assign overflow     = (step > 0 && code == CODE_TOP) || (step < 0 && code == 10'd0);
+  function automatic logic [9:0] step(input logic [9:0] value, input logic up, input logic [9:0] size);
+    if (up)
+      step = (value > CODE_TOP - size) ? CODE_TOP : value + size;
+    else
+      step = (value < size) ? 10'd0 : value - size;
+  endfunction
 
-  // Count pushes past a rail
-  logic [3:0] push_next;
-  assign push_next = !overflow ? 4'd0 : (push == 4'd15) ? push : push + 4'd1;
+  // Next state after one decision
+  function automatic loop_t advance(input loop_t s, input inputs_t in, input logic decision);
+    loop_t       n;
+    logic        take, overflow, reversal, agree, judged_late, judged_early;
+    logic        lol_set, fail_set;
+    logic        enter_search, enter_warm;
+    logic [1:0]  votes_next;
+    logic [2:0]  votes_twice;
+    logic [3:0]  push_next, run_next;
+    logic [9:0]  step_size, coarse;
+    logic [10:0] midpoint;
 
-  // Midpoint of the reversal
-  // L is 2 or 3, so the code judged by the reversing decision is taken as the
-  // mean of the codes two and three updates back. The midpoint then lands
-  // within one code of the true one for either latency.
-  logic signed [12:0] mid_sum, mid_half;
-  logic [9:0]         midpoint;
-  assign mid_sum  = $signed({3'b000, code_d1}) + $signed({3'b000, code_d2})
-                    + (last ? -warm_step : warm_step);
-  assign mid_half = mid_sum >>> 1;
-  assign midpoint = (mid_half < 0) ? 10'd0 :
-                    (mid_half > 13'sd1023) ? CODE_TOP : mid_half[9:0];
+    // Coarse step with code 0 as the last one
+    coarse = (s.code < COARSE_STEP) ? 10'd0 : s.code - COARSE_STEP;
 
-  // Next state
-  logic go_search, go_lock, go_midpoint, go_warm, go_relock, go_entry;
-  always_comb begin
-    state_n        = state;
-    blank_n        = (blank != 2'd0) ? blank - 2'd1 : 2'd0;
-    last_n         = last;
-    last_valid_n   = last_valid;
-    run_n          = run;
-    push_n         = push;
-    excursion_n    = excursion;
-    reversals_n    = reversals;
-    entry_count_n  = entry_count;
-    relock_n       = relock;
-    relock_timer_n = (relock_timer != RELOCK_LIMIT) ? relock_timer + 7'd1 : relock_timer;
-    power_down_n   = power_down;
-    asleep_n       = asleep;
-    en_out_n       = en_out;
-    lol_set        = 1'b0;
-    go_search      = 1'b0;
-    go_lock        = 1'b0;
-    go_midpoint    = 1'b0;
-    go_warm        = 1'b0;
-    go_relock      = 1'b0;
-    go_entry       = 1'b0;
+    // Midpoint of the last two judged codes
+    midpoint = {1'b0, s.judged} + {1'b0, in.judged_code};
 
-    case (state)
-      // Start one-code stepping from code 1023
+    n          = s;
+    lol_set    = 1'b0;
+    fail_set   = 1'b0;
+    n.relock_timer = (s.relock_timer != RELOCK_LIMIT) ? s.relock_timer + 6'd1 : s.relock_timer;
+
+    // Count a decision or discard it
+    take = 1'b0;
+    if (in.act) begin
+      if (s.blank != 3'd0)
+        n.blank = s.blank - 3'd1;
+      else
+        take = 1'b1;
+    end
+
+    reversal  = s.last_valid && decision != s.last;
+    agree     = s.last_valid && decision == s.last;
+    overflow  = decision ? s.code == CODE_TOP : s.code == 10'd0;
+    push_next = !overflow ? 4'd0 : (s.push == 4'd15) ? s.push : s.push + 4'd1;
+    run_next  = !agree ? 4'd1 : (s.run == 4'd15) ? s.run : s.run + 4'd1;
+    step_size = (s.state == S_RELOCK) ? 10'(WARM_STEP) :
+                (s.state == S_PRESET) ? 10'(PRESET_STEP) : 10'd1;
+
+    votes_next  = s.votes + {1'b0, decision};
+    votes_twice = {votes_next, 1'b0};
+    judged_late  = 1'b0;
+    judged_early = 1'b0;
+
+    case (s.state)
+      // Judge each coarse code by the majority of its decisions
+      // A lock point is accepted at a clear late majority that follows at
+      // least three clear early ones, because the arbiter's random band
+      // around half a period can span two coarse codes. A tie leaves the
+      // run of early codes as it was and never counts as late, so a tie
+      // never makes a lock point.
       S_SEARCH: begin
-        if (blank == 2'd0)
-          state_n = S_FINE;
+        if (take) begin
+          n.tally = s.tally + 2'd1;
+          n.votes = votes_next;
+          if (n.tally == in.votes_needed) begin
+            judged_late  = votes_twice > {1'b0, in.votes_needed};
+            judged_early = votes_twice < {1'b0, in.votes_needed};
+            n.tally      = 2'd0;
+            n.votes      = 2'd0;
+            if (judged_early)
+              n.early_run = (s.early_run == EARLY_RUN) ? s.early_run : s.early_run + 2'd1;
+            else if (judged_late)
+              n.early_run = 2'd0;
+
+            // Accept below the top band
+            // The lock point lies between this code and the early one 16
+            // above, so that early code must be at most 975 to keep the lock
+            // point 48 codes clear of the top rail.
+            if (judged_late && s.early_run == EARLY_RUN && s.code <= LATE_MAX) begin
+              n.state      = S_FINE;
+              n.last_valid = 1'b0;
+              n.push       = 4'd0;
+              n.reversed   = 1'b0;
+            end else if (s.code == 10'd0) begin
+              fail_set    = 1'b1;
+              n.code      = CODE_TOP;
+              n.blank     = DISCARD_SEARCH;
+              n.early_run = 2'd0;
+            end else begin
+              n.code  = coarse;
+              n.blank = DISCARD_SEARCH;
+            end
+          end
+        end
       end
 
-      // Step one code per decision, lock after two reversals
+      // Step one code, lock at the second reversal
       S_FINE: begin
         if (take) begin
-          last_n       = late;
-          last_valid_n = 1'b1;
-          push_n       = push_next;
+          n.code       = step(s.code, decision, 10'd1);
+          n.last       = decision;
+          n.last_valid = 1'b1;
+          n.judged     = in.judged_code;
+          n.push       = push_next;
           if (reversal)
-            reversals_n = reversals + 2'd1;
-          if (push_next >= win_min)
-            go_search = 1'b1;
-          else if (reversal && reversals != 2'd0)
-            go_lock = 1'b1;
+            n.reversed = 1'b1;
+          if (push_next >= in.win_min) begin
+            n.state = S_SEARCH;
+          end else if (reversal && s.reversed) begin
+            n.state     = S_LOCK;
+            n.run       = 4'd0;
+            n.excursion = 4'd0;
+          end
         end
       end
 
       // Step after win agreeing decisions, watch for loss of lock
       S_LOCK: begin
         if (take) begin
-          last_n       = late;
-          last_valid_n = 1'b1;
-          run_n        = run_next;
+          n.last       = decision;
+          n.last_valid = 1'b1;
+          n.run        = run_next;
           if (reversal)
-            excursion_n = 4'd0;
-          if (run_next >= win_min) begin
-            run_n = 4'd0;
-            if (overflow) begin
-              lol_set   = 1'b1;
-              go_search = 1'b1;
-            end else begin
-              if (reversal)
-                excursion_n = 4'd1;
-              else if (excursion != 4'd15)
-                excursion_n = excursion + 4'd1;
-              if (lol_codes != 4'd0 && excursion_n >= lol_codes) begin
-                lol_set   = 1'b1;
-                go_search = 1'b1;
-              end
+            n.excursion = 4'd0;
+          if (run_next >= in.win_min) begin
+            n.run  = 4'd0;
+            n.code = step(s.code, decision, 10'd1);
+            if (reversal)
+              n.excursion = 4'd1;
+            else if (s.excursion != 4'd15)
+              n.excursion = s.excursion + 4'd1;
+            if (overflow || in.lol_codes != 4'd0 && n.excursion >= in.lol_codes) begin
+              lol_set = 1'b1;
+              n.state   = S_SEARCH;
             end
           end
         end
       end
 
-      // Multi-code steps up to the first reversal, then the midpoint
-      S_WARM: begin
-        if (relock && relock_timer == RELOCK_LIMIT)
-          go_search = 1'b1;
-        else if (take) begin
+      // Large steps to the first reversal, then the midpoint
+      S_PRESET, S_RELOCK: begin
+        if (s.state == S_RELOCK && s.relock_timer == RELOCK_LIMIT) begin
+          n.state = S_SEARCH;
+        end else if (take) begin
           if (reversal) begin
-            go_midpoint = 1'b1;
+            n.code       = midpoint[10:1];
+            n.blank      = DISCARD_JUMP;
+            n.last_valid = 1'b0;
+            n.reversed   = 1'b0;
+            n.push       = 4'd0;
+            n.run        = 4'd0;
+            n.excursion  = 4'd0;
+            n.state      = (s.state == S_RELOCK) ? S_LOCK : S_FINE;
           end else begin
-            last_n       = late;
-            last_valid_n = 1'b1;
-            push_n       = push_next;
-            if (push_next >= win_min)
-              go_search = 1'b1;
+            n.code       = step(s.code, decision, step_size);
+            n.last       = decision;
+            n.last_valid = 1'b1;
+            n.judged     = in.judged_code;
+            n.push       = push_next;
+            if (push_next >= in.win_min)
+              n.state = S_SEARCH;
           end
         end
       end
 
-      // Close the output, then power down after four updates
+      // Close the output, power down after four updates
       S_ENTRY: begin
-        en_out_n      = 1'b0;
-        entry_count_n = entry_count + 2'd1;
-        if (entry_count == 2'd3) begin
-          power_down_n = 1'b1;
-          state_n      = S_SLEEP;
+        n.en_out      = 1'b0;
+        n.entry_count = s.entry_count + 2'd1;
+        if (s.entry_count == 2'd3) begin
+          n.power_down = 1'b1;
+          n.state      = S_SLEEP;
         end
       end
 
       // Set asleep last
       S_SLEEP: begin
-        asleep_n = 1'b1;
+        n.asleep = 1'b1;
       end
 
-      default: go_search = 1'b1;
+      default: n.state = S_SEARCH;
     endcase
 
     // Standby and bus commands
-    if (state == S_ENTRY || state == S_SLEEP) begin
-      if (!stby_sync)
-        go_relock = 1'b1;
-    end else if (stby_sync) begin
-      go_entry = 1'b1;
-    end else if (restart) begin
-      go_search = 1'b1;
-    end else if (preset_go) begin
-      go_warm = 1'b1;
+    enter_search = n.state == S_SEARCH && s.state != S_SEARCH;
+    enter_warm   = 1'b0;
+    if (s.state == S_ENTRY || s.state == S_SLEEP) begin
+      if (!in.stby_sync) begin
+        n.state        = s.held_lock ? S_RELOCK : S_SEARCH;
+        enter_search   = !s.held_lock;
+        enter_warm     = s.held_lock;
+        n.power_down   = 1'b0;
+        n.asleep       = 1'b0;
+        n.en_out       = 1'b1;
+        n.relock_timer = 6'd0;
+      end
+    end else if (in.stby_sync) begin
+      n             = s;
+      n.state       = S_ENTRY;
+      n.held_lock   = s.state == S_LOCK;
+      n.entry_count = 2'd0;
+      n.en_out      = 1'b0;
+      lol_set       = 1'b0;
+      fail_set      = 1'b0;
+      enter_search  = 1'b0;
+    end else if (in.restart) begin
+      enter_search = 1'b1;
+    end else if (in.preset_go) begin
+      n.state      = S_PRESET;
+      n.code       = in.preset;
+      enter_search = 1'b0;
+      enter_warm   = 1'b1;
     end
 
-    // Apply transitions
-    code_n = code_stepped;
-    if (go_entry) begin
-      state_n       = S_ENTRY;
-      code_n        = code;
-      entry_count_n = 2'd0;
-      en_out_n      = 1'b0;
-    end else if (go_relock || go_warm || go_search) begin
-      state_n        = go_search ? S_SEARCH : S_WARM;
-      code_n         = go_search ? CODE_TOP : go_warm ? preset : code;
-      blank_n        = SETTLE;
-      last_valid_n   = 1'b0;
-      run_n          = 4'd0;
-      push_n         = 4'd0;
-      excursion_n    = 4'd0;
-      reversals_n    = 2'd0;
-      relock_n       = go_relock;
-      relock_timer_n = 7'd0;
-      power_down_n   = 1'b0;
-      asleep_n       = 1'b0;
-      en_out_n       = 1'b1;
-    end else if (go_midpoint && !relock) begin
-      // Finish a preset's warm start in one-code steps, since its midpoint can be half a step off
-      state_n      = S_FINE;
-      code_n       = midpoint;
-      blank_n      = SETTLE;
-      last_valid_n = 1'b0;
-      reversals_n  = 2'd0;
-      push_n       = 4'd0;
-    end else if (go_midpoint || go_lock) begin
-      state_n     = S_LOCK;
-      run_n       = 4'd0;
-      push_n      = 4'd0;
-      excursion_n = 4'd0;
-      relock_n    = 1'b0;
-      if (go_midpoint) begin
-        code_n  = midpoint;
-        blank_n = SETTLE;
-      end
+    // Clear the detector on every entry to the search
+    if (enter_search) begin
+      n.state      = S_SEARCH;
+      n.code       = CODE_TOP;
+      n.blank      = DISCARD_SEARCH;
+      n.tally      = 2'd0;
+      n.votes      = 2'd0;
+      n.early_run  = 2'd0;
+      n.last_valid = 1'b0;
+      n.push       = 4'd0;
+      n.reversed   = 1'b0;
     end
-  end
+
+    // Start large steps from a fresh history
+    if (enter_warm) begin
+      n.blank      = DISCARD_JUMP;
+      n.last_valid = 1'b0;
+      n.push       = 4'd0;
+    end
+
+    // Sticky flags, cleared by a STATUS read
+    n.lol         = lol_set || s.lol && !in.read_status;
+    n.search_fail = fail_set || s.search_fail && !in.read_status;
+
+    // Registered DAC bits and lock flag
+    n.therm = decode(n.code);
+    n.lock  = n.state == S_LOCK;
+
+    advance = n;
+  endfunction
+
+  // Select the next state
+  // Both candidates come from registered values only. `late` settles just one
+  // ref period before the update edge, so it drives nothing but this select.
+  loop_t if_late, if_early;
+  assign if_late  = advance(loop, controls, 1'b1);
+  assign if_early = advance(loop, controls, 1'b0);
+
+  dll_ctrl_select #(.WIDTH($bits(loop_t))) select (
+    .late    (late),
+    .if_late (if_late),
+    .if_early(if_early),
+    .next    (loop_n)
+  );
 
   // Loop registers
   always_ff @(posedge upd_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= STATE_INIT;
-      code         <= CODE_INIT;
-      code_d1      <= CODE_INIT;
-      code_d2      <= CODE_INIT;
-      act_count    <= 3'd0;
-      blank        <= SETTLE;
-      last         <= 1'b0;
-      last_valid   <= 1'b0;
-      run          <= 4'd0;
-      push         <= 4'd0;
-      excursion    <= 4'd0;
-      reversals    <= 2'd0;
-      entry_count  <= 2'd0;
-      relock       <= 1'b0;
-      relock_timer <= 7'd0;
-      power_down   <= 1'b0;
-      asleep       <= 1'b0;
-      en_out       <= 1'b1;
-      lol          <= 1'b0;
-      search_fail  <= 1'b0;
+      loop             <= '0;
+      loop.state       <= STATE_INIT;
+      loop.code        <= CODE_INIT;
+      loop.therm       <= decode(CODE_INIT);
+      loop.blank       <= BLANK_INIT;
+      loop.judged      <= CODE_INIT;
+      loop.en_out      <= 1'b1;
     end else begin
-      state        <= state_n;
-      code         <= code_n;
-      code_d1      <= code;
-      code_d2      <= code_d1;
-      act_count    <= act_count + 3'd1;
-      blank        <= blank_n;
-      last         <= last_n;
-      last_valid   <= last_valid_n;
-      run          <= run_n;
-      push         <= push_n;
-      excursion    <= excursion_n;
-      reversals    <= reversals_n;
-      entry_count  <= entry_count_n;
-      relock       <= relock_n;
-      relock_timer <= relock_timer_n;
-      power_down   <= power_down_n;
-      asleep       <= asleep_n;
-      en_out       <= en_out_n;
-      lol          <= lol_set || (lol && !read_status);
-      search_fail  <= search_fail && !read_status;
+      loop             <= loop_n;
     end
   end
 
@@ -411,10 +503,10 @@ module dll_ctrl #(
         ADDR_LOCKWIN:   reg_rdata <= {lol_codes, win};
         ADDR_PRESET_LO: reg_rdata <= preset[7:0];
         ADDR_PRESET_HI: reg_rdata <= {6'd0, preset[9:8]};
-        ADDR_STATUS:    reg_rdata <= {1'b0, state, asleep, search_fail, lol, lock};
+        ADDR_STATUS:    reg_rdata <= {1'b0, loop.state, loop.asleep, loop.search_fail, loop.lol, loop.lock};
         ADDR_CODE_LO: begin
-          reg_rdata    <= code[7:0];
-          code_hi_held <= code[9:8];
+          reg_rdata    <= loop.code[7:0];
+          code_hi_held <= loop.code[9:8];
         end
         ADDR_CODE_HI:   reg_rdata <= {6'd0, code_hi_held};
         default:        reg_rdata <= 8'd0;
@@ -422,21 +514,37 @@ module dll_ctrl #(
     end
   end
 
-  // Lock flag
-  assign lock = state == S_LOCK;
+  // Outputs
+  assign code   = loop.code;
+  assign bin    = loop.code[5:0];
+  assign therm  = loop.therm;
+  assign lock   = loop.lock;
+  assign en_out = loop.en_out;
+  assign asleep = loop.asleep;
 
   // Enables
   // The analog enables fall only while stby is still high, so they rise as
   // soon as stby falls, ahead of the synchronizer.
-  assign en_dac  = !(power_down && stby);
-  assign en_line = !(power_down && stby);
-  assign en_conv = !(power_down && stby);
+  assign en_dac  = !(loop.power_down && stby);
+  assign en_line = !(loop.power_down && stby);
+  assign en_conv = !(loop.power_down && stby);
 
-  // Decode the DAC bits
-  // The decoder stays unregistered to keep the loop latency at 2 or 3.
-  assign bin = code[5:0];
-  for (genvar i = 0; i < 15; i++) begin : decode
-    assign therm[i] = code[9:6] > i;
-  end
+endmodule
+
+
+// Next-state select on late
+// The select stays a module of its own through synthesis, which would
+// otherwise merge the two candidates and put `late` ahead of the code adder.
+(* keep_hierarchy *)
+module dll_ctrl_select #(
+  parameter int WIDTH = 1
+) (
+  input  logic             late,
+  input  logic [WIDTH-1:0] if_late,
+  input  logic [WIDTH-1:0] if_early,
+  output logic [WIDTH-1:0] next
+);
+
+  assign next = late ? if_late : if_early;
 
 endmodule
