@@ -15,7 +15,8 @@ RAMP = 12e-12
 UNIFORM_STEPS = 32
 NEAR_ZERO = (0.05e-12, 0.1e-12, 0.5e-12, 1e-12, 3e-12)
 NEAR_HALF = (2e-12, 4e-12, 5e-12, 6e-12, 7e-12, 8e-12, 12e-12)
-PHASES_PER_DECK = 3
+# One phase a deck, since a deck's CPU time grows faster than its count of arbiters
+PHASES_PER_DECK = 1
 # Read late from cycle 3 on: cycle 1 shows the wrong grant that each run starts with, and at ss cycle 2
 # still showed a race lost at 0.5 ps of lead
 SAMPLED_CYCLES = (3, 4, 5)
@@ -87,7 +88,8 @@ def sweep_deck(corner, phases, period, title):
         # Give fb the first edge below half a period, so that each arbiter must release a wrong grant
         delay = start + phase - (period if phase < period / 2 else 0)
 
-        # Drive ref and fb alike through inverters of d2s's output size
+        # Drive ref and fb alike through inverters of d2s's output size. load is tied high, so the
+        # register takes every decision: the sweep judges grant and retiming, and div4's load timing has its own bench
         lines += [f"vfbsrc{index} fbsrc{index} 0 pulse({{vdd}} 0 {picoseconds(delay)} {picoseconds(RAMP)} "
                   f"{picoseconds(RAMP)} {picoseconds(width)} {picoseconds(period)})",
                   f"nref{index}_n ref{index} refsrc 0 0 nmos_lvt nfin=4",
@@ -96,7 +98,7 @@ def sweep_deck(corner, phases, period, title):
                   f"nfb{index}_p fb{index} fbsrc{index} vdd vdd pmos_lvt nfin=4",
                   f"cwref{index} ref{index} 0 {{cwire}}",
                   f"cwfb{index} fb{index} 0 {{cwire}}",
-                  f"xarb{index} ref{index} fb{index} late{index} vdd 0 arbiter_pd",
+                  f"xarb{index} ref{index} fb{index} vdd late{index} vdd 0 arbiter_pd",
                   f"cload{index} late{index} 0 {LATE_LOAD:g}"]
 
     # Keep the 2 ps ceiling on the step: at 5 ps the run stops on a timestep too small at fb
@@ -205,13 +207,34 @@ def band_widths(rows, period=PERIOD):
     return tuple(widths)
 
 
+def offset_at_zero(rows, period=PERIOD):
+    """fb-after-ref delay where decisions turn from early to late.
+
+    Taken midway between the nearest phase below which every decision is early and the nearest phase above
+    which every decision is late, among the phases within a quarter period of zero.
+    """
+    near = sorted((offsets(phase, period)[0], decisions) for phase, decisions in grouped(rows).items()
+                  if abs(offsets(phase, period)[0]) < period / 4)
+    early = [all(decision == EARLY for decision in decisions) for _, decisions in near]
+    late = [all(decision == LATE for decision in decisions) for _, decisions in near]
+    if not early or not early[0] or not late[-1]:
+        raise MeasureError("the phases near zero hold no early run below and late run above")
+    last_early = near[early.index(False) - 1][0] if False in early else near[-1][0]
+    first_late = near[len(late) - late[::-1].index(False)][0] if False in late else near[0][0]
+    if first_late < last_early:
+        raise MeasureError(f"decisions turn late at {first_late * 1e12:.2f} ps, before they stop being early at "
+                           f"{last_early * 1e12:.2f} ps")
+    return (last_early + first_late) / 2
+
+
 def figures_of(rows, period=PERIOD):
     zero, half = band_widths(rows, period)
     return {"arbiter_wrong_decisions": wrong_decisions(rows, period),
             "arbiter_early_window_pct": early_window_pct(rows, period),
             "arbiter_band_ps": max(zero, half) * 1e12,
             "arbiter_band_zero_ps": zero * 1e12,
-            "arbiter_band_half_ps": half * 1e12}
+            "arbiter_band_half_ps": half * 1e12,
+            "arbiter_offset_ps": offset_at_zero(rows, period) * 1e12}
 
 
 # Runs

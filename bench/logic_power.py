@@ -2,6 +2,7 @@
 """Controller logic power"""
 
 import argparse
+import gzip
 import math
 import os
 import re
@@ -20,7 +21,9 @@ CLOCK = "upd_clk"
 CLOCK_PERIOD_PS = 1250
 RESET_PORT = "rst_n"
 
-# Stock asap7 platform libraries
+# Stock asap7 platform libraries and the cells' Verilog models
+CELL_MODELS = ("asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v", "asap7sc7p5t_OA_RVT_TT_201020.v",
+               "asap7sc7p5t_SIMPLE_RVT_TT_201020.v")
 LIBRARY_FILES = (
     "asap7sc7p5t_AO_RVT_{corner}_nldm_211120.lib.gz",
     "asap7sc7p5t_INVBUF_RVT_{corner}_nldm_220122.lib.gz",
@@ -37,6 +40,22 @@ TIE_LOW = "TIELOx1_ASAP7_75t_R L"
 PORT_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 SOURCE_ERROR = re.compile(r"^\S+:\d+:\d+: error: .*$", re.M)
 TOOL_ERROR = re.compile(r"^(?:ERROR|Error)\b.*$", re.M)
+INSTANCE = re.compile(r"^\s*(\w+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)
+CONNECTION = re.compile(r"\.(\w+)\(\s*([^()]*?)\s*\)")
+ALIAS = re.compile(r"^\s*assign\s+(\S+)\s*=\s*(\S+)\s*;", re.M)
+CELL = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", re.M)
+PIN = re.compile(r"^\s*pin\s*\(\s*\"?(\w+)\"?\s*\)", re.M)
+PIN_CAPACITANCE = re.compile(r"(?<![\w])capacitance\s*:\s*([-+0-9.eE]+)\s*;")
+CHIP_AREA = re.compile(r"Chip area for (?:top )?module .*?:\s*([0-9.eE+-]+)")
+
+# Wire estimate: the platform's signal and clock wire capacitance (fF/um), the flow's core utilisation, and a
+# Steiner tree of 0.75 sqrt(n A) over n sinks spread over a core of area A
+WIRE_FF_PER_UM = {"signal": 0.173323, "clock": 0.144549}
+CORE_UTILISATION = 0.40
+STEINER = 0.75
+
+# The routed netlist's clock tree hides the clock pins behind its root, which is taken as the flow's minimum buffer
+CLOCK_ROOT = ("BUFx2_ASAP7_75t_R", "A")
 TOTAL_ROW = re.compile(r"^Total[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)", re.M)
 
 
@@ -187,8 +206,84 @@ def parse_total_w(report):
     return total
 
 
-def sta_power_uw(libraries, netlist, folder, activity):
-    """Power of a mapped netlist in uW from OpenSTA, with upd_clk at 1250 ps."""
+def pin_capacitances(libraries, cells):
+    """Input pin capacitance in fF of each named cell, {cell: {pin: fF}}, from the Liberty files."""
+    found = {}
+    for path in libraries:
+        opener = gzip.open if str(path).endswith(".gz") else open
+        with opener(path, "rt", errors="replace") as stream:
+            text = stream.read()
+        if "capacitive_load_unit (1,ff)" not in text.replace(" ,", ",").replace(", ", ","):
+            raise LogicPowerError(f"{Path(path).name} does not give capacitance in fF")
+        starts = [(match.start(), match.group(1)) for match in CELL.finditer(text)]
+        for index, (start, name) in enumerate(starts):
+            if name not in cells or name in found:
+                continue
+            body = text[start:starts[index + 1][0] if index + 1 < len(starts) else len(text)]
+            pins = list(PIN.finditer(body))
+            found[name] = {}
+            for number, pin in enumerate(pins):
+                block = body[pin.end():pins[number + 1].start() if number + 1 < len(pins) else len(body)]
+                value = PIN_CAPACITANCE.search(block)
+                if value:
+                    found[name][pin.group(1)] = float(value.group(1))
+    missing = sorted(set(cells) - set(found))
+    if missing:
+        raise LogicPowerError(f"no Liberty cell {', '.join(missing)} in the libraries")
+    return found
+
+
+def port_loads(netlist_text, libraries, ports, cell_area_um2):
+    """Load in fF that each input port sees: its sinks' pin capacitance and an estimated wire.
+
+    Returns {port: {"pins_ff", "sinks", "wire_ff", "total_ff", "netlist_pins_ff", "netlist_sinks"}}. upd_clk's sinks are
+    the clock tree's root buffer alone. The wire is a Steiner tree over the sinks on a core of the flow's
+    utilisation, at the platform's clock or signal capacitance per um.
+    """
+    aliases = {target: source for target, source in ALIAS.findall(netlist_text)}
+    sinks = {port: [] for port in ports}
+    cells = set()
+    for cell, _, body in INSTANCE.findall(netlist_text):
+        if cell in ("module", "input", "output", "wire", "assign"):
+            continue
+        for pin, net in CONNECTION.findall(body):
+            net = aliases.get(net, net)
+            if net in sinks:
+                sinks[net].append((cell, pin))
+                cells.add(cell)
+    cells.add(CLOCK_ROOT[0])
+    capacitances = pin_capacitances(libraries, cells) if cells else {}
+    core = cell_area_um2 / CORE_UTILISATION
+    loads = {}
+    for port, pins in sinks.items():
+        if not pins:
+            raise LogicPowerError(f"no cell pin is on the port {port} in the netlist")
+        unknown = [f"{cell}/{pin}" for cell, pin in pins if pin not in capacitances[cell]]
+        if unknown:
+            raise LogicPowerError(f"no input capacitance for {', '.join(unknown)}")
+        netlist_ff = sum(capacitances[cell][pin] for cell, pin in pins)
+        seen = [CLOCK_ROOT] if port == CLOCK else pins
+        pin_ff = sum(capacitances[cell][pin] for cell, pin in seen)
+        kind = "clock" if port == CLOCK else "signal"
+        wire_ff = STEINER * math.sqrt(len(seen) * core) * WIRE_FF_PER_UM[kind]
+        loads[port] = {"pins_ff": pin_ff, "sinks": len(seen), "wire_ff": wire_ff, "total_ff": pin_ff + wire_ff,
+                       "netlist_pins_ff": netlist_ff, "netlist_sinks": len(pins)}
+    return loads
+
+
+def netlist_loads(netlist, libraries, ports):
+    """Port loads of a netlist written by synthesise(), with the cell area from its stat report."""
+    netlist = Path(netlist)
+    stat = netlist.parent / "stat.txt"
+    area = CHIP_AREA.search(stat.read_text(errors="replace")) if stat.is_file() else None
+    if not area:
+        raise LogicPowerError(f"no chip area in {stat}")
+    return port_loads(netlist.read_text(errors="replace"), libraries, ports, float(area.group(1)))
+
+
+def sta_power_uw(libraries, netlist, folder, activity, vcd=None):
+    """Power of a mapped netlist in uW from OpenSTA, with upd_clk at 1250 ps, at the given input activity or
+    with every pin's activity from a VCD file of the netlist under replay.module dut."""
     sta = tool("sta")
     if not SDC.is_file():
         raise LogicPowerError(f"{SDC} is missing")
@@ -212,14 +307,19 @@ def sta_power_uw(libraries, netlist, folder, activity):
         f"if {{abs($period - {CLOCK_PERIOD_PS}) > 0.5}} {{",
         f"  error \"{SDC.name} clocks {CLOCK} at $period ps, not {CLOCK_PERIOD_PS} ps\"",
         "}",
-        *activity_commands(activity),
+        *(activity_commands(activity) if vcd is None else [f"read_vcd -scope replay/dut {vcd}"]),
         f"report_power -digits 6 > {report.name}",
     ]) + "\n")
 
     # Run OpenSTA
     print(f"  running OpenSTA in {folder}", flush=True)
     started = time.monotonic()
-    run([sta, "-no_init", "-no_splash", "-exit", script.name], folder, "sta.log")
+    log = run([sta, "-no_init", "-no_splash", "-exit", script.name], folder, "sta.log")
+    if vcd is not None:
+        annotated = re.search(r"Annotated (\d+) pin activities", log)
+        if not annotated or int(annotated.group(1)) == 0:
+            raise LogicPowerError(f"OpenSTA took no activity from {vcd}; see {folder / 'sta.log'}")
+        print(f"  {annotated.group(1)} pin activities from {Path(vcd).name}", flush=True)
     if not report.is_file():
         raise LogicPowerError(f"OpenSTA wrote no {report}; see {folder / 'sta.log'}")
     power_uw = parse_total_w(report.read_text(errors="replace")) * 1e6
@@ -227,7 +327,123 @@ def sta_power_uw(libraries, netlist, folder, activity):
     return power_uw
 
 
-def logic_power_uw(corner_name, folder, activity):
+# The kit's flop models time their data through $setuphold's delayed signals, which Icarus leaves undriven, so the
+# replay uses these models of the flops with the same function
+FLOP_MODELS = {"DFFASRHQNx1_ASAP7_75t_R": """module DFFASRHQNx1_ASAP7_75t_R (QN, D, RESETN, SETN, CLK);
+  output reg QN;
+  input D, RESETN, SETN, CLK;
+  always @(posedge CLK or negedge RESETN or negedge SETN)
+    if (!RESETN)
+      QN <= 1'b1;
+    else if (!SETN)
+      QN <= 1'b0;
+    else
+      QN <= ~D;
+endmodule
+""", "DFFHQNx1_ASAP7_75t_R": """module DFFHQNx1_ASAP7_75t_R (QN, D, CLK);
+  output reg QN;
+  input D, CLK;
+  always @(posedge CLK)
+    QN <= ~D;
+endmodule
+"""}
+
+REPLAY_BENCH = """`timescale 1ps/1ps
+module replay;
+  reg upd_clk = 0, rst_n, late = 0;
+  reg [2:0] reg_addr = 0;
+  reg [7:0] reg_wdata = 0;
+  reg reg_we = 0;
+  wire [7:0] reg_rdata;
+  wire [5:0] bin;
+  wire [14:0] therm;
+  wire [9:0] code;
+  wire en_dac, en_line, en_conv, en_out, asleep, lock;
+  reg decisions [0:{last}];
+  integer update;
+
+  dll_ctrl dut(.upd_clk(upd_clk), .rst_n(rst_n), .late(late), .stby(1'b0), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+               .reg_we(reg_we), .reg_re(1'b0), .reg_rdata(reg_rdata), .bin(bin), .therm(therm), .en_dac(en_dac),
+               .en_line(en_line), .en_conv(en_conv), .en_out(en_out), .asleep(asleep), .lock(lock), .code(code));
+
+  initial begin
+    $readmemb("late.txt", decisions);
+    #1 rst_n = 0;
+    #499 rst_n = 1;
+    for (update = 0; update <= {last}; update = update + 1) begin
+      // late settles one ref period before the update edge that takes it
+      #{settle} late = decisions[update];
+      if (update == {window_start}) begin
+        $dumpfile("replay.vcd");
+        $dumpvars(2, dut);
+      end
+      #{lead} upd_clk = 1;
+      #{half} upd_clk = 0;
+
+      // write PRESET, then CTRL with preset_go, on the first three falling edges
+      reg_we = update < 3;
+      reg_addr = update == 0 ? 3'd2 : update == 1 ? 3'd3 : 3'd0;
+      reg_wdata = update == 0 ? {preset_low} : update == 1 ? {preset_high} : 8'h18;
+      $display("update %0d code %0d lock %b", update, code, lock);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def replay_power_uw(corner_name, folder, netlist, decisions, codes, preset, window):
+    """Controller power in uW over the last window updates, from a gate-level replay of a closed-loop run.
+
+    The synthesised netlist is clocked at 1250 ps and fed the decisions (late, one per update) of the run, with
+    the same register writes as the run's bus master. Its code must follow the run's codes over the window. The
+    activity of every cell pin over the window then goes to OpenSTA from a VCD file.
+    """
+    libraries = library_files(corner_name)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not 0 < window <= len(decisions) or len(codes) != len(decisions):
+        raise LogicPowerError(f"a window of {window} updates does not fit {len(decisions)} decisions and {len(codes)} codes")
+
+    # Write the cell models and the bench
+    text = Path(netlist).read_text(errors="replace")
+    cells = {cell for cell, _, _ in INSTANCE.findall(text)} - {"module"}
+    flops = {cell for cell in cells if cell.startswith(("DFF", "DHL", "DLL", "SDF", "ICG", "ASYNC"))}
+    missing = sorted(flops - set(FLOP_MODELS))
+    if missing:
+        raise LogicPowerError(f"no replay model for {', '.join(missing)}")
+    (folder / "flops.v").write_text("`timescale 1ps/1ps\n" + "".join(FLOP_MODELS[cell] for cell in sorted(flops)))
+    (folder / "late.txt").write_text("".join("1\n" if decision else "0\n" for decision in decisions))
+    period = CLOCK_PERIOD_PS
+    (folder / "replay.v").write_text(REPLAY_BENCH.format(
+        last=len(decisions) - 1, window_start=len(decisions) - window, settle=period // 4, lead=period // 4,
+        half=period // 2, preset_low=f"8'd{preset & 0xff}", preset_high=f"8'd{preset >> 8}"))
+    models_folder = Path(libraries[0]).parents[2] / "verilog" / "stdcell"
+    models = [models_folder / name for name in CELL_MODELS]
+    absent = [path.name for path in models if not path.is_file()]
+    if absent:
+        raise LogicPowerError(f"the cell models {', '.join(absent)} are not in {models_folder}")
+
+    # Replay the run and check the codes
+    print(f"  replaying {len(decisions)} updates on the netlist in {folder}", flush=True)
+    run([tool("iverilog"), "-g2012", "-o", "replay.vvp", "replay.v", str(netlist), "flops.v", *map(str, models)],
+        folder, "iverilog.log")
+    log = run([tool("vvp"), "replay.vvp"], folder, "replay.log")
+    replayed = [int(value) if value.isdigit() else -1 for value in re.findall(r"^update \d+ code (\S+)", log, re.M)]
+    if len(replayed) != len(codes):
+        raise LogicPowerError(f"the replay printed {len(replayed)} codes for {len(codes)} updates; see {folder / 'replay.log'}")
+    differ = [index for index in range(len(codes) - window, len(codes)) if replayed[index] != codes[index]]
+    if differ:
+        index = differ[0]
+        raise LogicPowerError(f"the netlist's code {replayed[index]} differs from the run's {codes[index]} at update {index}; "
+                              f"see {folder / 'replay.log'}")
+    print(f"  the netlist follows the run's code over the last {window} updates", flush=True)
+
+    # Report the power over the window
+    return sta_power_uw(libraries, netlist, folder, None, vcd=folder / "replay.vcd")
+
+
+def logic_power_uw(corner_name, folder, activity, netlist=None):
     """Power of the controller in uW at a simulation corner such as tt_0p70v_25c.
 
     Synthesises rtl/dll_ctrl.sv onto the RVT cells of the matching library corner
@@ -244,7 +460,7 @@ def logic_power_uw(corner_name, folder, activity):
     """
     libraries = library_files(corner_name)
     print(f"logic power at {corner_name} from the {library_corner(corner_name)} libraries", flush=True)
-    netlist = synthesise(libraries, folder)
+    netlist = netlist or synthesise(libraries, folder)
     return sta_power_uw(libraries, netlist, folder, activity)
 
 

@@ -90,25 +90,34 @@ c_p outp vss 37.5f
 c_n outn vss 37.5f
 .ends pad_emu
 
-* late is fb sampled low at ref's rising edge, registered again on the next one
-.subckt arbiter_pd ref fb late vdd vss
-a_in [ref fb] [d_ref d_fb] arbiter_in
+* late is fb sampled low at ref's rising edge, registered again on the next one where load is high
+.subckt arbiter_pd ref fb load late vdd vss
+a_in [ref fb load] [d_ref d_fb d_load] arbiter_in
 .model arbiter_in adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
 a_inv d_fb d_fb_n arbiter_inv
+a_load_inv d_load d_load_n arbiter_inv
 .model arbiter_inv d_inverter rise_delay=1p fall_delay=1p
 a_sample d_fb_n d_ref null null d_first d_first_n arbiter_flop
-a_retime d_first d_ref null null d_late d_late_n arbiter_flop
+a_pick_new [d_first d_load] d_new arbiter_and
+a_pick_old [d_late d_load_n] d_old arbiter_and
+.model arbiter_and d_and rise_delay=1p fall_delay=1p
+a_pick [d_new d_old] d_next arbiter_or
+.model arbiter_or d_or rise_delay=1p fall_delay=1p
+a_retime d_next d_ref null null d_late d_late_n arbiter_flop
 .model arbiter_flop d_dff clk_delay=20p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 a_out [d_late] [late] arbiter_out
 .model arbiter_out dac_bridge out_low=0 out_high=0.7 t_rise=10p t_fall=10p
 .ends arbiter_pd
 
-.subckt div4 clk rst out vdd vss
-a_in [clk] [d_clk] div_in
+.subckt div4 clk rst out load vdd vss
+a_in [clk rst] [d_clk d_rst] div_in
 .model div_in adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
-a_div d_clk d_out div_by_four
-.model div_by_four d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay=1p fall_delay=1p
-a_out [d_out] [out] div_out
+a_half d_half_n d_clk null d_rst d_half d_half_n div_flop
+a_quarter d_quarter_n d_half null d_rst d_quarter d_quarter_n div_flop
+.model div_flop d_dff clk_delay=10p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+a_load [d_half d_quarter_n] d_load div_and
+.model div_and d_and rise_delay=1p fall_delay=1p
+a_out [d_quarter d_load] [out load] div_out
 .model div_out dac_bridge out_low=0 out_high=0.7 t_rise=20p t_fall=20p
 .ends div4
 

@@ -2,7 +2,10 @@
 """vastdeskew benches"""
 
 import argparse
+import importlib
 import math
+import os
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,9 +17,13 @@ import arbiter_sweep
 import dac_steps
 from dac_code import bit_names, bits_of, delay_fit
 import line_noise
+import load_timing
+import lock_judge
 import logic_power
 import measure
 import ngspice
+import open_loop_steps
+import stepped_sweep
 from measure import MeasureError
 from ngspice import SimulationError
 
@@ -30,13 +37,17 @@ SETTLE_UPDATES = 20
 SPARE_UPDATES = 16
 MAX_CPU_MINUTES = 30
 WORKERS = 2
-HOLD_UPDATES = 12
+START_UPDATES = 8
+REJECTED_CODES = 48
+START_TOLERANCE_PS = 5
+START_SETTLE_PS = 2
+LOOP_CODES = (1023, 682, 341, 0)
 INITIAL = []
 OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
 TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32, 34)
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
-LOGIC_NODES = ("v(upd_clk)", "v(lock)", "v(late)")
+LOGIC_NODES = ("v(upd_clk)", "v(lock)", "v(late)", "v(released)")
 
 
 # Deck pieces
@@ -268,8 +279,10 @@ def lock_fit(results, period):
     curve = np.polyval(fit, 1 / (1024 + np.arange(0, 1024)))
     for periods in range(1, 12):
         below = np.nonzero(curve <= periods * period)[0]
-        if len(below) and below[0] <= 1007 and curve[0] >= periods * period:
-            return {"lock_code": int(below[0]), "periods": periods, "curve": curve}
+        if len(below) and below[0] <= 1023 - REJECTED_CODES and curve[0] >= periods * period:
+            code = int(below[0])
+            step = (curve[max(code - 1, 0)] - curve[min(code + 1, 1023)]) / (min(code + 1, 1023) - max(code - 1, 0))
+            return {"lock_code": code, "periods": periods, "curve": curve, "step": float(step)}
     raise MeasureError("the replica loop's delay meets no whole number of periods within the code range")
 
 
@@ -285,12 +298,106 @@ def lock_point(results, period):
 
 # Mode: model
 
+SUPPLY_STEP = 15e-3
+# Take the supply gain at code 341, the step nearest the lock codes at 3.2 GHz (224 at ff to 435 at tt)
+MODEL_STEPS = ((0, 0.0), (341, 0.0), (341, SUPPLY_STEP), (682, 0.0), (1023, 0.0))
+GAIN_CODE = 341
+# A 3 ps ceiling on the time step moves the delays by under 0.1% from the 2 ps one and saves a quarter of the
+# CPU time. At 4 and 5 ps the input pad node stopped the run with a time step too small, so such a stop is
+# retried once at 2 ps.
+MODEL_STEP_CEILING = 3e-12
+FALLBACK_STEP_CEILING = 2e-12
+# The controller's clock to output, standby exit and power-up are not simulated by this bench. These take the
+# budget's figures: bit delay 0.1 ns, three updates at 3.2 GHz to come back from standby, 60 ns for the DAC's
+# gate line to charge at power-up.
+BIT_DELAY = 0.1e-9
+WAKE_SETTLE = 3 * 4 * PERIOD_32
+BIAS_START = 60e-9
+MODEL_SEED = 1
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def model_steps(corner):
+    """Settled figures at each code and supply of MODEL_STEPS from one open-loop run at 3.2 GHz."""
+    folder = corner.folder / "steps"
+    folder.mkdir(parents=True, exist_ok=True)
+    pieces = [line for line in head(corner, "vastdeskew open loop stepping code and supply", folder) if line != "vdd vdd 0 {vdd}"]
+    pieces += input_clock(PERIOD_32) + top_instance()
+    try:
+        return open_loop_steps.run(pieces, probes(), tap_names(), MODEL_STEPS, PERIOD_32, corner.vdd, folder, MODEL_STEP_CEILING)
+    except SimulationError as error:
+        if not stopped_on_timestep(folder / "steps.log"):
+            raise
+        print(f"{error}: running again with a {FALLBACK_STEP_CEILING * 1e12:g} ps ceiling on the time step", flush=True)
+        return open_loop_steps.run(pieces, probes(), tap_names(), MODEL_STEPS, PERIOD_32, corner.vdd, folder, FALLBACK_STEP_CEILING)
+
+
+def stopped_on_timestep(log):
+    """Whether an ngspice log shows a transient stopped by a time step too small."""
+    return Path(log).is_file() and "timestep too small" in Path(log).read_text(errors="replace").lower()
+
+
+def loop_parameters(corner, steps, edge, arbiter):
+    """The loop model's parameters from the open-loop steps and the arbiter sweep."""
+    nominal = {step["code"]: step for step in steps if step["offset"] == 0}
+    shifted = {step["code"]: step for step in steps if step["offset"] != 0}
+    codes = sorted(nominal)
+    gains = open_loop_steps.supply_gains(nominal[GAIN_CODE], shifted[GAIN_CODE], shifted[GAIN_CODE]["offset"])
+    settle = {}
+    for previous, step in zip(steps, steps[1:]):
+        if step["code"] != previous["code"] and step["offset"] == previous["offset"]:
+            settle[step["code"]] = open_loop_steps.settling(edge, step["window"], previous, step, PERIOD_32)
+
+    slowest = max(settle.values())
+    values = dict(period=PERIOD_32, codes=codes,
+                  loop_delay=[nominal[code]["loop"] for code in codes],
+                  output_delay=[nominal[code]["output"] for code in codes],
+                  loop_supply_gain=gains["loop"], output_supply_gain=gains["output"], vdd=corner.vdd,
+                  arbiter_offset=arbiter["arbiter_offset_ps"] * 1e-12,
+                  arbiter_band_zero=arbiter["arbiter_band_zero_ps"] * 1e-12,
+                  arbiter_band_half=arbiter["arbiter_band_half_ps"] * 1e-12,
+                  settle_tau=slowest[0], bit_delay=BIT_DELAY, wake_settle=WAKE_SETTLE, bias_start=BIAS_START,
+                  seed=MODEL_SEED,
+                  after_line=float(np.mean([nominal[code]["loop"] - nominal[code]["line_segments"] for code in codes])))
+    figures = {}
+    for code in codes:
+        figures[f"output_delay_code{code}_ps"] = nominal[code]["output"] * 1e12
+    figures[f"loop_supply_gain_code{GAIN_CODE}_ps_per_mv"] = gains["loop"] * 1e9
+    figures[f"output_supply_gain_code{GAIN_CODE}_ps_per_mv"] = gains["output"] * 1e9
+    for code, (tau, rms, bound) in sorted(settle.items()):
+        figures[f"settle_tau_to_code{code}_ps"] = tau * 1e12
+        figures[f"settle_fit_rms_to_code{code}_ps"] = rms * 1e12
+        figures[f"settle_tau_to_code{code}_bound"] = int(bound)
+    return values, figures
+
+
 def model(corner):
+    sys.path.insert(0, str(ROOT))
+    loop_model = importlib.import_module("model")
+    cpu = {}
+    spent = children_cpu()
+
+    def lap(part):
+        nonlocal spent
+        now = children_cpu()
+        cpu[part] = now - spent
+        spent = now
+
     # Sweep the arbiter on its own bench, which needs no operating point of the top
     figures = arbiter_sweep.arbiter_sweep(corner, corner.folder / "arbiter")
+    lap("arbiter")
     INITIAL.append(operating_point(corner))
+    lap("operating_point")
     folder = corner.folder
-    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32", segments=True)
+
+    # Step code and supply in one open-loop run
+    steps, edge, _ = model_steps(corner)
+    lap("open_loop_steps")
+    results = {step["code"]: step for step in steps if step["offset"] == 0}
     for code in SWEEP_CODES:
         figures[f"line_delay_code{code}_ps"] = results[code]["line_segments"] * 1e12
         figures[f"loop_delay_code{code}_ps"] = results[code]["loop"] * 1e12
@@ -301,23 +408,55 @@ def model(corner):
     # Step the mismatched DACs through the line's fit, at the slow corner alone where the step is largest
     if corner.process == "ss":
         figures |= dac_steps.code_steps(corner, folder / "dac_steps", line_delay)
-    # Take the line's thermal jitter at the lock point that the sweep gives
-    lock_code = lock_fit(results, PERIOD_32)["lock_code"]
+        lap("dac_steps")
+    # Take the line's thermal jitter at the lock point that the steps give
+    lock_code = lock_fit({code: results[code] for code in SWEEP_CODES}, PERIOD_32)["lock_code"]
     figures["noise_code"] = lock_code
     figures |= line_noise.line_noise(corner, folder / "line_noise", lock_code)
+    lap("line_noise")
 
-    slow = sweep(corner, (0, 1023), PERIOD_24, cycles_for(corner, PERIOD_24), "sweep24")
-    dead = 0
-    for period, table in ((PERIOD_32, results), (PERIOD_24, slow)):
-        for code in (0, 1023):
-            if table[code]["line_swing"] < 0.8 * 2 * 0.3:
-                dead += 1
-    figures["dead_clock_cases"] = dead
+    # Check that the line passes a full-swing clock at both ends of the code range. The check runs at 3.2 GHz
+    # only, since a longer period gives every cell more time to swing.
+    swings = [results[0]["line_swing"], results[1023]["line_swing"]]
+    figures["dead_clock_cases"] = sum(1 for value in swings if value < 0.8 * 2 * 0.3)
     figures["line_swing_code0_mv"] = results[0]["line_swing"] * 1e3
+    figures["line_swing_code1023_mv"] = results[1023]["line_swing"] * 1e3
+
+    # Check that late changes only in the ref period before each update edge
+    figures |= load_timing.load_timing(corner, folder / "load_timing")
+    lap("load_timing")
+
+    # Run the loop model on the measured parameters
+    values, measured = loop_parameters(corner, steps, edge, figures)
+    figures |= measured
+    print("loop model parameters: " + ", ".join(f"{name} {value}" for name, value in values.items()), flush=True)
+    print(f"assumed, not measured: bit_delay {BIT_DELAY * 1e9:g} ns, wake_settle {WAKE_SETTLE * 1e9:g} ns, "
+          f"bias_start {BIAS_START * 1e9:g} ns", flush=True)
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    rows = loop_model.model_rows(loop_model.LoopParams(**values), folder / "loop_model")
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    lap("model_rows")
+    own = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    figures |= {name: float(value) for name, value in rows.items()}
+
+    # Count the CPU time by part
+    for part, seconds in cpu.items():
+        figures[f"cpu_{part}_s"] = seconds
+    figures["model_rows_cpu_s"] = cpu["model_rows"] + own
+    figures["model_bench_cpu_s"] = sum(seconds for part, seconds in cpu.items() if part != "model_rows")
+    figures["model_bench_total_cpu_s"] = sum(cpu.values()) + own
     return figures
 
 
 # Mode: loop
+
+def stepped(corner, codes, period, folder):
+    """Open-loop figures at each code from one run that steps the code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pieces = head(corner, f"vastdeskew open loop stepping the code at {round(1e-6 / period)} MHz", folder)
+    pieces += input_clock(period) + top_instance()
+    return stepped_sweep.stepped_sweep(pieces, probes(), tap_names(), codes, period, corner.vdd, folder)
+
 
 def controller(folder, preset):
     """Compile the controller with a bus master that writes PRESET and starts the warm start."""
@@ -330,7 +469,7 @@ def controller(folder, preset):
 
 
 COSIM_WRAPPER = """`timescale 1ps/1ps
-module dll_ctrl_cosim(input [3:0] in, output [22:0] out);
+module dll_ctrl_cosim(input [3:0] in, output [23:0] out);
   wire upd_clk = in[3];
   wire rst_n = in[2];
   wire late = in[1];
@@ -344,6 +483,8 @@ module dll_ctrl_cosim(input [3:0] in, output [22:0] out);
   reg [7:0] reg_wdata;
   reg reg_we;
   reg [2:0] step;
+  reg released;
+  localparam [9:0] PRESET = {preset};
 
   dll_ctrl ctrl(.upd_clk(upd_clk), .rst_n(rst_n), .late(late), .stby(stby),
                 .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_re(1'b0), .reg_rdata(reg_rdata),
@@ -358,30 +499,49 @@ module dll_ctrl_cosim(input [3:0] in, output [22:0] out);
       step <= step + 1;
       reg_we <= 1;
       case (step)
-        0: begin reg_addr <= 3'd2; reg_wdata <= {preset} & 8'hff; end
-        1: begin reg_addr <= 3'd3; reg_wdata <= {preset} >> 8; end
+        0: begin reg_addr <= 3'd2; reg_wdata <= PRESET[7:0]; end
+        1: begin reg_addr <= 3'd3; reg_wdata <= {{6'd0, PRESET[9:8]}}; end
         default: begin reg_addr <= 3'd0; reg_wdata <= 8'h18; end
       endcase
     end else
       reg_we <= 0;
 
-  assign out = {{therm, bin, lock, en_dac}};
+  // Show the DAC the preset from the start, while the controller is reset and written, so that the loop
+  // starts from a settled preset. Hand the bits over once the controller holds the preset itself.
+  always @(negedge upd_clk or negedge rst_n)
+    if (!rst_n)
+      released <= 0;
+    else if (step == 3 && code == PRESET)
+      released <= 1;
+
+  wire [14:0] preset_therm;
+  genvar unit;
+  generate
+    for (unit = 0; unit < 15; unit = unit + 1) begin : thermometer
+      assign preset_therm[unit] = PRESET[9:6] > unit;
+    end
+  endgenerate
+
+  assign out = {{released ? therm : preset_therm, released ? bin : PRESET[5:0], lock, en_dac, released}};
 endmodule
 """
 
 
-def loop_deck(corner, program, cap, hold, reset_at, folder):
+def loop_deck(corner, program, cap, hold, reset_at, loads, folder):
     names = list(reversed(bit_names()))
     lines = head(corner, "vastdeskew closed loop at 3.2 GHz", folder)
     lines += input_clock(PERIOD_32) + top_instance()
     lines += ["vwake wake 0 {vdd}", "vstby stby 0 0",
               f"vrst rst 0 pwl(0 0 {reset_at:.6g} 0 {reset_at + 20e-12:.6g} {{vdd}})",
+              "* controller's input pins and wire",
+              f"cupd_clk_load upd_clk 0 {loads['upd_clk'] * 1e-15:.6g}",
+              f"clate_load late 0 {loads['late'] * 1e-15:.6g}",
               "* controller in Icarus Verilog",
               "abridge_in [upd_clk rst late stby] [d_clk d_rst d_late d_stby] to_logic",
               ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              f"actl [d_clk d_rst d_late d_stby] [{' '.join('d_' + name for name in names)} d_lock d_en] null ctl",
+              f"actl [d_clk d_rst d_late d_stby] [{' '.join('d_' + name for name in names)} d_lock d_en d_released] null ctl",
               f'.model ctl d_cosim simulation="ivlng" sim_args=["{program}"] delay=1p',
-              f"abridge_out [{' '.join('d_' + name for name in names)} d_lock d_en] [{' '.join(names)} lock en_dac] to_analog",
+              f"abridge_out [{' '.join('d_' + name for name in names)} d_lock d_en d_released] [{' '.join(names)} lock en_dac released] to_analog",
               ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
               "ven_line en_line en_dac 0", "ven_conv en_conv en_dac 0", "ven_out en_out en_dac 0"]
     # Time how long lock has held, to stop the run once it has held for the hold window
@@ -406,106 +566,252 @@ def loop_deck(corner, program, cap, hold, reset_at, folder):
     return "\n".join(lines) + "\n"
 
 
-def analyse_loop(wave, vdd, reset_at, preset):
-    """Code trajectory, lock and the output's phase error from a closed-loop run."""
+def analyse_loop(wave, vdd, reset_at, preset, code_step):
+    """Code trajectory, lock judgement, starting error and the output's phase error from a closed-loop run."""
     time = wave["time"]
     updates = measure.crossings(time, wave["v(upd_clk)"], vdd / 2, "fall")
     updates = updates[updates > reset_at]
-    if len(updates) < HOLD_UPDATES + 4:
+    if len(updates) < lock_judge.WINDOW_UPDATES + 4:
         raise MeasureError(f"only {len(updates)} updates after reset")
+    update = float(np.median(np.diff(updates)))
     bits = np.array([np.interp(updates, time, wave[f"v({name})"]) for name in bit_names()])
     ones = bits > vdd / 2
     codes = ones[:6].T @ (2 ** np.arange(6)) + 64 * ones[6:].sum(axis=0)
     lock = np.interp(updates, time, wave["v(lock)"]) > vdd / 2
     late = np.interp(updates, time, wave["v(late)"]) > vdd / 2
-    held = int(np.argmax(~lock[::-1])) if not lock.all() else len(lock)
-    window = (updates[-HOLD_UPDATES], time[-1])
+    released = np.interp(updates, time, wave["v(released)"]) > vdd / 2
     src = measure.crossings(time, wave["src"], 0.0, "rise")
     out = measure.crossings(time, wave["dll_clk"], vdd / 2, "rise")
     ref = measure.crossings(time, wave["ref"], vdd / 2, "rise")
     fb = measure.crossings(time, wave["fb"], vdd / 2, "rise")
     out_times, out_error = measure.phase_errors(out, src, PERIOD_32)
     fb_times, fb_error = measure.phase_errors(fb, ref, PERIOD_32)
-    in_window = (out_times >= window[0]) & (out_times <= window[1])
-    fb_window = (fb_times >= window[0]) & (fb_times <= window[1])
-    loaded = np.nonzero(codes == preset)[0]
-    if not len(loaded):
-        raise MeasureError(f"the code never took the preset {preset}")
-    # Take the starting error while the line still carries the preset, a line delay after it was loaded
-    start = (fb_times > updates[loaded[0]] + 1.5e-9) & (fb_times < updates[loaded[0]] + 2.5e-9)
-    if in_window.sum() < 8 or not start.any():
-        raise MeasureError("too few output edges in the hold window or after reset")
-    span = int(codes[-HOLD_UPDATES:].max() - codes[-HOLD_UPDATES:].min())
-    locked = held >= HOLD_UPDATES and span <= 2
-    lock_update = len(lock) - held if held else len(lock)
-    return {
-        "locked": 1 if locked else 0,
-        "lock_updates": lock_update,
-        "hold_code_span": span,
+
+    # Find the preset load and the first step from it
+    if not released.any():
+        raise MeasureError("the controller never took the preset")
+    load = int(np.argmax(released))
+    if codes[load] != preset:
+        raise MeasureError(f"the code was {codes[load]}, not the preset {preset}, when the controller took it")
+    moved = np.nonzero(codes[load:] != preset)[0]
+    if not len(moved):
+        raise MeasureError(f"the code never moved from the preset {preset}")
+    first = load + int(moved[0])
+
+    # Take the starting error over the last update before the first step, and check that it had settled
+    step_edge = updates[first] - update / 2
+    start = (fb_times > step_edge - update) & (fb_times <= step_edge)
+    before = (fb_times > step_edge - 2 * update) & (fb_times <= step_edge - update)
+    if start.sum() < 3 or before.sum() < 3:
+        raise MeasureError("too few feedback edges before the first step from the preset")
+    initial = float(np.mean(fb_error[start]))
+    drift = initial - float(np.mean(fb_error[before]))
+
+    # Judge lock and take the figures over the judged window
+    found = lock_judge.judge(codes, lock, late, fb_times, fb_error, updates, code_step)
+    begin = updates[-found["window_updates"]]
+    in_window = (out_times >= begin) & (out_times <= time[-1])
+    if in_window.sum() < 8:
+        raise MeasureError("too few output edges in the lock window")
+    window_late = late[-found["window_updates"]:]
+    locks = np.nonzero(lock[load:])[0]
+    lock_update = load + int(locks[0]) if len(locks) else None
+    return found | {
+        "lock_updates": lock_update if lock_update is not None else len(lock),
+        "lock_updates_from_preset": (lock_update - load) if lock_update is not None else len(lock) - load,
+        "preset_load_update": load,
+        "first_step_update": first,
         "final_code": int(codes[-1]),
-        "initial_phase_error_ps": float(np.mean(fb_error[start])) * 1e12,
+        "initial_phase_error_ps": initial * 1e12,
+        "initial_drift_ps": drift * 1e12,
         "static_phase_error_ps": float(np.mean(out_error[in_window])) * 1e12,
         "det_jitter_pp_ps": measure.peak_to_peak(out_error[in_window]) * 1e12,
-        "arbiter_phase_error_ps": float(np.mean(fb_error[fb_window])) * 1e12,
-        "power_lock_analog_mw": measure.average_power(time, wave["supply"], vdd, *window) * 1e3,
-        "late_toggles_per_update": float(np.mean(late[-HOLD_UPDATES:][1:] != late[-HOLD_UPDATES:][:-1])),
+        "power_lock_analog_mw": measure.average_power(time, wave["supply"], vdd, begin, time[-1]) * 1e3,
+        "late_toggles_per_update": float(np.mean(window_late[1:] != window_late[:-1])),
     }, np.column_stack([updates, codes, lock]), np.column_stack([out_times, out_error])
 
 
-def loop(corner):
-    figures = {}
-    INITIAL.append(operating_point(corner))
-    results = sweep(corner, SWEEP_CODES, PERIOD_32, cycles_for(corner, PERIOD_32), "sweep32", segments=True)
-    point = lock_point(results, PERIOD_32)
-    print(f"lock point near code {point['lock_code']} at {point['periods']} periods; preset near {point['preset_code']}", flush=True)
+def check_start(found, step_ps=PHASE_STEP_PS, tolerance_ps=START_TOLERANCE_PS, settle_ps=START_SETTLE_PS):
+    """Raise unless the closed loop started settled, step_ps from lock on the preset's side."""
+    error, drift = found["initial_phase_error_ps"], found["initial_drift_ps"]
+    if abs(drift) > settle_ps:
+        raise MeasureError(f"the starting error moved {drift:.1f} ps over the last update before the first step, "
+                           f"more than {settle_ps} ps, so the preset had not settled")
+    if abs(error - step_ps) > tolerance_ps:
+        raise MeasureError(f"the closed loop started {error:.1f} ps from lock, not {step_ps} plus or minus "
+                           f"{tolerance_ps} ps on the preset's side")
 
-    # Measure the lock point and the preset again, since the fit over the sweep can be 20 codes off
-    target = point["periods"] * PERIOD_32
-    near = sweep(corner, (point["preset_code"], point["lock_code"]), PERIOD_32, cycles_for(corner, PERIOD_32), "near", segments=True)
-    slope = (near[point["preset_code"]]["loop"] - near[point["lock_code"]]["loop"]) / (point["lock_code"] - point["preset_code"])
-    if slope <= 0:
-        raise MeasureError("the loop delay does not fall from the preset to the lock point")
-    lock_code = int(round(point["lock_code"] + (near[point["lock_code"]]["loop"] - target) / slope))
-    preset = int(round(point["preset_code"] + (near[point["preset_code"]]["loop"] - target - PHASE_STEP_PS * 1e-12) / slope))
-    if not 0 <= preset < lock_code <= 1023:
-        raise MeasureError(f"preset {preset} and lock code {lock_code} are out of order or out of range")
+
+def trajectory_error_pct(transistor_codes, transistor_lock, model_codes, model_lock, preset):
+    """RMS difference of two code trajectories over acquisition, as a share of the step from preset to lock code.
+
+    Both trajectories start at their preset load (index 0) and run update by update; the locks are the indices of
+    each one's first lock (None for none). The comparison runs to the later lock, holding the shorter trajectory
+    at its last code. Returns the percentage and the length compared.
+    """
+    transistors, model_run = np.asarray(transistor_codes, float), np.asarray(model_codes, float)
+    if len(transistors) < 2 or len(model_run) < 2:
+        raise MeasureError("a trajectory holds fewer than two updates")
+    if not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model_run))):
+        raise MeasureError("a trajectory holds a code that is not a number")
+    if transistors[0] != preset or model_run[0] != preset:
+        raise MeasureError(f"the trajectories start at {transistors[0]:g} and {model_run[0]:g}, not at the preset {preset}")
+    if transistor_lock is None or not 0 < transistor_lock < len(transistors):
+        raise MeasureError("the transistor trajectory does not reach lock")
+    ends = [transistor_lock, len(model_run) - 1 if model_lock is None else model_lock]
+    if ends[1] >= len(model_run):
+        raise MeasureError(f"the model's lock at update {ends[1]} lies past its trajectory of {len(model_run)}")
+    length = max(ends) + 1
+
+    def held(codes):
+        return np.concatenate([codes[:length], np.full(max(length - len(codes), 0), codes[-1])])
+
+    distance = abs(transistors[transistor_lock] - preset)
+    if distance == 0:
+        raise MeasureError("the transistor loop locked at the preset, so there is no step to compare")
+    rms = float(np.sqrt(np.mean((held(transistors) - held(model_run)) ** 2)))
+    return 100 * rms / distance, length
+
+
+def model_agreement(results, preset, transistor_steps, transistor_lock, vdd, folder):
+    """The loop model's warm start from the same preset, with delays from this bench's stepped run.
+
+    transistor_steps holds the transistor run's codes from its first step away from the preset, and transistor_lock
+    the index of its first lock in that list. Both trajectories are aligned on that first step and given the
+    model's count of updates at the preset before it, because the transistor run can only see the controller's
+    load of the preset through a flag that lags it by a sampling edge.
+    """
+    sys.path.append(str(ROOT))
+    try:
+        from model import LoopParams, run_cases
+    except ImportError as error:
+        print(f"the loop model can't be imported ({error}), so model_error_pct is not printed", flush=True)
+        return {}
+    codes = sorted(results)
+    # Assumed, not measured here: the supply gains (the run holds vdd), the arbiter's offset and bands, and the
+    # settling and bit delays
+    assumed = {"loop_supply_gain": 0.0, "output_supply_gain": 0.0, "arbiter_offset": 0.0,
+               "arbiter_band_zero": 1e-12, "arbiter_band_half": 10e-12, "settle_tau": 0.2e-9, "bit_delay": 0.1e-9}
+    print("loop model with delays against code from the stepped run; assumed " +
+          ", ".join(f"{name} {value:g}" for name, value in assumed.items()), flush=True)
+    params = LoopParams(period=PERIOD_32, codes=codes, loop_delay=[results[code]["loop"] for code in codes],
+                        output_delay=[results[code]["output"] for code in codes], vdd=vdd, seed=1, **assumed)
+    case = {"name": "preset", "kind": "preset", "period": PERIOD_32, "preset_code": preset,
+            "max_updates": 4 * len(transistor_steps) + 64, "hold": lock_judge.WINDOW_UPDATES}
+    result = run_cases(params, [case], folder)[0]
+    numbers = [number for number, _ in result["trajectory"]]
+    trajectory = [code for _, code in result["trajectory"]]
+    loads = [index for index, code in enumerate(trajectory) if code == preset]
+    if not loads:
+        raise MeasureError(f"the model never took the preset {preset}")
+    load = loads[0]
+    moved = [index for index in range(load, len(trajectory)) if trajectory[index] != preset]
+    if not moved:
+        raise MeasureError(f"the model never moved from the preset {preset}")
+    waited = moved[0] - load
+    model_lock = result.get("lock_update")
+    if model_lock is not None:
+        if model_lock not in numbers:
+            raise MeasureError(f"the model's lock update {model_lock} is not in its trajectory")
+        model_lock = numbers.index(model_lock) - load
+    transistors = [preset] * waited + list(transistor_steps)
+    transistor_lock = None if transistor_lock is None else transistor_lock + waited
+    error, length = trajectory_error_pct(transistors, transistor_lock, trajectory[load:], model_lock, preset)
+    print(f"model trajectory {len(trajectory) - load} updates from the preset (lock after {model_lock}), transistors "
+          f"{len(transistors)} (lock after {transistor_lock}), both {waited} at the preset before the first step; "
+          f"compared over {length}", flush=True)
+    np.savetxt(folder / "model_trajectory.csv", np.array(trajectory[load:]), fmt="%d", header="code", comments="")
+    np.savetxt(folder / "transistor_trajectory.csv", np.array(transistors), fmt="%d", header="code", comments="")
+    return {"model_error_pct": error, "model_lock_updates_from_preset": -1 if model_lock is None else model_lock,
+            "model_trajectory_updates": len(trajectory) - load, "transistor_trajectory_updates": len(transistors)}
+
+
+def loop(corner):
+    figures, cpu = {}, {}
+    spent = children_cpu()
+    INITIAL.append(operating_point(corner))
+    cpu["operating_point"] = children_cpu() - spent
+
+    # Measure delay against code in one run, and pick the lock point and a preset 60 ps from it
+    results = stepped(corner, LOOP_CODES, PERIOD_32, corner.folder / "stepped")
+    cpu["stepped"] = next(iter(results.values()))["cpu"]
+    point = lock_point(results, PERIOD_32)
+    lock_code, preset = point["lock_code"], point["preset_code"]
+    step = point["step"]
     figures |= {"lock_code_open_loop": lock_code, "lock_periods": point["periods"], "preset_code": preset,
-                "code_step_at_lock_ps": slope * 1e12, "open_loop_check_code": point["preset_code"],
-                "open_loop_check_error_ps": (near[point["preset_code"]]["loop"] - target) * 1e12}
-    print(f"measured lock code {lock_code}, preset {preset} for {PHASE_STEP_PS} ps", flush=True)
-    point |= {"lock_code": lock_code, "preset_code": preset}
-    results |= near
-    # Estimate the CPU time from the open-loop runs, which carry the whole deck but the controller
+                "code_step_at_lock_ps": step * 1e12}
+    print(f"lock point near code {lock_code} at {point['periods']} periods, {step * 1e12:.2f} ps a code; "
+          f"preset {preset} for {PHASE_STEP_PS} ps", flush=True)
+
+    # Load the controller's inputs as the synthesised netlist does
+    spent = children_cpu()
+    libraries = logic_power.library_files(corner.name)
+    netlist = logic_power.synthesise(libraries, corner.folder / "logic_power")
+    loads = logic_power.netlist_loads(netlist, libraries, ["upd_clk", "late"])
+    for port, load in loads.items():
+        print(f"{port} load {load['total_ff']:.2f} fF: {load['sinks']} pins {load['pins_ff']:.2f} fF and wire "
+              f"{load['wire_ff']:.2f} fF (the netlist puts {load['netlist_sinks']} pins, {load['netlist_pins_ff']:.2f} fF, "
+              "on the port)", flush=True)
+        figures[f"{port}_load_ff"] = load["total_ff"]
+    cpu["synthesis"] = children_cpu() - spent
+
+    # Size the run from the stepped run's CPU rate
     folder = corner.folder / "closed"
     folder.mkdir(parents=True, exist_ok=True)
-    program = controller(folder, point["preset_code"])
+    program = controller(folder, preset)
     reset_at = CLOCK_START + 0.5e-9
     update = 4 * PERIOD_32
-    distance = abs(point["lock_code"] - point["preset_code"])
-    updates = int(math.ceil(distance / PRESET_STEP)) + SETTLE_UPDATES + HOLD_UPDATES
+    updates = int(math.ceil(abs(lock_code - preset) / PRESET_STEP)) + START_UPDATES + SETTLE_UPDATES + lock_judge.WINDOW_UPDATES
     cap = reset_at + (updates + SPARE_UPDATES) * update
-    rate = max(result["cpu"] / result["stop"] for result in results.values())
+    rate = cpu["stepped"] / next(iter(results.values()))["stop"]
     estimate = rate * (reset_at + updates * update) / 60
     figures |= {"cpu_rate_s_per_ns": rate * 1e-9, "cpu_estimate_min": estimate}
     print(f"closed loop: about {updates} updates and {estimate:.1f} CPU minutes, "
           f"at most {updates + SPARE_UPDATES} updates ({cap * 1e9:.1f} ns)", flush=True)
-    # Run the whole loop even past the estimate, since the two-run form that would serve there is not built
     if estimate > MAX_CPU_MINUTES:
         print(f"the whole transistor loop would take {estimate:.0f} CPU minutes, over {MAX_CPU_MINUTES}, where the "
               "two-run form could serve; that form is not built, so the whole loop runs", flush=True)
 
-    # Run the whole loop
-    hold = (HOLD_UPDATES + 1) * update
-    _, cpu = ngspice.run(loop_deck(corner, program, cap, hold, reset_at, folder), folder, "loop", planned=True)
+    # Run the whole loop until lock has held for the judged window
+    hold = (lock_judge.WINDOW_UPDATES + 1) * update
+    deck = loop_deck(corner, program, cap, hold, reset_at, {port: load["total_ff"] for port, load in loads.items()}, folder)
+    _, cpu["closed_loop"] = ngspice.run(deck, folder, "loop", planned=True)
     wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", *LOGIC_NODES, *(f"v({n})" for n in bit_names())])
-    found, trajectory, phase = analyse_loop(wave, corner.vdd, reset_at, point["preset_code"])
+    found, trajectory, phase = analyse_loop(wave, corner.vdd, reset_at, preset, step)
     np.savetxt(folder / "trajectory.csv", trajectory, delimiter=",", header="time,code,lock", comments="")
     np.savetxt(folder / "phase.csv", phase, delimiter=",", header="time,output_error", comments="")
-    figures |= found | {"loop_cpu_s": cpu, "form_full": 1}
+    lock_judge.report(found)
+    print(f"starting error moved {found['initial_drift_ps']:.2f} ps over the update before the first step", flush=True)
+    try:
+        check_start(found)
+    except MeasureError:
+        print(f"initial_phase_error_ps = {found['initial_phase_error_ps']:.6g}", flush=True)
+        raise
+    figures |= found | {"loop_cpu_s": cpu["closed_loop"], "form_full": 1}
 
-    # Add the controller's power at the activity of late in lock, with the register bus still
-    logic = logic_power.logic_power_uw(corner.name, corner.folder / "logic_power", {"late": found["late_toggles_per_update"]})
+    # Rename the error without mismatch, since the specification's row takes it with fixed-seed arbiter and
+    # replica offsets, which this run does not carry
+    figures["static_phase_error_no_mismatch_ps"] = figures.pop("static_phase_error_ps")
+
+    # Compare the loop model's warm start from the same preset
+    first = found["first_step_update"]
+    steps = [int(code) for code in trajectory[first:, 1]]
+    locks = np.nonzero(trajectory[first:, 2])[0]
+    transistor_lock = int(locks[0]) if len(locks) else None
+    spent = children_cpu()
+    figures |= model_agreement(results, preset, steps, transistor_lock, corner.vdd, corner.folder / "model")
+    cpu["model"] = children_cpu() - spent
+
+    # Add the controller's power over the judged window, from the netlist replaying the run's decisions
+    spent = children_cpu()
+    late = np.interp(trajectory[:, 0], wave["time"], wave["v(late)"]) > corner.vdd / 2
+    logic = logic_power.replay_power_uw(corner.name, corner.folder / "logic_power", netlist, list(late),
+                                        [int(code) for code in trajectory[:, 1]], preset, found["window_updates"])
+    cpu["logic_power"] = children_cpu() - spent
     figures |= {"power_lock_logic_uw": logic, "power_lock_mw": found["power_lock_analog_mw"] + logic * 1e-3}
+    for part, seconds in cpu.items():
+        figures[f"cpu_{part}_s"] = seconds
+    figures["cpu_loop_bench_min"] = sum(cpu.values()) / 60
     return figures
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and were given only the specification and the plan. Each case below was worked by hand from the plan, and the plan was changed where the case held. Severity is serious where a row of the specification or the loop's function would fail, and moderate where a margin is lost. The last column names the test or run that covers the case now, or says that none exists yet.
+The plan was read by reviewers who had no part in it and were given only the specification and the plan. Each case below was worked by hand from the plan, and the plan was changed where the case held. Cases R3.1 to R3.18 came later, from a reading of the first closed loop (every netlist, bench, the controller and the sign-off figures) and of the revised plan, each worked on a copy or from the netlists. Severity is serious where a row of the specification or the loop's function would fail, and moderate where a margin is lost. The last column names the test or run that covers the case now, or says that none exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - div4 is clocked through d2s_ref, which standby switched off, so upd_clk stops before the logic closes its gate and the held code is lost on exit.
      - serious
      - A wake domain (clk_rx, d2s_ref, div4) on one enable, not (stby and asleep). ``asleep`` is set last from an ungated flop. div4 starts behind an enable synchronizer.
-     - The wake net is in the analog top. No standby bench exists yet (listed as pending).
+     - The logic bench's standby case stops and restarts the update clock around the controller and checks the held code, the order of the enables and ``asleep`` set last. Runts on transistors need the standby bench, which is not built yet (listed as pending).
    * - DR2
      - The search detector reads stale decisions after a restart as early then late and locks near code 1023, or half a period off.
      - serious
      - Discard L+1 decisions after each code change, judge a coarse code by majority, accept only early followed by late, clamp the last step to code 0, clear the detector on entry.
-     - Not built yet. The start-up search is listed as pending.
+     - Built. The logic bench's restart in lock, lines too short and starts in each region (early, late, on the half-period boundary) at 2.4 and 3.2 GHz.
    * - DR3
      - Loop latency of 4 or 5 updates breaks relock in 64 cycles and a hold window of 4.
      - serious
      - The code register takes ``late`` directly and the decoder is not registered (L of 2 or 3), ``win`` resets to 5, relock steps two codes then sets the midpoint.
-     - The logic testbench runs the warm start at latencies 2 and 3. The loop bench shows the hold on transistors at tt.
+     - The model bench prints L at every corner at 3.2 and 2.4 GHz (2 at tt, ss and ff, model) and relock cycles after an 8-code drift each way (50 to 54 cycles, model). The logic bench relocks after 8 codes both ways. The loop bench judges the hold over a dither cycle (span 1 code at tt and ff, schematic).
    * - DR4
      - An SR-latch arbiter hands its grant over when the winner falls first, so decisions near lock have the wrong sign.
      - serious
      - The arbiter holds its grant until both inputs are low. Retiming samples inside the valid window and a second flop registers on the next ref edge.
-     - The model bench sweeps the arbiter over a whole period at every corner and prints its wrong decisions (none at tt, ss or ff in the sign-off run, schematic), the early window's share of the period (50.0 to 50.1%) and the unsettled band around half a period (8 to 14 ps). The specification has no row for it, so the figures gate nothing.
+     - The model bench sweeps the arbiter over a whole period at every corner with its register loading on every edge, and prints wrong decisions (none at tt, ss or ff, schematic), the early window's share (50.01 to 50.06%), the unsettled bands at zero (0.10 to 0.15 ps) and at half a period (8 to 14 ps) and the offset (0 to 0.2 ps), which the model takes. No row gates them.
    * - DR5
      - A lock point near code 1023 drifts into the rail, the code saturates and loss of lock is never flagged.
      - serious
      - Saturate at both rails, flag lol when ``win`` decisions push past a rail, reject lock points within 16 codes of 1023.
-     - The logic testbench pushes the code into a rail. The search's rejection is not built yet.
+     - Built. The logic bench pushes the lock point 40 ps past code 1023 (lol set, search rerun) and starts with a zero crossing inside the rejected band.
    * - DR6
      - The line's thermal jitter alone reaches the random-jitter limit at 31 uA per cell.
      - serious
@@ -46,7 +46,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The transistor loop can't settle 60 ps in 100 ns at one code per update, and a run takes 50 to 100 minutes.
      - serious
      - A preset's warm start steps eight codes per decision to the first reversal, then takes the midpoint and one-code steps, and relock steps two. The loop bench estimates its CPU time from its open-loop runs and prints it.
-     - The loop bench prints its CPU estimate and CPU seconds per corner, runs the whole loop at every corner and stops once lock has held for the hold window.
+     - The loop bench measures delay against code in one run that steps the code, prints the CPU of each part, and stays within 30 CPU minutes a corner (27.3 tt, 28.6 ff, 29.3 ss in runs while designing, schematic). The preset warm start locks 35 updates after the preset load at tt and ff.
    * - DR8
      - Unequal loads on d2s_ref and d2s_fb, on clk_rx and clk_rx_r, and a true and complement pair from two converters give 2 to 4 ps each.
      - moderate
@@ -56,7 +56,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The line's tail current follows vdd, so 20 mV of ripple gives 11 ps and the loop can't follow.
      - serious
      - line_bias servos vbn through a replica half-cell, and the DAC sources are cascoded.
-     - The line's supply sensitivity is measured in its block bench. The ripple row of the model is not built yet.
+     - The model bench steps the supply by 15 mV in its open-loop run and gives the loop and output supply gains to the model's ripple case. The path moves 0.37 to 0.46 ps/mV within 3 ns of a step, so the case holds and the ripple row is open (listed as pending).
    * - DR10
      - A full-impedance replica input network costs 1 mW and pushes lock power past 3 mW.
      - serious
@@ -76,9 +76,99 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - A line too short for half a period ends the search at code 0 while still early, and neither lock nor search_fail is set.
      - serious
      - search_fail is set and the search restarts whenever code 0 has been judged without an accepted lock point, early or late.
-     - Not built yet. The start-up search is listed as pending with this rule.
+     - Built. The logic bench's lines too short (search_fail set, lock never claimed) and the model bench's short_line_lock_claims at every corner.
    * - R2.4
      - The splitter delays only the replica path, so dll_clk leads by the splitter's delay.
      - serious
      - Four copies of the splitter carry dll_clk, which matches the quarter-scale replica splitter at four times its load.
      - The loop bench takes static phase error from the input clock's source to dll_clk.
+   * - R3.1
+     - ``late`` reaches the controller untimed, so it can change at the update edge and the code flops take a mix of two codes.
+     - serious
+     - arbiter_pd loads its output register only in the ref period that div4's ``load`` output marks, so ``late`` changes one ref period before the update edge. In the controller ``late`` only selects between two next states computed from registers. The SDC declares ref and times ``late`` against it with one period.
+     - The model bench's load-timing run (arbiter and div4 on transistors) prints at least 345 ps from a change of ``late`` to the next update edge and 885 ps after it, with no change off the load edge. The flow prints ``late_setup_slack_ns``. The logic bench changes ``late`` on every ref edge, the update edge included.
+   * - R3.2
+     - Without a coarse search the controller locks half a period off near code 1023.
+     - serious
+     - The coarse search accepts a lock point only where three clear early coarse codes are followed by a late one, and rejects points within 48 codes of 1023.
+     - The logic bench's starts 2 ps either side of half a period with a 6 ps random band, which lock at zero phase error.
+   * - R3.3
+     - Cold start can loop for ever without a flag, or lock after more than 2048 cycles.
+     - serious
+     - search_fail and a restart whenever code 0 has been judged without an accepted lock point.
+     - The model's cold lock at 2.4 GHz over 22 start phases at every corner, and the logic bench's lines too short.
+   * - R3.4
+     - DAC bits glitch at carries and ``lock`` can pulse.
+     - moderate
+     - The thermometer bits and ``lock`` are registered from the next state on the code's own edge, and the binary bits come from the code flops.
+     - The logic bench compares the bits with the code at every edge. A DAC bench that skews the bits at the carries is not built.
+   * - R3.5
+     - The static phase error is measured without arbiter or replica offsets.
+     - serious
+     - A replica bench with fixed-seed offsets, and a loop run with mismatched instances.
+     - Not built. The row stands in the pending list with its figure without mismatch.
+   * - R3.6
+     - The loop bench's ``locked`` can't fail once the lock flag is high.
+     - serious
+     - ``locked`` needs lock held, decisions both ways, a span of at most one code and the arbiter's phase error within three code steps, over at least 16 updates or two reversals in lock.
+     - ``tests/test_lock_judge.py`` reads the walking case as 0 and a dither as 1. The loop bench prints each part.
+   * - R3.7
+     - The line barely covers the 2.4 GHz period at ss.
+     - serious
+     - A range of 440 ps at every corner, traded against the random-jitter row.
+     - Not fixed. The model's cold lock at ss has one start phase with no lock point (line range 419 ps), so the cold-lock row is open there (listed as pending).
+   * - R3.8
+     - Random jitter is over the limit and the power to fix it is spent elsewhere.
+     - serious
+     - An estimate of every source, then a cell with lower F and the power of pad_emu returned to the line.
+     - Not built. Listed as pending.
+   * - R3.9
+     - The sign-off leaves no room for faults or a smaller machine.
+     - serious
+     - Short benches per concern, one stepped open-loop run in place of six runs in the loop bench, and a model bench within 12 CPU minutes.
+     - The README's CPU table from the sign-off run.
+   * - R3.10
+     - The controller's inputs are unloaded and the 60 ps start is unchecked.
+     - moderate
+     - upd_clk and ``late`` carry the synthesised controller's pin capacitance and wire. The DAC holds the preset from the start, and the bench fails unless the loop starts 60 plus or minus 5 ps from lock on the preset's side.
+     - The loop bench prints the loads and ``initial_phase_error_ps`` and stops outside the band.
+   * - R3.11
+     - ``late`` through the code adder does not fit its window.
+     - serious
+     - As R3.1, with the select kept as its own module so that synthesis can't fold ``late`` into the adder.
+     - The flow's ``late_setup_slack_ns`` at the slow and fast libraries.
+   * - R3.12
+     - A noise factor near 2 still misses the random-jitter row.
+     - serious
+     - The target is the product F n.
+     - Not built. Listed as pending.
+   * - R3.13
+     - pad_emu draws 0.6 mW in standby.
+     - serious
+     - A series PMOS opens each upper resistor in standby.
+     - Not built. Listed as pending.
+   * - R3.14
+     - A DAC switched by series enables cannot relock in 64 cycles.
+     - serious
+     - Every unit steers to its dump in standby.
+     - Not built. Listed as pending. The model takes the wake settling as an assumed three updates.
+   * - R3.15
+     - The two-run form would save little and lose the step response.
+     - serious
+     - The whole loop stays, with one stepped open-loop run.
+     - The loop bench fits 30 CPU minutes a corner, so the two-run form is not built.
+   * - R3.16
+     - The loop latency is 3 where the lock point is four periods.
+     - moderate
+     - The controller discards L+1 decisions with L a parameter of 3, safe at every corner. Relock is budgeted at 44 to 52 cycles.
+     - The model bench prints L and relock cycles at every corner.
+   * - R3.17
+     - The worst cold lock visits 65 coarse codes, and 16 phases can miss it.
+     - moderate
+     - The model adds the phases at the zero crossing at code 1023 and at the rejection boundary, and 2 ps either side of each.
+     - The model bench prints each of its 22 phases and the worst.
+   * - R3.18
+     - A 16-code rejection leaves 4 ps to the top rail.
+     - moderate
+     - Lock points within 48 codes of 1023 are rejected, judged by the early coarse code above the crossing.
+     - The logic bench's lock point just below the band with 10 ps of drift toward the rail, which holds lock.

@@ -65,3 +65,33 @@ Line range at ff
 
 Preset from a bent fit
    With the longer line the loop bench's lock-point fit at tt was bent by a code-0 loop delay one period long, since the line had lost its first pulse and the loop delay was paired by count. The preset then sat 101 ps from the lock point in place of 60 ps (loop bench at tt while designing, schematic). The open-loop runs now subtract the same lost period from the loop and output delays that the line's segment sum shows, and in the sign-off run of commit cc84456 the preset sits 60 to 61 ps from the lock point at every corner (schematic).
+
+Coarse search locking half a period off
+   The first coarse search judged each coarse code by two decisions and accepted any early code followed by a late one. The arbiter's random band around half a period (10 to 14 ps) holds two or three coarse codes, so random verdicts there read early then late. In the model 5 of 160 cold starts and half-period starts at 2.4 GHz locked 204 to 207 ps off, and a restart locked at code 816 with -153 ps of error. A late coarse code is now accepted only after three clear early ones, and a tie counts as neither early nor late. The same cases then locked at zero phase error.
+
+``late`` folded into the code adder
+   Written as a plain ``late ? a : b`` in front of the flops, synthesis merged the two next states and put ``late`` ten gates deep (setup slack -17.2 ps at the slow library, hold slack -65.6 ps). The select is now a small module of its own that the flow keeps whole, which gives +30.9 ps of setup and +21.6 ps of hold slack on ``late``.
+
+Controller power with the new constraints
+   OpenSTA counts an input's activity per period of the fastest clock, which became the virtual ref clock (312.5 ps), and its vectorless propagation of ``late`` through the new select in front of every flop gave 541 to 716 uW in lock. The loop bench now replays the run's decisions on the synthesised netlist in Icarus Verilog and gives OpenSTA every pin's activity from that VCD (176 uW at tt, 245 uW at ff, unplaced netlist with no clock tree).
+
+Preset still settling at the start
+   At ss the closed run started 22 ps from lock although the preset sat 61 ps from it open loop, because the error was taken while the DAC and line_bias were still settling from the reset code 1023. The DAC now takes the preset from the start of the run until the controller holds it, and the bench takes the starting error over the update before the first step and fails unless it has settled within 2 ps and lies 60 plus or minus 5 ps from lock.
+
+Lock window reaching back before lock
+   A locked run at ss read ``locked`` 0, because the window reached back to the reversal that declared lock and took in an update with lock low. The window now stops at the start of the last run of lock.
+
+Lost pulse when the code steps upward
+   Stepping the code upward in one open-loop run loses a pulse in the line, and the paired line delay reads one period over the sum of its segments. The segment correction takes it out, and the stepped runs step downward.
+
+Supply step through the DAC bias
+   The model's ripple case loses lock at every corner. A 15 mV supply step moves the whole path's delay by 0.37 to 0.46 ps/mV within 3 ns. In a transient of bias_ref, dac, line_bias and one cell at code 434 (tt), the DAC current rises 0.54% within 0.5 ns of the step and decays over 20 to 50 ns, while a DC sweep gives 0.007%/mV. With an ideal reference the DAC alone still jumps 0.45%, so most of it comes from the DAC's own bias. The loop in lock moves one code per five agreeing decisions, six times slower than the delay moves under 20 mV at 10 MHz, so the excursion reaches lol_codes and the search runs again. Not fixed yet.
+
+Time step on the pad node
+   The whole-top transient stopped with a time step too small on the input pad node at 4 and 5 ps ceilings at tt, and at 3 ps at ff. The model bench runs at 3 ps and reruns at 2 ps when ngspice stops that way.
+
+Settling fit
+   The first fit of the line's settling took each edge's delay at its halfway time and ignored the lost pulse, and found no time constant. An edge's delay moves by the share of the line still ahead of it at the code change, so the fit now averages the settled share over each edge's transit and shifts the launch by the lost periods. A one-code step (1.1 ps) is below the 1.1 ps rms scatter of the edge delays, so settling is read from 341-code steps.
+
+Bias start at cold start
+   Until the bias is up the line passes no clock, ref wins every grant and the decisions read late. The first six coarse codes are then judged late, so a lock point between codes 910 and 975 is missed on the first pass and the search runs twice (1752 to 1856 cycles in the model with a 419 to 440 ps range, under the 2048-cycle limit).

@@ -1,5 +1,5 @@
 * Arbiter phase detector
-.subckt arbiter_pd ref fb late vdd vss
+.subckt arbiter_pd ref fb load late vdd vss
 
 * buffer ref for the retiming clocks
 nref_inv ref_n ref vss vss nmos_lvt nfin=1 $ light load on ref
@@ -65,11 +65,22 @@ npretime_out decision_n retime_second vdd vdd pmos_lvt nfin=1 $ minimum TSPC
 nretime_out decision_n ref_late decision_stack vss nmos_lvt nfin=1 $ minimum TSPC
 nretime_foot decision_stack retime_second vss vss nmos_lvt nfin=1 $ minimum TSPC
 
+* Pick the new decision only in the ref period that load marks, else recirculate late.
+* load changes a divider clock-to-q after ref rises, once the master below has shut.
+nload_inv load_n load vss vss nmos_lvt nfin=1 $ minimum, static
+npload_inv load_n load vdd vdd pmos_lvt nfin=1 $ minimum, static
+nlate_hold late_hold late vss vss nmos_lvt nfin=1 $ minimum, keeps the hold path static
+nplate_hold late_hold late vdd vdd pmos_lvt nfin=1 $ minimum, keeps the hold path static
+npick_new sample load decision_n vss nmos_lvt nfin=1 $ minimum transmission gate into one C2MOS gate pair
+nppick_new sample load_n decision_n vdd pmos_lvt nfin=1 $ minimum transmission gate into one C2MOS gate pair
+npick_old sample load_n late_hold vss nmos_lvt nfin=1 $ minimum transmission gate into one C2MOS gate pair
+nppick_old sample load late_hold vdd pmos_lvt nfin=1 $ minimum transmission gate into one C2MOS gate pair
+
 * register on the next ref edge
-npmaster_d master_top decision_n vdd vdd pmos_lvt nfin=1 $ minimum C2MOS, glitch free
+npmaster_d master_top sample vdd vdd pmos_lvt nfin=1 $ minimum C2MOS, glitch free
 npmaster_clk master ref_buf master_top vdd pmos_lvt nfin=1 $ minimum C2MOS, glitch free
 nmaster_clk master ref_n master_bottom vss nmos_lvt nfin=1 $ minimum C2MOS, glitch free
-nmaster_d master_bottom decision_n vss vss nmos_lvt nfin=1 $ minimum C2MOS, glitch free
+nmaster_d master_bottom sample vss vss nmos_lvt nfin=1 $ minimum C2MOS, glitch free
 npslave_d slave_top master vdd vdd pmos_lvt nfin=1 $ minimum C2MOS, glitch free
 npslave_clk slave ref_n slave_top vdd pmos_lvt nfin=1 $ minimum C2MOS, glitch free
 nslave_clk slave ref_buf slave_bottom vss nmos_lvt nfin=1 $ minimum C2MOS, glitch free
@@ -102,6 +113,9 @@ cw_retime_second retime_second vss {cwire}
 cw_retime_stack retime_stack vss {cwire}
 cw_decision_n decision_n vss {cwire}
 cw_decision_stack decision_stack vss {cwire}
+cw_load_n load_n vss {cwire}
+cw_late_hold late_hold vss {cwire}
+cw_sample sample vss {cwire}
 cw_master_top master_top vss {cwire}
 cw_master master vss {cwire}
 cw_master_bottom master_bottom vss {cwire}

@@ -1,5 +1,5 @@
 * TSPC divide-by-4
-.subckt div4 clk rst out vdd vss
+.subckt div4 clk rst out load vdd vss
 
 * invert reset
 nrst_inv rst_n rst vss vss nmos_lvt nfin=1 $ minimum, static
@@ -75,6 +75,16 @@ npquarter_set quarter_n enable vdd vdd pmos_lvt nfin=1 $ only holds a floating n
 nout out quarter_n vss vss nmos_lvt nfin=2 $ 2 fF clock input plus wire
 npout out quarter_n vdd vdd pmos_lvt nfin=2 $ 2 fF clock input plus wire
 
+* Mark the ref period before each rising edge of out, where half and quarter_n are both high.
+* Just after out rises, half leads quarter_n's fall and load pulses for one TSPC delay.
+* ref is high then, so the arbiter's master is shut and ignores it.
+nload_a load_n half load_stack vss nmos_lvt nfin=1 $ minimum NAND, light load on the TSPC outputs
+nload_b load_stack quarter_n vss vss nmos_lvt nfin=1 $ minimum NAND, light load on the TSPC outputs
+npload_a load_n half vdd vdd pmos_lvt nfin=1 $ minimum NAND, light load on the TSPC outputs
+npload_b load_n quarter_n vdd vdd pmos_lvt nfin=1 $ minimum NAND, light load on the TSPC outputs
+nload load load_n vss vss nmos_lvt nfin=1 $ drives two gate pairs in the arbiter
+npload load load_n vdd vdd pmos_lvt nfin=1 $ drives two gate pairs in the arbiter
+
 * wire loads
 cw_rst_n rst_n vss {cwire}
 cw_first_top first_top vss {cwire}
@@ -106,5 +116,8 @@ cw_quarter_y_stack quarter_y_stack vss {cwire}
 cw_quarter_q_stack quarter_q_stack vss {cwire}
 cw_quarter_n quarter_n vss {cwire}
 cw_out out vss {cwire}
+cw_load_n load_n vss {cwire}
+cw_load_stack load_stack vss {cwire}
+cw_load load vss {cwire}
 
 .ends div4

@@ -34,7 +34,7 @@ xrx_r emu_p emu_n en_conv rx_r_p rx_r_n iref_aux vdd vss clk_rx_quarter
 * phase detector inputs
 xd2s_ref rxp rxn wake ref vdd vss d2s
 xd2s_fb rx_r_p rx_r_n en_conv fb vdd vss d2s
-xarb ref fb late vdd vss arbiter_pd
+xarb ref fb load late vdd vss arbiter_pd
 
 * update clock buffer and its equal dummy on fb
 nbuf1_p ref_b ref vdd vdd pmos_lvt nfin=2 $ smallest that keeps the divider's edge under 20 ps
@@ -45,7 +45,7 @@ ndum_p fb_b fb vdd vdd pmos_lvt nfin=2 $ same load on fb as on ref
 ndum_n fb_b fb vss vss nmos_lvt nfin=1
 nwake_p wake_n wake vdd vdd pmos_lvt nfin=1 $ minimum, static
 nwake_n wake_n wake vss vss nmos_lvt nfin=1
-xdiv div_clk wake_n upd_clk vdd vss div4
+xdiv div_clk wake_n upd_clk load vdd vss div4
 
 * wire loads
 cw_rxp rxp vss {cwire}
@@ -71,6 +71,7 @@ cw_ref_b ref_b vss {cwire}
 cw_fb_b fb_b vss {cwire}
 cw_div_clk div_clk vss {cwire}
 cw_wake_n wake_n vss {cwire}
+cw_load load vss {cwire}
 cw_iref_dac iref_dac vss {cwire}
 cw_iref_rx iref_rx vss {cwire}
 cw_iref_aux iref_aux vss {cwire}

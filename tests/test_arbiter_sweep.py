@@ -192,3 +192,46 @@ def test_deck_measures_what_the_reader_reads():
     log = "\n".join(f"{name} = {VDD if name.startswith('late0') else 0.0}" for name in names)
     rows = arbiter_sweep.decisions_from_text(log, phases, VDD)
     assert [decision for _, decision, _ in rows] == [LATE] * 3 + [EARLY] * 3
+
+
+# Offset at zero
+
+def shifted_zero(shift_ps):
+    """Right decisions for an arbiter whose zero lies shift_ps after ref, one row for each sampled cycle."""
+    rows = []
+    for phase in arbiter_sweep.sweep_phases():
+        zero = arbiter_sweep.offsets(phase, PERIOD)[0]
+        right = arbiter_sweep.right_decision(phase, PERIOD)
+        if abs(zero) < PERIOD / 4:
+            right = LATE if zero > shift_ps * PS else EARLY
+        rows += [(phase, right)] * len(arbiter_sweep.SAMPLED_CYCLES)
+    return rows
+
+
+def test_ideal_arbiter_has_no_offset():
+    assert arbiter_sweep.offset_at_zero(ideal()) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("shift, expected", [(0.3, 0.3), (-0.3, -0.3), (2.0, 2.0), (-2.0, -2.0)])
+def test_offset_lies_midway_between_the_neighbouring_phases(shift, expected):
+    # The sweep holds phases 0.1, 0.5, 1 and 3 ps from zero, so a zero at 0.3 ps reads midway
+    # between 0.1 and 0.5 ps, and one at 2 ps midway between 1 and 3 ps
+    assert arbiter_sweep.offset_at_zero(shifted_zero(shift)) == pytest.approx(expected * PS, rel=1e-9)
+
+
+def test_unsettled_phase_at_zero_widens_the_span_evenly():
+    rows = [(phase, UNSETTLED if abs(arbiter_sweep.offsets(phase, PERIOD)[0] - 0.5 * PS) < 1e-16 else decision)
+            for phase, decision in shifted_zero(0.3)]
+    # Early up to 0.1 ps and late from 1 ps
+    assert arbiter_sweep.offset_at_zero(rows) == pytest.approx(0.55 * PS, rel=1e-9)
+
+
+def test_swapped_decisions_near_zero_fail():
+    rows = [(phase, {LATE: EARLY, EARLY: LATE}[decision] if abs(arbiter_sweep.offsets(phase, PERIOD)[0]) < PERIOD / 4
+             else decision) for phase, decision in ideal()]
+    with pytest.raises(MeasureError):
+        arbiter_sweep.offset_at_zero(rows)
+
+
+def test_offset_is_among_the_figures():
+    assert arbiter_sweep.figures_of(shifted_zero(-0.3))["arbiter_offset_ps"] == pytest.approx(-0.3, rel=1e-9)

@@ -77,50 +77,187 @@ def square(time, delay, period, high, duty=0.5, edge=20e-12):
     return high * (np.clip(phase / edge, 0, 1) - np.clip((phase - duty * period) / edge, 0, 1))
 
 
-def loop_wave(output_offset, final_code=300, held_from=40e-9, stop=80e-9, vdd=0.7, late_updates=2):
-    time = np.arange(0, stop, 0.5e-12)
-    source = square(time, 0.2e-9, PERIOD, 0.6) - 0.3
-    wave = {"time": time, "src": source, "dll_clk": square(time, 0.2e-9 + output_offset, PERIOD, vdd),
-            "ref": square(time, 0.2e-9 + 20e-12, PERIOD, vdd), "fb": square(time, 0.2e-9 + 23e-12, PERIOD, vdd),
-            "supply": np.full_like(time, -2e-3), "v(upd_clk)": square(time, 0.0, 4 * PERIOD, vdd)}
-    code = np.where(time < 10e-9, 1023, np.where(time < held_from, 200, final_code))
+UPDATE = 4 * PERIOD
+PRESET = 200
+
+
+def per_update(time, values):
+    """A level that takes values[k] from the rising update edge k on."""
+    index = np.clip((time // UPDATE).astype(int), 0, len(values) - 1)
+    return np.asarray(values)[index]
+
+
+def acquisition():
+    """Codes and decisions of a warm start from PRESET: eight-code steps, one-code steps, then a dither at 300."""
+    codes = [PRESET] * 8 + list(range(208, 297, 8)) + [297, 298, 299]
+    late = [True] * len(codes)
+    code, run, lagged = 300, 0, [300, 300]
+    while len(codes) < 64:
+        decision = lagged[0] == 300
+        codes.append(code)
+        late.append(decision)
+        run += 1
+        lagged = lagged[1:] + [code]
+        if run == 5:
+            code, run = (301 if decision else 300), 0
+    return codes, late
+
+
+def loop_wave(output_offset, start_error=60e-12, vdd=0.7, late_pattern=None, codes=None, late=None, drift=0.0):
+    time = np.arange(0, 64 * UPDATE, 0.5e-12)
+    plan_codes, plan_late = acquisition()
+    codes = plan_codes if codes is None else codes
+    late = plan_late if late is None else late
+    lock = [index >= 23 for index in range(64)]
+    if late_pattern:
+        late = late[:23] + [late_pattern[index % len(late_pattern)] for index in range(64 - 23)]
+    error = np.interp(time, [0, 10.5e-9, 29e-9, time[-1]], [start_error, start_error, 0.3e-12, 0.3e-12])
+    output = np.interp(time, [0, 40e-9, time[-1]], [output_offset, output_offset, output_offset + drift])
+    wave = {"time": time, "src": square(time, 0.2e-9, PERIOD, 0.6) - 0.3,
+            "dll_clk": square(time, 0.2e-9 + output, PERIOD, vdd),
+            "ref": square(time, 0.2e-9 + 20e-12, PERIOD, vdd), "fb": square(time, 0.2e-9 + 20e-12 + error, PERIOD, vdd),
+            "supply": np.full_like(time, -2e-3), "v(upd_clk)": square(time, 0.0, UPDATE, vdd),
+            "v(lock)": per_update(time, np.array(lock) * vdd), "v(late)": per_update(time, np.array(late) * vdd),
+            "v(released)": per_update(time, np.array([index >= 4 for index in range(64)]) * vdd)}
+    code = per_update(time, np.array(codes))
     for bit, name in enumerate(vastdeskew.bit_names()):
         value = (code >> bit) & 1 if bit < 6 else (code >> 6) > bit - 6
         wave[f"v({name})"] = np.where(value, vdd, 0.0)
-    wave["v(lock)"] = np.where(time > held_from, vdd, 0.0)
-    wave["v(late)"] = square(time, PERIOD, late_updates * 4 * PERIOD, vdd) if late_updates else np.zeros_like(time)
     return wave
+
+
+def analyse(wave, preset=PRESET):
+    return vastdeskew.analyse_loop(wave, 0.7, 0.7e-9, preset, 0.5e-12)
 
 
 @pytest.mark.parametrize("offset", [4e-12, -6e-12])
 def test_loop_figures_keep_the_sign_of_the_output_error(offset):
-    found, trajectory, phase = vastdeskew.analyse_loop(loop_wave(offset), 0.7, 2e-9, 200)
+    found, trajectory, phase = analyse(loop_wave(offset))
+    print(found)
     assert found["locked"] == 1
+    assert found["window_updates"] >= 16
     assert found["static_phase_error_ps"] == pytest.approx(offset * 1e12, abs=0.05)
     assert found["det_jitter_pp_ps"] == pytest.approx(0, abs=0.05)
-    assert found["arbiter_phase_error_ps"] == pytest.approx(3, abs=0.05)
-    assert found["final_code"] == 300
+    assert found["arbiter_phase_error_ps"] == pytest.approx(0.3, abs=0.05)
+    assert found["initial_phase_error_ps"] == pytest.approx(60, abs=0.05)
+    assert found["initial_drift_ps"] == pytest.approx(0, abs=0.05)
+    assert found["preset_load_update"] == 3
+    assert found["lock_updates_from_preset"] == 19
+    assert found["final_code"] in (300, 301)
     assert found["power_lock_analog_mw"] == pytest.approx(1.4, rel=1e-3)
-    assert set(trajectory[:, 1]) == {1023, 200, 300}
+    assert {PRESET, 208, 296, 300, 301} <= set(trajectory[:, 1])
     assert np.allclose(phase[:, 1], offset, atol=0.05e-12)
 
 
-@pytest.mark.parametrize("late_updates, toggles", [(2, 1.0), (4, 0.5), (0, 0.0)])
-def test_loop_counts_the_toggles_of_late_in_lock(late_updates, toggles):
-    found, _, _ = vastdeskew.analyse_loop(loop_wave(4e-12, late_updates=late_updates), 0.7, 2e-9, 200)
+@pytest.mark.parametrize("pattern, toggles", [([True, False], 1.0), ([True, True, False, False], 0.5)])
+def test_loop_counts_the_toggles_of_late_in_lock(pattern, toggles):
+    found, _, _ = analyse(loop_wave(4e-12, late_pattern=pattern))
     assert found["late_toggles_per_update"] == pytest.approx(toggles, abs=0.1)
+
+
+def test_loop_with_every_decision_one_way_is_not_locked():
+    found, _, _ = analyse(loop_wave(4e-12, late_pattern=[True]))
+    assert found["both_ways"] == 0
+    assert found["late_toggles_per_update"] == 0
+    assert found["locked"] == 0
+
+
+def test_walking_code_with_lock_high_is_not_locked():
+    # Lock high, every decision late, the code walking 300, 301, 302 over the window, the output drifting 7 ps
+    codes, _ = acquisition()
+    codes = codes[:48] + [300] * 5 + [301] * 5 + [302] * 6
+    wave = loop_wave(4e-12, codes=codes, late=[True] * 64, drift=7e-12)
+    wave["fb"] = square(wave["time"], 0.2e-9 + 20e-12 + np.interp(wave["time"], [0, 10.5e-9, 29e-9, 60e-9, 80e-9],
+                                                                   [60e-12, 60e-12, 0.3e-12, 0.3e-12, 7.3e-12]), PERIOD, 0.7)
+    found, _, _ = analyse(wave)
+    print(found)
+    assert found["hold_code_span"] == 2
+    assert found["lock_held"] == 1
+    assert found["both_ways"] == 0
+    assert found["locked"] == 0
 
 
 def test_loop_without_lock_at_the_end_is_not_locked():
     wave = loop_wave(4e-12)
     wave["v(lock)"] = np.where(wave["time"] > 78e-9, 0.7, 0.0)
-    found, _, _ = vastdeskew.analyse_loop(wave, 0.7, 2e-9, 200)
+    found, _, _ = analyse(wave)
     assert found["locked"] == 0
 
 
 def test_loop_that_never_took_the_preset_fails():
     with pytest.raises(MeasureError):
-        vastdeskew.analyse_loop(loop_wave(4e-12), 0.7, 2e-9, 555)
+        analyse(loop_wave(4e-12), preset=555)
+    wave = loop_wave(4e-12)
+    wave["v(released)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError):
+        analyse(wave)
+
+
+@pytest.mark.parametrize("start, passes", [(60e-12, True), (64e-12, True), (56e-12, True), (54e-12, False),
+                                           (66e-12, False), (-60e-12, False), (22e-12, False)])
+def test_loop_start_must_sit_60_ps_from_lock_on_the_preset_side(start, passes):
+    found, _, _ = analyse(loop_wave(4e-12, start_error=start))
+    assert found["initial_phase_error_ps"] == pytest.approx(start * 1e12, abs=0.05)
+    if passes:
+        vastdeskew.check_start(found)
+    else:
+        with pytest.raises(MeasureError):
+            vastdeskew.check_start(found)
+
+
+def test_loop_start_still_settling_fails():
+    found = {"initial_phase_error_ps": 60.0, "initial_drift_ps": 3.0}
+    with pytest.raises(MeasureError, match="settled"):
+        vastdeskew.check_start(found)
+    vastdeskew.check_start(found | {"initial_drift_ps": -1.5})
+
+
+def test_loop_wave_with_a_missing_column_fails(tmp_path):
+    from measure import read_wrdata
+    wave = loop_wave(4e-12)
+    names = [name for name in wave if name not in ("time", "v(released)")]
+    path = tmp_path / "wave.txt"
+    rows = np.column_stack([wave["time"][::50]] + [wave[name][::50] for name in names])
+    np.savetxt(path, rows, header=" ".join(["time", *names]), comments="")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, [*names, "v(released)"])
+
+
+# Model against transistors
+
+def test_trajectory_error_of_a_known_offset():
+    transistors = [200, 208, 216, 224, 232, 240, 248, 256, 264, 272, 280, 288, 296, 300, 300]
+    model_run = [200] + [code + 3 for code in transistors[1:12]] + [299, 300, 300]
+    error, length = vastdeskew.trajectory_error_pct(transistors, 13, model_run, 13, 200)
+    expected = 100 * np.sqrt(np.mean((np.array(transistors[:14]) - np.array(model_run[:14])) ** 2)) / 100
+    assert length == 14
+    assert error == pytest.approx(expected, rel=1e-9)
+    assert 2 < error < 3
+
+
+@pytest.mark.parametrize("first, second", [("transistors", "model"), ("model", "transistors")])
+def test_trajectory_error_runs_to_the_later_lock_in_either_order(first, second):
+    quick = [200, 250, 300, 300]
+    slow = [200, 220, 240, 260, 280, 300, 300]
+    runs = {"transistors": (quick, 2), "model": (slow, 5)}
+    codes_a, lock_a = runs[first]
+    codes_b, lock_b = runs[second]
+    error, length = vastdeskew.trajectory_error_pct(codes_a, lock_a, codes_b, lock_b, 200)
+    assert length == 6
+    held = np.array([200, 250, 300, 300, 300, 300]) - np.array(slow[:6])
+    assert error == pytest.approx(100 * np.sqrt(np.mean(held ** 2)) / 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("transistors, lock, model_run", [
+    ([201, 250, 300], 2, [200, 250, 300]),
+    ([200, 250, 300], 2, [200, float("nan"), 300]),
+    ([200, 250, 300], None, [200, 250, 300]),
+    ([200], 0, [200, 250]),
+    ([200, 200, 200], 2, [200, 250, 300]),
+])
+def test_trajectory_error_of_garbled_trajectories_fails(transistors, lock, model_run):
+    with pytest.raises(MeasureError):
+        vastdeskew.trajectory_error_pct(transistors, lock, model_run, 2, 200)
 
 
 # Line delay by segments
@@ -270,3 +407,32 @@ def test_delay_fit_returns_a_curve_in_one_over_current():
     for code in (0, 100.5, 512, 1023):
         assert line_delay(code) == pytest.approx(exact(code), rel=1e-9)
     assert line_delay(0) > line_delay(1023)
+def fake_model(monkeypatch, trajectory, lock_update):
+    import types
+    module = types.ModuleType("model")
+    module.LoopParams = lambda **keys: keys
+    module.run_cases = lambda params, cases, folder: [{"name": cases[0]["name"], "trajectory": trajectory,
+                                                       "lock_update": lock_update}]
+    monkeypatch.setitem(sys.modules, "model", module)
+
+
+def test_model_agreement_aligns_both_runs_on_their_first_step(monkeypatch, tmp_path):
+    # The model loads the preset at update 3 and waits three updates before its first step
+    codes = [1023, 1023, 200, 200, 200, 208, 216, 224, 230, 230, 230]
+    fake_model(monkeypatch, [(index + 1, code) for index, code in enumerate(codes)], 9)
+    results = {code: {"loop": 1e-9 + (1023 - code) * 0.5e-12, "output": 1e-9} for code in (0, 341, 682, 1023)}
+    found = vastdeskew.model_agreement(results, 200, [208, 216, 224, 232, 230, 230], 4, 0.7, tmp_path)
+    print(found)
+    # Compared from the preset load to the transistors' lock: 200, 200, 200, 208, 216, 224, 232, 230 against
+    # 200, 200, 200, 208, 216, 224, 230, 230
+    difference = np.array([0, 0, 0, 0, 0, 0, 2, 0])
+    assert found["model_error_pct"] == pytest.approx(100 * np.sqrt(np.mean(difference ** 2)) / 30, rel=1e-9)
+    assert found["model_lock_updates_from_preset"] == 6
+    assert found["transistor_trajectory_updates"] == 9
+
+
+def test_model_agreement_with_a_model_that_never_takes_the_preset_fails(monkeypatch, tmp_path):
+    fake_model(monkeypatch, [(1, 1023), (2, 1007), (3, 991)], None)
+    results = {code: {"loop": 1e-9 + (1023 - code) * 0.5e-12, "output": 1e-9} for code in (0, 341, 682, 1023)}
+    with pytest.raises(MeasureError):
+        vastdeskew.model_agreement(results, 200, [208, 216], 1, 0.7, tmp_path)

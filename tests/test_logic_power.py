@@ -111,3 +111,35 @@ def test_broken_rtl_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_power, "RTL", broken)
     with pytest.raises(LogicPowerError, match="yosys failed"):
         logic_power.synthesise(logic_power.library_files(CORNER), tmp_path / "synth")
+
+
+# Replay of a closed-loop run
+
+def test_replay_takes_the_preset_and_reports_power(mapped, tmp_path):
+    _, netlist = mapped
+    # Reset holds code 1023 for the three bus writes; the fourth update edge loads the preset
+    power_uw = logic_power.replay_power_uw(CORNER, tmp_path, netlist, [True] * 4, [1023, 1023, 1023, 325], 325, 1)
+    print(f"replay over one update: {power_uw:.1f} uW")
+    assert 10 < power_uw < 2000
+    assert (tmp_path / "replay.vcd").stat().st_size > 0
+
+
+def test_replay_that_leaves_the_run_s_code_raises(mapped, tmp_path):
+    _, netlist = mapped
+    with pytest.raises(LogicPowerError, match="differs from the run"):
+        logic_power.replay_power_uw(CORNER, tmp_path, netlist, [True] * 4, [1023, 1023, 1023, 326], 325, 1)
+
+
+@pytest.mark.parametrize("decisions, codes, window", [([True] * 4, [1023] * 3, 1), ([True] * 4, [1023] * 4, 5),
+                                                       ([True] * 4, [1023] * 4, 0)])
+def test_replay_window_outside_the_run_raises(tmp_path, decisions, codes, window):
+    with pytest.raises(LogicPowerError, match="window"):
+        logic_power.replay_power_uw(CORNER, tmp_path, tmp_path / "none.v", decisions, codes, 325, window)
+
+
+def test_replay_of_a_flop_without_a_model_raises(mapped, tmp_path):
+    _, netlist = mapped
+    changed = tmp_path / "netlist.v"
+    changed.write_text(netlist.read_text().replace("DFFASRHQNx1_ASAP7_75t_R", "DFFASRHQNx3_ASAP7_75t_R"))
+    with pytest.raises(LogicPowerError, match="no replay model"):
+        logic_power.replay_power_uw(CORNER, tmp_path, changed, [True] * 4, [1023] * 4, 325, 1)

@@ -1,0 +1,91 @@
+"""Model bench parameters from known steps"""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import open_loop_steps  # noqa: E402
+import vastdeskew  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = vastdeskew.PERIOD_32
+PS = 1e-12
+HOLD = 4e-9
+LOOP = {0: 1500 * PS, 341: 1300 * PS, 682: 1150 * PS, 1023: 1050 * PS}
+LINE = {0: 1100 * PS, 341: 900 * PS, 682: 750 * PS, 1023: 650 * PS}
+TAU = 120 * PS
+
+
+def steps_and_edges(gain=-0.4e-9, tau=TAU):
+    """Settled figures of MODEL_STEPS and ref and fb edges whose delays settle with tau after each code change."""
+    steps = []
+    for index, (code, offset) in enumerate(vastdeskew.MODEL_STEPS):
+        loop = LOOP[code] + gain * offset
+        steps.append({"code": code, "offset": offset, "window": (index * HOLD, (index + 1) * HOLD), "shift": 0.0,
+                      "loop": loop, "output": LOOP[code] + 2 * PS + 1.1 * gain * offset, "line_segments": LINE[code]})
+    launches = np.arange(0, len(steps) * HOLD, PERIOD)
+    delays = np.full_like(launches, steps[0]["loop"])
+    for previous, step in zip(steps, steps[1:]):
+        share = open_loop_steps.settled_share(launches, step["line_segments"], step["window"][0], tau)
+        delays += (step["loop"] - previous["loop"]) * share
+    return steps, {"ref": launches, "fb": launches + delays}
+
+
+ARBITER = {"arbiter_offset_ps": 0.2, "arbiter_band_zero_ps": 0.15, "arbiter_band_half_ps": 14.0}
+CORNER = SimpleNamespace(vdd=0.7)
+
+
+def test_parameters_carry_the_measured_delays_and_gains():
+    steps, edge = steps_and_edges()
+    values, figures = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    assert values["codes"] == [0, 341, 682, 1023]
+    assert values["loop_delay"] == pytest.approx([LOOP[code] for code in values["codes"]])
+    assert values["output_delay"] == pytest.approx([LOOP[code] + 2 * PS for code in values["codes"]])
+    assert values["loop_supply_gain"] == pytest.approx(-0.4e-9)
+    assert values["output_supply_gain"] == pytest.approx(-0.44e-9)
+    assert figures["loop_supply_gain_code341_ps_per_mv"] == pytest.approx(-0.4)
+    assert values["after_line"] == pytest.approx(np.mean([LOOP[code] - LINE[code] for code in LOOP]))
+
+
+def test_arbiter_figures_are_taken_in_seconds():
+    steps, edge = steps_and_edges()
+    values, _ = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    assert values["arbiter_offset"] == pytest.approx(0.2 * PS)
+    assert values["arbiter_band_zero"] == pytest.approx(0.15 * PS)
+    assert values["arbiter_band_half"] == pytest.approx(14 * PS)
+
+
+def test_rising_supply_gain_keeps_its_sign():
+    steps, edge = steps_and_edges(gain=0.3e-9)
+    values, _ = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    assert values["loop_supply_gain"] == pytest.approx(0.3e-9)
+
+
+@pytest.mark.parametrize("tau", [60 * PS, 240 * PS])
+def test_settling_takes_the_slowest_code_change(tau):
+    steps, edge = steps_and_edges(tau=tau)
+    values, figures = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    assert values["settle_tau"] == pytest.approx(tau, rel=0.02)
+    assert figures["settle_tau_to_code341_bound"] == 0
+    # The change to code 682 comes with a supply step, so it is not read
+    assert "settle_tau_to_code682_ps" not in figures
+
+
+def test_missing_supply_step_fails():
+    steps, edge = steps_and_edges()
+    steps = [step for step in steps if step["offset"] == 0]
+    with pytest.raises(KeyError):
+        vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+
+
+def test_stop_on_a_time_step_is_told_from_other_errors(tmp_path):
+    log = tmp_path / "steps.log"
+    log.write_text('doAnalyses: TRAN:  Timestep too small; time = 1.9e-09: trouble with node "ck_t"\n')
+    assert vastdeskew.stopped_on_timestep(log)
+    log.write_text("Error: unknown subckt: xtop\n")
+    assert not vastdeskew.stopped_on_timestep(log)
+    assert not vastdeskew.stopped_on_timestep(tmp_path / "missing.log")
