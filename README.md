@@ -103,7 +103,7 @@ The `model` mode does the block measurements at each corner and runs the loop mo
 - The arbiter and div4 on transistors with fb walking against ref, which shows when `late` changes against the update edge.
 - The loop model at that corner's parameters (`model/README.md`): cold lock at 2.4 GHz over 16 start phases spread over a period and the phases at the zero crossing at code 1023 and at code 975, each with 2 ps either side; relock after an 8-code drift in standby each way; 20 mV of 10 MHz supply ripple in lock; a standby drift too large to relock; and a line too short for the period. The bit delay (0.1 ns), the wake settling (three updates) and the bias start (60 ns) are assumed and printed as such.
 
-The `loop` mode measures delay against code in one open-loop run that steps the code through 1023, 682, 341 and 0. From that run it picks the lock point that the start-up search would find and a preset code 60 ps from it. It then runs the whole loop on transistors with the controller in Icarus Verilog through ngspice's d_cosim, with `upd_clk` and `late` loaded by the synthesised controller's pins and wire (the clock tree's root buffer on `upd_clk`). The DAC takes the preset from the start of the run, and the bench fails unless the loop starts 60 plus or minus 5 ps from lock on the preset's side. The run stops once lock has held for 17 updates. Lock is judged over at least 16 updates: lock held, decisions both ways, the code within one code, and the arbiter's phase error within three code steps. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the replica's splitter, input network and receiver are all inside the figure. The loop model runs from the same preset with this bench's delays, and `model_error_pct` is the RMS difference of the two code trajectories over acquisition over the distance from preset to lock. The controller's power comes from OpenSTA on the Yosys netlist, with every pin's activity from a gate-level replay of the run's decisions over the judged window. That netlist has no wires and no clock tree.
+The `loop` mode measures delay against code in one open-loop run that steps the code through 1023, 512 and 0. From that run it picks the lock point that the start-up search would find and a preset code 60 ps from it. It then runs the whole loop on transistors with the controller in Icarus Verilog through ngspice's d_cosim, with `upd_clk` and `late` loaded by the synthesised controller's pins and wire (the clock tree's root buffer on `upd_clk`). The DAC takes the preset from the start of the run, and the bench fails unless the loop starts 60 plus or minus 5 ps from lock on the preset's side. The run stops once lock has held for 17 updates. Lock is judged over at least 16 updates: lock held, decisions both ways, the code within one code, and the arbiter's phase error within three code steps. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the replica's splitter, input network and receiver are all inside the figure. The loop model runs from the same preset with this bench's delays, and `model_error_pct` is the RMS difference of the two code trajectories over acquisition over the distance from preset to lock. The controller's power comes from OpenSTA on the Yosys netlist, with every pin's activity from a gate-level replay of the run's decisions over the judged window. That netlist has no wires and no clock tree.
 
 The `logic` bench (`tests/logic/run.sh`) closes the loop model around the controller with the typical parameters in `tests/cases/logic_loop.toml`, and judges each case by its own checks. It prints every check, then `failures` (failed cases) and `reset_unknown_outputs`. A case that fails is listed and the others still run. The bench exits non-zero only when it can't run.
 
@@ -118,7 +118,7 @@ The `logic` bench (`tests/logic/run.sh`) closes the loop model around the contro
 | upd_div 0 to 3 from a preset | Lock, with the code moving on every 2^upd_div-th update alone |
 | Every input unknown until reset | No output unknown after reset |
 
-Two faults are planted by the sign-off in a copy of the project. `tests/faults/search_verdict_inverted.patch` reads each coarse code's majority the wrong way round, so the search takes half a period for a lock point, and the logic bench must fail. `tests/faults/dac_fixed_leg_oversized.patch` draws the DAC's fixed leg as twenty 64-LSB units, so the current spans 1.8:1 and the line's range shrinks, and the model bench's cold-lock row must fail.
+Two faults are planted by the sign-off in a copy of the project. `tests/faults/search_verdict_inverted.patch` reads each coarse code's majority the wrong way round, so the search takes half a period for a lock point, and the logic bench must fail. `tests/faults/dac_fixed_leg_oversized.patch` draws the DAC's fixed leg as twenty 64-LSB units, so the current spans 1.8:1 and the line's range shrinks, and the model bench's line-range row at ff must fail. The same fault moves the model's cold lock at tt from 1500 to 4096 cycles (a phase with no lock point, model bench at tt with the patch while designing), but the sign-off can't use that row to catch it while the row is open at ss.
 
 ## CPU time
 
