@@ -95,3 +95,6 @@ Settling fit
 
 Bias start at cold start
    Until the bias is up the line passes no clock, ref wins every grant and the decisions read late. The first six coarse codes are then judged late, so a lock point between codes 910 and 975 is missed on the first pass and the search runs twice (1752 to 1856 cycles in the model with a 419 to 440 ps range, under the 2048-cycle limit).
+
+Three-code stepped run
+   To bring the loop bench at ff under 30 CPU minutes (30.3 in the sign-off run of commit 9b800ab), its open-loop run was cut to three codes. Stepping 1023, 512, 0 left the replica loop at code 0 unsettled at ss (the last delays differed by 2.7 ps against the 2 ps check), and 1023, 341, 0 left the line at code 341 unsettled (4.6 ps), because the larger code steps settle more slowly at low current than the 4.29 ns window allows (loop bench at ss while designing, schematic). The run keeps four codes.

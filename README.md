@@ -18,29 +18,29 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "Designing" means a run of that bench alone at that corner through `signoff sim` while this version was built, on its final netlists and controller. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 9b800ab, which has the benches, netlists and controller of this version (its fault stage failed, because the DAC fault was then aimed at the cold-lock row, which is open at ss). The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz | locks | locked at every corner, judged over 16 or 17 updates in lock with two reversals, decisions both ways, a code span of 1 and the arbiter's phase error within three code steps; lock 39 (tt), 44 (ss) and 39 (ff) updates after reset, from a start 61.2, 62.8 and 62.4 ps from lock | tt, ss, ff | `loop` bench, designing | schematic |
+| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz | locks | locked at every corner, judged over 16 or 17 updates in lock with two reversals, decisions both ways, a code span of 1 and the arbiter's phase error within three code steps; lock 39 (tt), 44 (ss) and 39 (ff) updates after reset, from a start 61.2, 62.8 and 62.4 ps from lock (open loop, lock codes 433, 412 and 223) | tt, ss, ff | `loop` bench in the sign-off run | schematic |
 | Static phase error with fixed-seed arbiter and replica offsets | 8 ps | not measured, since no run carries the offsets yet; without mismatch 1.62 ps (tt), 2.92 ps (ss), 1.22 ps (ff) | tt, ss, ff | same | schematic |
 | Deterministic jitter | 10 ps pp | 0.65 ps pp (tt), 0.95 ps pp (ss), 1.94 ps pp (ff) | tt, ss, ff | same | schematic |
 | Power in lock | 3 mW | 2.86 mW: 2.68 mW analog and 176 uW of controller | tt | same; the controller from OpenSTA on the unplaced Yosys netlist with each pin's activity from a replay of the run's decisions | schematic and synthesised netlist |
 | Model against transistors, code trajectory after the preset | 20% | 0.60% (tt), 0.48% (ss), 6.89% (ff) | tt, ss, ff | same | model and schematic |
-| Line range | 460 ps at ff | 482 ps (ff); 525 ps (tt) and 419 ps (ss) | ff | `model` bench, designing | schematic |
+| Line range | 460 ps at ff | 482 ps (ff); 525 ps (tt) and 419 ps (ss) | ff | `model` bench in the sign-off run | schematic |
 | Code step, five DAC mismatch seeds | 6 ps at ss | 1.35 ps (code 191 to 192, seed 3); largest DNL -2.2 LSB (code 383 to 384, seed 5) | ss | same | schematic |
 | Cold lock at 2.4 GHz, worst of 22 start phases | 2048 cycles | 1500 (tt), 1568 (ff); at ss one phase has no lock point and never locks, so the row reads the 4096-cycle cap | tt, ss, ff | same | model |
 | Relock after an 8-code drift in standby, worst way | 64 cycles | 54 (tt), 50 (ss), 54 (ff) | tt, ss, ff | same | model |
 | Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: the loop loses lock and searches again, 311 ps (tt), 309 ps (ss), 139 ps (ff) | tt, ss, ff | same | model |
-| Random jitter | 1.0 ps rms | not estimated yet; the 34-cell line alone gives 1.49 ps rms at the lock code (F 5.4 on the cell's own kT/C) | tt | `model` bench, designing, one cell's `.noise` | schematic |
-| Controller cases around the loop model | 0 failures | 0 of 29 cases failed | none | `logic` bench, designing | RTL and model |
+| Random jitter | 1.0 ps rms | not estimated yet; the 34-cell line alone gives 1.49 ps rms at the lock code (F 5.4 on the cell's own kT/C) | tt | `model` bench in the sign-off run, one cell's `.noise` | schematic |
+| Controller cases around the loop model | 0 failures | 0 of 29 cases failed | none | `logic` bench in the sign-off run | RTL and model |
 | Controller outputs unknown after reset | 0 | 0 | none | same | RTL |
-| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.031 ns (the `late` path at the slow library), hold 0.022 ns | slow, fast | `flow` bench, designing | the controller's routed layout |
+| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.031 ns (the `late` path at the slow library), hold 0.022 ns | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
 | Routing violations | 0 | 0 | none | same | the controller's routed layout |
 
 Beside the rows, the model bench prints the loop latency L (2 at every corner at 3.2 and 2.4 GHz, model), the fall-back to full start-up after a standby drift too large to relock (270 cycles from the end of standby), and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner, an early window of 50.01 to 50.06% of the period, and unsettled bands of 0.10 to 0.15 ps at zero and 8 to 14 ps at half a period (schematic). ``late`` changes at least 345 ps before the update edge and holds at least 885 ps after it at every corner (the model bench's load-timing run, schematic).
 
-`doc/lock_transient.png` and `doc/tuning_curves.png` were drawn by `doc/plots.py` from the sign-off run of commit cc84456, before the coarse search and the arbiter's load timing.
+`doc/lock_transient.png` shows the code and the phase error of the tt run, and `doc/tuning_curves.png` the line's delay against code at the three corners, both drawn by `doc/plots.py` from the sign-off run.
 
 ## Getting started
 
@@ -122,11 +122,16 @@ Two faults are planted by the sign-off in a copy of the project. `tests/faults/s
 
 ## CPU time
 
-One ngspice run of the whole analog top takes 17 to 20 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors within 30 CPU minutes, so the two-run form that the specification allows past 30 minutes is not built.
+One ngspice run of the whole analog top takes 17 to 20 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors. The loop bench stays within 30 CPU minutes at tt and ss but took 30.3 minutes at ff in the sign-off run, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
 
-| Bench | tt | ss | ff | Run |
-|---|---|---|---|---|
-| `loop`: operating point, stepped open-loop run, synthesis, closed loop, model, power replay | 27.3 minutes (closed loop 1323 s) | 27.4 minutes (1303 s) | 28.6 minutes (1362 s) | `loop` bench, designing |
-| `model`: arbiter sweep, operating point, stepped run, DAC steps at ss, line noise, load timing, loop model | 6.1 minutes | 11.4 minutes (DAC steps 324 s) | 9.7 minutes, with a 2.4 GHz run since dropped | `model` bench, designing |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `loop`: stepped open-loop run | 346 s | 327 s | 348 s |
+| `loop`: closed loop | 1425 s | 1392 s | 1449 s |
+| `loop`: whole bench | 29.8 minutes | 28.9 minutes | 30.3 minutes |
+| `model`: arbiter sweep | 89 s | 94 s | 86 s |
+| `model`: stepped open-loop run | 307 s | 287 s | 447 s (3 ps ceiling stopped, rerun at 2 ps) |
+| `model`: DAC steps | none | 339 s | none |
+| `model`: whole bench, loop model included | 7.0 minutes | 12.6 minutes | 9.4 minutes |
 
-The figures add the CPU time of every ngspice run of the bench, and for the model bench the loop model's Icarus runs (4 to 6 s).
+The figures come from the sign-off run and add the CPU time of every ngspice run of the bench, and for the model bench the loop model's Icarus runs (5 to 6 s). The model bench at ss is 0.6 minutes over its 12-minute aim there. The specification's rows took 1844 s of wall time on 8 cores, with the three loop benches, the three model benches, the logic bench and the flow side by side. The faults rerun the logic bench once and the model bench at every corner, which took 790 s more, so the whole sign-off took about 44 minutes. The benches add up to about 2.6 CPU hours with the faults, so a 2-core machine needs about 80 minutes.
