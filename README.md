@@ -18,7 +18,7 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 9b800ab, which has the benches, netlists and controller of this version (its fault stage failed, because the DAC fault was then aimed at the cold-lock row, which is open at ss). The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 48c00ca (SIGNOFF OPEN, every failure on the pending list, both faults caught). An earlier sign-off run of commit 9b800ab, with the same benches, netlists and controller, printed the same figures. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -122,16 +122,18 @@ Two faults are planted by the sign-off in a copy of the project. `tests/faults/s
 
 ## CPU time
 
-One ngspice run of the whole analog top takes 17 to 20 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors. The loop bench stays within 30 CPU minutes at tt and ss but took 30.3 minutes at ff in the sign-off run, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
+One ngspice run of the whole analog top takes 17 to 20 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors. The loop bench comes within 30 CPU minutes at tt and ss but takes 30.3 to 31.2 minutes at ff, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
+
+The table gives the CPU time of two sign-off runs, of commit 9b800ab and of commit 48c00ca, which ran the same benches on the same netlists and controller and printed the same figures. The time differs by a few percent with the load of the machine.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop`: stepped open-loop run | 346 s | 327 s | 348 s |
-| `loop`: closed loop | 1425 s | 1392 s | 1449 s |
-| `loop`: whole bench | 29.8 minutes | 28.9 minutes | 30.3 minutes |
-| `model`: arbiter sweep | 89 s | 94 s | 86 s |
-| `model`: stepped open-loop run | 307 s | 287 s | 447 s (3 ps ceiling stopped, rerun at 2 ps) |
-| `model`: DAC steps | none | 339 s | none |
-| `model`: whole bench, loop model included | 7.0 minutes | 12.6 minutes | 9.4 minutes |
+| `loop`: stepped open-loop run | 346 s, 346 s | 327 s, 335 s | 348 s, 375 s |
+| `loop`: closed loop | 1425 s, 1397 s | 1392 s, 1442 s | 1449 s, 1479 s |
+| `loop`: whole bench | 29.8, 29.4 minutes | 28.9, 29.9 minutes | 30.3, 31.2 minutes |
+| `model`: arbiter sweep | 89 s, 94 s | 94 s, 93 s | 86 s, 91 s |
+| `model`: stepped open-loop run | 307 s, 324 s | 287 s, 315 s | 447 s, 480 s (the 3 ps ceiling stopped, rerun at 2 ps) |
+| `model`: DAC steps | none | 339 s, 337 s | none |
+| `model`: whole bench, loop model included | 7.0, 7.6 minutes | 12.6, 13.0 minutes | 9.4, 9.9 minutes |
 
-The figures come from the sign-off run and add the CPU time of every ngspice run of the bench, and for the model bench the loop model's Icarus runs (5 to 6 s). The model bench at ss is 0.6 minutes over its 12-minute aim there. The specification's rows took 1844 s of wall time on 8 cores, with the three loop benches, the three model benches, the logic bench and the flow side by side. The faults rerun the logic bench once and the model bench at every corner, which took 790 s more, so the whole sign-off took about 44 minutes. The benches add up to about 2.6 CPU hours with the faults, so a 2-core machine needs about 80 minutes.
+Each figure adds the CPU time of every ngspice run of the bench, and for the model bench the loop model's Icarus runs (5 to 6 s). The model bench at ss is 0.6 to 1.0 minutes over its 12-minute aim there. In the sign-off run of commit 48c00ca on 8 cores the specification's rows took 1898 s of wall time, with the three loop benches, the three model benches, the logic bench and the flow side by side, and the two faults (the logic bench once and the model bench at every corner) 556 s more, so the whole sign-off took 41 minutes and `.ci/run` 46. The benches add up to about 2.6 CPU hours with the faults, so a 2-core machine needs about 80 minutes.
