@@ -323,14 +323,18 @@ async def wake(loop):
     return wake_ref
 
 
-async def relock(loop, case):
+async def drift_in_standby(loop, case):
+    """Lock, sleep while the lock point drifts, and wake; return the lock code, wake ref, exit update and update limit."""
     center = await lock_from_preset(loop, case)
     await standby(loop)
     drift(loop, case["drift_codes"], center)
     await loop.idle(case.get("sleep_refs", 64))
     wake_ref = await wake(loop)
-    exit_update = loop.index - 1
-    limit = (case["max_cycles"] + 3) // 4
+    return center, wake_ref, loop.index - 1, (case["max_cycles"] + 3) // 4
+
+
+async def relock(loop, case):
+    center, wake_ref, exit_update, limit = await drift_in_standby(loop, case)
     lock_update = await settle_lock(loop, limit, case.get("hold", 24))
     result = judge(loop, lock_update, exit_update)
     result["cycles"] = ref_of(loop, lock_update) - wake_ref if result["locked"] else None
@@ -340,13 +344,7 @@ async def relock(loop, case):
 
 
 async def standby_fallback(loop, case):
-    center = await lock_from_preset(loop, case)
-    await standby(loop)
-    drift(loop, case["drift_codes"], center)
-    await loop.idle(case.get("sleep_refs", 64))
-    wake_ref = await wake(loop)
-    exit_update = loop.index - 1
-    limit = (case["max_cycles"] + 3) // 4
+    _, wake_ref, exit_update, limit = await drift_in_standby(loop, case)
     hold = case.get("hold", 24)
     fallback = fallback_updates = None
     for _ in range(limit):
