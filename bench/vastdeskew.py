@@ -46,6 +46,7 @@ INITIAL = []
 OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
 TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32, 34)
+OWN_MODULES = {"noise": "noise_bench", "duty": "duty_bench", "standby": "standby_bench"}
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
 LOGIC_NODES = ("v(upd_clk)", "v(lock)", "v(late)", "v(released)")
 
@@ -817,15 +818,22 @@ def loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("model", "loop"))
+    parser.add_argument("mode", choices=("model", "loop", *OWN_MODULES))
     parser.add_argument("--stand-ins", default="", help="blocks to replace by behavioural stand-ins, comma separated (bring-up only)")
     arguments = parser.parse_args()
     mode = arguments.mode
     STAND_INS.extend(name for name in arguments.stand_ins.split(",") if name)
     if STAND_INS:
         print(f"behavioural stand-ins for {', '.join(STAND_INS)}: not a signed-off run", flush=True)
-    return ngspice.bench_main(f"{mode} bench", {"model": model, "loop": loop}[mode],
-                              (logic_power.LogicPowerError, subprocess.CalledProcessError))
+    if mode in OWN_MODULES:
+        # Benches kept in their own module get this one for the shared deck pieces
+        module = importlib.import_module(OWN_MODULES[mode])
+        work = lambda corner: module.bench(corner, sys.modules[__name__])
+        errors = (logic_power.LogicPowerError, subprocess.CalledProcessError, *getattr(module, "ERRORS", ()))
+    else:
+        work = {"model": model, "loop": loop}[mode]
+        errors = (logic_power.LogicPowerError, subprocess.CalledProcessError)
+    return ngspice.bench_main(f"{mode} bench", work, errors)
 
 
 if __name__ == "__main__":
