@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/vastdeskew.toml
 CORNER ?= tt_0p70v_25c
+CROSSINGS_LABEL ?= of the working tree
 
-.PHONY: test unit logic synth signoff pending loop model plots clean
+.PHONY: test unit logic synth signoff pending loop model plots crossings clean
 
 test: unit logic synth signoff pending
 
@@ -34,6 +35,10 @@ model:
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# Outside CI: the shortest benches at the crossings of the corners
+crossings:
+	$(PYTHON) doc/crossings.py --label "$(CROSSINGS_LABEL)"
 
 clean:
 	rm -rf build

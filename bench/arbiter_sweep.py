@@ -72,8 +72,11 @@ def picoseconds(seconds):
     return f"{seconds * 1e12:.4f}p"
 
 
-def sweep_deck(corner, phases, period, title):
-    """Deck of one arbiter per phase, each started from the grant its phase should not win."""
+def sweep_deck(corner, phases, period, title, cell="arbiter_pd", include=None):
+    """Deck of one arbiter per phase, each started from the grant its phase should not win.
+
+    cell names the arbiter's subcircuit, which include adds beside the netlist (a mismatched copy, for example).
+    """
     room = max([period - phase for phase in phases if phase < period / 2], default=0)
     start = 60e-12 + room
     width = period / 2 - RAMP
@@ -81,6 +84,7 @@ def sweep_deck(corner, phases, period, title):
     lines = [f"* {title}",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
+             *([f'.include "{include}"'] if include else []),
              "vdd vdd 0 {vdd}",
              f"vrefsrc refsrc 0 pulse({{vdd}} 0 {picoseconds(start)} {picoseconds(RAMP)} {picoseconds(RAMP)} "
              f"{picoseconds(width)} {picoseconds(period)})"]
@@ -98,7 +102,7 @@ def sweep_deck(corner, phases, period, title):
                   f"nfb{index}_p fb{index} fbsrc{index} vdd vdd pmos_lvt nfin=4",
                   f"cwref{index} ref{index} 0 {{cwire}}",
                   f"cwfb{index} fb{index} 0 {{cwire}}",
-                  f"xarb{index} ref{index} fb{index} vdd late{index} vdd 0 arbiter_pd",
+                  f"xarb{index} ref{index} fb{index} vdd late{index} vdd 0 {cell}",
                   f"cload{index} late{index} 0 {LATE_LOAD:g}"]
 
     # Keep the 2 ps ceiling on the step: at 5 ps the run stops on a timestep too small at fb
@@ -271,6 +275,74 @@ def arbiter_sweep(corner, folder, period=PERIOD):
           f"{early:.2f}% of the period ({early * period * 1e10:.1f} ps), bands {figures['arbiter_band_zero_ps']:.2f} ps "
           f"at zero and {figures['arbiter_band_half_ps']:.2f} ps at half a period, {cpu:.1f} CPU seconds", flush=True)
     return figures
+
+
+# Offset of one arbiter
+
+OFFSET_REACH = 1e-12
+WIDE_REACH = 8e-12
+OFFSET_RESOLUTION = 0.1e-12
+
+
+def verdict(decisions):
+    """Early or late when every sampled cycle agrees, else None."""
+    for side in (EARLY, LATE):
+        if all(decision == side for decision in decisions):
+            return side
+    return None
+
+
+def bisect_offset(decide, reach=OFFSET_REACH, wide=WIDE_REACH, resolution=OFFSET_RESOLUTION):
+    """fb-after-ref delay where decide (a delay in s to its sampled decisions) turns from early to late.
+
+    The bracket starts at plus and minus reach, widens once to wide, and halves until it is narrower than
+    resolution or its middle gives mixed decisions. Returns the offset and the (delay, decisions) tried.
+    """
+    tried = []
+
+    def ask(delay):
+        decisions = decide(delay)
+        tried.append((delay, decisions))
+        return verdict(decisions)
+
+    # Bracket the turn
+    low, high = -reach, reach
+    if ask(low) != EARLY or ask(high) != LATE:
+        low, high = -wide, wide
+        if ask(low) != EARLY or ask(high) != LATE:
+            raise MeasureError(f"the arbiter is not early with fb {wide * 1e12:g} ps before ref and late with it "
+                               f"{wide * 1e12:g} ps after")
+
+    # Halve the bracket
+    while high - low > resolution:
+        middle = (low + high) / 2
+        side = ask(middle)
+        if side == EARLY:
+            low = middle
+        elif side == LATE:
+            high = middle
+        else:
+            return middle, tried
+    return (low + high) / 2, tried
+
+
+def offset_of(corner, folder, cell="arbiter_pd", include=None, period=PERIOD):
+    """Offset of one arbiter subcircuit at the corner, one phase a deck; returns seconds."""
+    folder = Path(folder)
+    runs = []
+
+    def decide(delay):
+        phase = delay % period
+        text, stop = sweep_deck(corner, [phase], period, f"arbiter {cell} with fb {delay * 1e12:+.4f} ps after ref",
+                                cell, include)
+        log, _ = ngspice.run(text, folder, f"offset_{len(runs)}", stop_time=stop)
+        runs.append(delay)
+        return [decision for _, decision, _ in decisions_from_text(log, [phase], corner.vdd)]
+
+    offset, tried = bisect_offset(decide)
+    (folder / "offset.csv").write_text("delay_ps,decisions\n" + "".join(
+        f"{delay * 1e12:.4f},{' '.join(decisions)}\n" for delay, decisions in tried))
+    return offset
 
 
 def main():

@@ -32,6 +32,7 @@ LIBRARY_FILES = (
     "asap7sc7p5t_SIMPLE_RVT_{corner}_nldm_211120.lib.gz",
 )
 LIBRARY_CORNERS = {"tt": "TT", "ss": "SS", "ff": "FF"}
+FLOW_HOME = "/opt/orfs/flow"
 CORNER_NAME = re.compile(r"(tt|ss|ff)_\d+p\d+v_m?\d+c")
 DONT_USE = ("*x1p*_ASAP7*", "*xp*_ASAP7*", "SDF*", "ICG*")
 TIE_HIGH = "TIEHIx1_ASAP7_75t_R H"
@@ -57,6 +58,16 @@ STEINER = 0.75
 # The routed netlist's clock tree hides the clock pins behind its root, which is taken as the flow's minimum buffer
 CLOCK_ROOT = ("BUFx2_ASAP7_75t_R", "A")
 TOTAL_ROW = re.compile(r"^Total[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)", re.M)
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+GROUP_ROW = re.compile(r"^(\w+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+\S+%[ \t]*$", re.M)
+
+# Stock flow on the controller
+FLOW_CONFIG = ROOT / "flow" / "config.mk"
+FLOW_STAGES = ("synth", "floorplan", "place", "cts")
+FLOW_CORES = 1
+FLOW_RESULTS = Path("results") / "asap7" / TOP / "base"
+FLOW_LOGS = Path("logs") / "asap7" / TOP / "base"
+OUTER_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
 
 
 class LogicPowerError(Exception):
@@ -72,11 +83,15 @@ def library_corner(corner_name):
     return LIBRARY_CORNERS[match.group(1)]
 
 
+def stock_flow(flow_home=None):
+    """The OpenROAD flow's folder, from FLOW_HOME if set."""
+    return Path(flow_home or os.environ.get("FLOW_HOME") or FLOW_HOME)
+
+
 def library_files(corner_name, flow_home=None):
     """The RVT NLDM libraries of the stock flow for a simulation corner."""
     corner = library_corner(corner_name)
-    flow_home = Path(flow_home or os.environ.get("FLOW_HOME") or "/opt/orfs/flow")
-    folder = flow_home / "platforms" / "asap7" / "lib" / "NLDM"
+    folder = stock_flow(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
     files = [folder / name.format(corner=corner) for name in LIBRARY_FILES]
     missing = [path.name for path in files if not path.is_file()]
     if missing:
@@ -92,11 +107,11 @@ def tool(name):
     return path
 
 
-def run(command, folder, log_name):
+def run(command, folder, log_name, environment=None):
     """Run one tool in folder with its output in a log; return the log text."""
     log = folder / log_name
     with open(log, "w") as stream:
-        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     text = log.read_text(errors="replace")
     errors = [*SOURCE_ERROR.findall(text), *TOOL_ERROR.findall(text)]
     if result.returncode != 0 or errors:
@@ -168,7 +183,11 @@ def activity_commands(activity):
             raise LogicPowerError(f"activity {value} of {name} is not a rate of zero or more")
 
     # Set the default and hold the reset high, as the flow does
-    lines = [f"set_power_activity -input -activity {float(default)!r}",
+    # OpenSTA counts an input's activity per period of the fastest clock, which is the virtual ref
+    # of the flow's constraints, so each rate per update is scaled to that period.
+    lines = ["set fastest [lindex [lsort -real [lmap clock [all_clocks] {get_property $clock period}]] 0]",
+             f"set scale [expr {{$fastest / [get_property [get_clocks {CLOCK}] period]}}]",
+             f"set_power_activity -input -activity [expr {{{float(default)!r} * $scale}}]",
              f"set_power_activity -input_ports {RESET_PORT} -activity 0 -duty 1"]
 
     # Set each named input port
@@ -179,7 +198,7 @@ def activity_commands(activity):
                   f"if {{[llength $ports] == 0 || [get_property [lindex $ports 0] direction] ne \"input\"}} {{",
                   f"  error \"{TOP} has no input port {name}\"",
                   "}",
-                  f"set_power_activity -input_ports $ports -activity {float(value)!r}"]
+                  f"set_power_activity -input_ports $ports -activity [expr {{{float(value)!r} * $scale}}]"]
     return lines
 
 
@@ -204,6 +223,33 @@ def parse_total_w(report):
     if abs(internal + switching + leakage - total) > 0.01 * total:
         raise LogicPowerError(f"the power report's Total row does not add up: {' '.join(rows[0])}")
     return total
+
+
+def parse_groups_w(report):
+    """The power of each group of report_power in W, with the total under "Total"."""
+    total = parse_total_w(report)
+
+    # Read each group's row
+    groups = {}
+    for name, *fields in GROUP_ROW.findall(report):
+        if name not in POWER_GROUPS:
+            continue
+        if name in groups:
+            raise LogicPowerError(f"the power report has two {name} rows")
+        try:
+            groups[name] = float(fields[3])
+        except ValueError:
+            raise LogicPowerError(f"the power report's {name} row is not numeric: {' '.join(fields)}") from None
+        if not math.isfinite(groups[name]) or groups[name] < 0:
+            raise LogicPowerError(f"the power report gives {name} {groups[name]} W")
+
+    # Check that the groups make up the total
+    missing = [name for name in POWER_GROUPS if name not in groups]
+    if missing:
+        raise LogicPowerError(f"the power report has no {', '.join(missing)} row")
+    if abs(sum(groups.values()) - total) > 0.01 * total:
+        raise LogicPowerError(f"the power report's groups add up to {sum(groups.values())} W, not its total {total} W")
+    return groups | {"Total": total}
 
 
 def pin_capacitances(libraries, cells):
@@ -340,11 +386,17 @@ FLOP_MODELS = {"DFFASRHQNx1_ASAP7_75t_R": """module DFFASRHQNx1_ASAP7_75t_R (QN,
     else
       QN <= ~D;
 endmodule
-""", "DFFHQNx1_ASAP7_75t_R": """module DFFHQNx1_ASAP7_75t_R (QN, D, CLK);
+""", **{f"DFFHQNx{size}_ASAP7_75t_R": f"""module DFFHQNx{size}_ASAP7_75t_R (QN, D, CLK);
   output reg QN;
   input D, CLK;
   always @(posedge CLK)
     QN <= ~D;
+endmodule
+""" for size in (1, 2, 3)}, "DFFHQx4_ASAP7_75t_R": """module DFFHQx4_ASAP7_75t_R (Q, D, CLK);
+  output reg Q;
+  input D, CLK;
+  always @(posedge CLK)
+    Q <= D;
 endmodule
 """}
 
@@ -392,14 +444,12 @@ endmodule
 """
 
 
-def replay_power_uw(corner_name, folder, netlist, decisions, codes, preset, window):
-    """Controller power in uW over the last window updates, from a gate-level replay of a closed-loop run.
+def replay(libraries, netlist, folder, decisions, codes, preset, window):
+    """Replay a closed-loop run on a mapped netlist in Icarus; return the VCD file of its last window updates.
 
-    The synthesised netlist is clocked at 1250 ps and fed the decisions (late, one per update) of the run, with
-    the same register writes as the run's bus master. Its code must follow the run's codes over the window. The
-    activity of every cell pin over the window then goes to OpenSTA from a VCD file.
+    The netlist is clocked at 1250 ps and fed the decisions (late, one per update) of the run, with the same
+    register writes as the run's bus master. Its code must follow the run's codes over the window.
     """
-    libraries = library_files(corner_name)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not 0 < window <= len(decisions) or len(codes) != len(decisions):
@@ -439,8 +489,179 @@ def replay_power_uw(corner_name, folder, netlist, decisions, codes, preset, wind
                               f"see {folder / 'replay.log'}")
     print(f"  the netlist follows the run's code over the last {window} updates", flush=True)
 
-    # Report the power over the window
-    return sta_power_uw(libraries, netlist, folder, None, vcd=folder / "replay.vcd")
+    return folder / "replay.vcd"
+
+
+def replay_power_uw(corner_name, folder, netlist, decisions, codes, preset, window):
+    """Controller power in uW over the last window updates, from a gate-level replay of a closed-loop run.
+
+    The activity of every cell pin of the synthesised netlist over the window goes to OpenSTA from a VCD file.
+    """
+    libraries = library_files(corner_name)
+    vcd = replay(libraries, netlist, folder, decisions, codes, preset, window)
+    return sta_power_uw(libraries, netlist, folder, None, vcd=vcd)
+
+
+def children_cpu_s():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def route(folder, detailed_route=False):
+    """Run the stock flow (flow/config.mk) on one core into folder.
+
+    Returns the routed database, its netlist without physical cells and, after detailed routing, its SPEF. The
+    folder is emptied first. Detailed routing alone takes several CPU minutes on one core, so unless
+    detailed_route is set, the flow stops after global routing and the database keeps its global routes.
+    """
+    home = stock_flow()
+    if not (home / "Makefile").is_file():
+        raise LogicPowerError(f"no OpenROAD flow at {home} (set FLOW_HOME)")
+    if not FLOW_CONFIG.is_file() or not RTL.is_file():
+        raise LogicPowerError(f"{FLOW_CONFIG} or {RTL} is missing")
+    make = tool("make")
+    tool("yosys")
+    openroad = tool("openroad")
+    folder = Path(folder).resolve()
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    # Set the flow's variables
+    # An outer make's flags are dropped from the environment, because the flow's make would take them.
+    settings = {"FLOW_HOME": str(home), "WORK_HOME": str(folder), "NUM_CORES": str(FLOW_CORES), "TMPDIR": "/tmp",
+                "SKIP_DETAILED_ROUTE": "0"}
+    environment = {name: value for name, value in os.environ.items() if name not in OUTER_MAKE} | settings
+    command = [make, "-f", str(home / "Makefile"), f"DESIGN_CONFIG={FLOW_CONFIG}",
+               *(f"{name}={value}" for name, value in settings.items())]
+    results = folder / FLOW_RESULTS
+    if detailed_route:
+        stages = [*((stage, stage) for stage in FLOW_STAGES), ("route", "route"),
+                  ("finish", folder / FLOW_LOGS / "6_report.log")]
+        database, netlist, spef = results / "6_final.odb", results / "6_final.v", results / "6_final.spef"
+    else:
+        stages = [*((stage, stage) for stage in FLOW_STAGES), ("global route", "grt")]
+        database, netlist, spef = results / "5_1_grt.odb", folder / f"{TOP}_routed.v", None
+
+    # Run the stages
+    form = "detailed" if detailed_route else "global"
+    print(f"  running the stock flow to {form} routing on {FLOW_CORES} core in {folder}", flush=True)
+    spent = children_cpu_s()
+    for stage, target in stages:
+        started = children_cpu_s()
+        run([*command, str(target)], folder, f"{stage.replace(' ', '_')}.log", environment)
+        print(f"  flow: {stage} took {children_cpu_s() - started:.0f} CPU s", flush=True)
+    if not database.is_file() or database.stat().st_size == 0:
+        raise LogicPowerError(f"the flow wrote no {database.name} in {results}")
+
+    # Write the global-routed netlist without the taps, fillers and decaps, which have no signal pins
+    if not detailed_route:
+        (folder / "netlist.tcl").write_text("\n".join([
+            f"read_db {database}",
+            "set physical {}",
+            "foreach library [[ord::get_db] getLibs] {",
+            "  foreach master [$library getMasters] {",
+            "    set types [lmap term [$master getMTerms] {$term getSigType}]",
+            "    if {[llength [lsearch -all -inline -not -regexp $types {^(POWER|GROUND)$}]] == 0} {",
+            "      lappend physical [$master getName]",
+            "    }",
+            "  }",
+            "}",
+            f"write_verilog -remove_cells $physical {netlist}",
+        ]) + "\n")
+        run([openroad, "-threads", "1", "-no_init", "-no_splash", "-exit", "netlist.tcl"], folder, "netlist.log")
+
+    # Check the results
+    written = [netlist, *([spef] if spef else [])]
+    absent = [path.name for path in written if not path.is_file() or path.stat().st_size == 0]
+    if absent:
+        raise LogicPowerError(f"the flow wrote no {', '.join(absent)} in {folder}")
+    print(f"  the flow took {children_cpu_s() - spent:.0f} CPU s", flush=True)
+    return database, netlist, spef
+
+
+def routed_groups_w(libraries, database, folder, vcd, spef=None):
+    """Power of a routed database in W by report_power group, with the pin activity from a VCD file of its
+    netlist under replay.module dut and the wires from a SPEF file or, without one, from the global routes."""
+    openroad = tool("openroad")
+    if not SDC.is_file():
+        raise LogicPowerError(f"{SDC} is missing")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    report = folder / "power.rpt"
+    report.unlink(missing_ok=True)
+
+    # Write the script
+    if spef is None:
+        wires = ["if {![grt::have_routes]} {",
+                 f"  error \"{Path(database).name} holds no global routes\"",
+                 "}",
+                 "estimate_parasitics -global_routing"]
+    else:
+        wires = [f"read_spef {spef}"]
+    script = folder / "routed_power.tcl"
+    script.write_text("\n".join([
+        f"foreach library {{{' '.join(str(path) for path in libraries)}}} {{",
+        "  read_liberty $library",
+        "}",
+        f"read_db {database}",
+        f"read_sdc {SDC}",
+        f"set period [get_property [get_clocks {CLOCK}] period]",
+        f"if {{abs($period - {CLOCK_PERIOD_PS}) > 0.5}} {{",
+        f"  error \"{SDC.name} clocks {CLOCK} at $period ps, not {CLOCK_PERIOD_PS} ps\"",
+        "}",
+        f"source {stock_flow() / 'platforms' / 'asap7' / 'setRC.tcl'}",
+        "set_propagated_clock [all_clocks]",
+        *wires,
+        f"read_vcd -scope replay/dut {vcd}",
+        "report_activity_annotation",
+        f"report_power -digits 6 > {report.name}",
+    ]) + "\n")
+
+    # Run OpenROAD
+    print(f"  running OpenROAD on the routed netlist in {folder}", flush=True)
+    log = run([openroad, "-threads", "1", "-no_init", "-no_splash", "-exit", script.name], folder, "openroad.log")
+    annotated = re.search(r"Annotated (\d+) pin activities", log)
+    if not annotated or int(annotated.group(1)) == 0:
+        raise LogicPowerError(f"OpenROAD took no activity from {vcd}; see {folder / 'openroad.log'}")
+    unannotated = re.search(r"^unannotated\s+(\d+)\s*$", log, re.M)
+    if not unannotated or int(unannotated.group(1)) > 0:
+        count = unannotated.group(1) if unannotated else "an unknown number of"
+        raise LogicPowerError(f"{count} pins of the routed netlist have no activity from {vcd}; "
+                              f"see {folder / 'openroad.log'}")
+    print(f"  {annotated.group(1)} pin activities from {Path(vcd).name}, every pin annotated", flush=True)
+    if not report.is_file():
+        raise LogicPowerError(f"OpenROAD wrote no {report}; see {folder / 'openroad.log'}")
+    return parse_groups_w(report.read_text(errors="replace"))
+
+
+def routed_power_uw(corner_name, folder, decisions, codes, preset, window, detailed_route=False, routed=None):
+    """Controller power in uW over the last window updates of a closed-loop run, from the stock flow's routed
+    netlist with its clock tree.
+
+    The flow runs in folder/flow. Its routed netlist, clock tree included, replays the run's decisions as in
+    replay(), and OpenROAD reports the power of the routed database at the corner's libraries with every pin's
+    activity from the replay. Wires come from the global routes, or from the extracted SPEF with detailed_route.
+    routed, when given, is route()'s result from an earlier call into folder/flow, and the flow is not run again.
+    """
+    libraries = library_files(corner_name)
+    folder = Path(folder).resolve()
+    if not 0 < window <= len(decisions) or len(codes) != len(decisions):
+        raise LogicPowerError(f"a window of {window} updates does not fit {len(decisions)} decisions and "
+                              f"{len(codes)} codes")
+    print(f"routed logic power at {corner_name} from the {library_corner(corner_name)} libraries", flush=True)
+    spent = children_cpu_s()
+
+    # Route, replay and report
+    database, netlist, spef = routed or route(folder / "flow", detailed_route)
+    replay_folder = folder / "routed"
+    vcd = replay(libraries, netlist, replay_folder, decisions, codes, preset, window)
+    groups = routed_groups_w(libraries, database, replay_folder, vcd, spef)
+
+    power_uw = groups["Total"] * 1e6
+    print(f"  {power_uw:.1f} uW: clock tree {groups['Clock'] * 1e6:.1f}, sequential {groups['Sequential'] * 1e6:.1f}, "
+          f"combinational {groups['Combinational'] * 1e6:.1f}", flush=True)
+    print(f"  routed power took {children_cpu_s() - spent:.0f} CPU s", flush=True)
+    return power_uw
 
 
 def logic_power_uw(corner_name, folder, activity, netlist=None):
@@ -453,8 +674,8 @@ def logic_power_uw(corner_name, folder, activity, netlist=None):
     rate, with the ports it leaves out held still. rst_n is held high unless the
     mapping names it.
 
-    The figure is for the unplaced netlist, with no wires and no clock tree; the
-    routed flow (flow/run.sh) reports its own figure, with its clock tree.
+    The figure is for the unplaced netlist, with no wires and no clock tree;
+    routed_power_uw() gives the routed netlist's figure at the lock activity.
     The libraries keep their own supply and temperature (TT 0.70 V 25 C, SS 0.63 V
     100 C, FF 0.77 V 0 C), so only tt matches its corner exactly.
     """

@@ -81,13 +81,13 @@ c_t outt vss 5f
 c_c outc vss 5f
 .ends splitter
 
-.subckt pad_emu int inc outp outn vdd vss
-r_tp int outp 467
-r_tv outp vdd 350
-r_cp inc outn 467
-r_cv outn vdd 350
-c_p outp vss 37.5f
-c_n outn vss 37.5f
+.subckt pad_emu int inc en outp outn vdd vss
+r_tp int outp 1780
+r_tv outp vdd 1400
+r_cp inc outn 1780
+r_cv outn vdd 1400
+c_p outp vss 9.4f
+c_n outn vss 9.4f
 .ends pad_emu
 
 * late is fb sampled low at ref's rising edge, registered again on the next one where load is high

@@ -23,6 +23,7 @@ import logic_power
 import measure
 import ngspice
 import open_loop_steps
+import replica
 import stepped_sweep
 from measure import MeasureError
 from ngspice import SimulationError
@@ -82,16 +83,18 @@ def netlist_includes(corner, folder):
     return [f'.include "{cells}"']
 
 
-def head(corner, title, folder):
+def head(corner, title, folder, extra=(), initial=True):
+    """Title, models, cells and supply; extra lists more files to include, such as a mismatched top."""
     return [f"* {title}",
             f'.include "{corner.header}"',
             *netlist_includes(corner, folder),
             *([] if "delay_line" in STAND_INS else [f'.include "{ROOT / "spice" / "delay_line.sp"}"']),
             f'.include "{ROOT / "spice" / "vastdeskew_top.sp"}"',
+            *(f'.include "{path}"' for path in extra),
             "vdd vdd 0 {vdd}",
             # Give the dynamic nodes of the flops a path to ground, without which no DC solution is found
             ".option rshunt=1e9 itl1=500",
-            *(f'.include "{path}"' for path in INITIAL)]
+            *(f'.include "{path}"' for path in (INITIAL if initial else ()))]
 
 
 def input_clock(period, start=CLOCK_START):
@@ -104,8 +107,8 @@ def input_clock(period, start=CLOCK_START):
             "rs_c src_c ck_c {50*rscale}"]
 
 
-def top_instance():
-    return ["xtop ck_t ck_c " + " ".join(bit_names()) + " en_dac en_line en_conv en_out wake dll_clk upd_clk late vdd 0 vastdeskew_top",
+def top_instance(subcircuit="vastdeskew_top"):
+    return ["xtop ck_t ck_c " + " ".join(bit_names()) + f" en_dac en_line en_conv en_out wake dll_clk upd_clk late vdd 0 {subcircuit}",
             "cload dll_clk 0 {30f*cscale}"]
 
 
@@ -128,8 +131,11 @@ def probes():
 
 # Operating point
 
-def operating_point(corner):
+def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
     """Node voltages with the clock stopped, as initial conditions for every later run of the corner.
+
+    The first of the codes that solves is kept. top gives another analog top as (file, subcircuit name), and
+    folder the place for the runs (the corner's folder by default).
 
     The whole deck reaches its DC solution only through source stepping, so each corner solves it once
     and each transient finds its own operating point from these voltages.
@@ -139,12 +145,13 @@ def operating_point(corner):
     stalled there at every code. The supplies are therefore stepped with en_conv low, which parks fb low,
     and en_conv is then raised in DC steps from that solution.
     """
-    for code in OPERATING_CODES:
-        folder = corner.folder / f"operating_point_{code}"
-        folder.mkdir(parents=True, exist_ok=True)
-        lines = head(corner, f"vastdeskew operating point at code {code}", folder)
+    for code in codes:
+        run_folder = (folder or corner.folder) / f"operating_point_{code}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        extra, subcircuit = ((top[0],), top[1]) if top else ((), "vastdeskew_top")
+        lines = head(corner, f"vastdeskew operating point at code {code}", run_folder, extra, initial=False)
         lines += ["vck_t src_t 0 {vdd-0.3}", "vck_c src_c 0 {vdd}", "rs_t src_t ck_t {50*rscale}", "rs_c src_c ck_c {50*rscale}"]
-        lines += top_instance() + fixed_controls(code, en_conv="0")
+        lines += top_instance(subcircuit) + fixed_controls(code, en_conv="0")
 
         # Skip gmin stepping, which fails at every corner on this deck and only adds CPU time
         lines += [".option gminsteps=0"]
@@ -153,19 +160,19 @@ def operating_point(corner):
         lines += [".control", "set filetype=ascii", f"dc ven_conv 0 {corner.vdd:g} {corner.vdd / 50:.6g}",
                   "write state.raw", ".endc", ".end"]
         try:
-            ngspice.run("\n".join(lines) + "\n", folder, "operating_point")
+            ngspice.run("\n".join(lines) + "\n", run_folder, "operating_point")
         except SimulationError as error:
             print(f"no operating point at code {code}: {error}", flush=True)
             continue
-        state = ngspice.last_values(folder / "state.raw")
+        state = ngspice.last_values(run_folder / "state.raw")
         if not state:
-            raise SimulationError(f"the operating point in {folder} holds no node voltage")
+            raise SimulationError(f"the operating point in {run_folder} holds no node voltage")
         conditions = [f".ic v({name})={value:.6g}" for name, value in state.items()
                       if "#" not in name and name not in ("vdd", "src_t", "src_c", "v-sweep") and not name.startswith(bit_prefixes())]
-        path = folder / "initial.spice"
+        path = run_folder / "initial.spice"
         path.write_text("\n".join(conditions) + "\n")
         return path
-    raise SimulationError(f"no operating point at any of the codes {OPERATING_CODES}")
+    raise SimulationError(f"no operating point at any of the codes {codes}")
 
 
 def bit_prefixes():
@@ -269,8 +276,12 @@ def cycles_for(corner, period):
 
 # Lock point
 
-def lock_fit(results, period):
-    """Code, period count and fitted delay curve of the lock point that the search would find."""
+def lock_fit(results, period, shift=0.0):
+    """Code, period count and fitted delay curve of the lock point that the search would find.
+
+    shift moves the point at which the loop locks from a whole number of periods of replica loop delay, as an
+    arbiter offset or a replica mismatch does.
+    """
     codes = sorted(results)
     delays = np.array([results[code]["loop"] for code in codes])
     if np.any(np.diff(delays) >= 0):
@@ -279,18 +290,18 @@ def lock_fit(results, period):
     fit = np.polyfit(inverse, delays, 2)
     curve = np.polyval(fit, 1 / (1024 + np.arange(0, 1024)))
     for periods in range(1, 12):
-        below = np.nonzero(curve <= periods * period)[0]
-        if len(below) and below[0] <= 1023 - REJECTED_CODES and curve[0] >= periods * period:
+        below = np.nonzero(curve <= periods * period + shift)[0]
+        if len(below) and below[0] <= 1023 - REJECTED_CODES and curve[0] >= periods * period + shift:
             code = int(below[0])
             step = (curve[max(code - 1, 0)] - curve[min(code + 1, 1023)]) / (min(code + 1, 1023) - max(code - 1, 0))
             return {"lock_code": code, "periods": periods, "curve": curve, "step": float(step)}
     raise MeasureError("the replica loop's delay meets no whole number of periods within the code range")
 
 
-def lock_point(results, period):
+def lock_point(results, period, shift=0.0):
     """The lock point, and the preset code that sits PHASE_STEP_PS before it."""
-    point = lock_fit(results, period)
-    target = point["periods"] * period + PHASE_STEP_PS * 1e-12
+    point = lock_fit(results, period, shift)
+    target = point["periods"] * period + shift + PHASE_STEP_PS * 1e-12
     candidates = np.nonzero(point["curve"] >= target)[0]
     if not len(candidates):
         raise MeasureError(f"no code gives {PHASE_STEP_PS} ps of phase error below the lock point {point['lock_code']}")
@@ -528,10 +539,19 @@ endmodule
 """
 
 
-def loop_deck(corner, program, cap, hold, reset_at, loads, folder):
+def supply_meters(path=ROOT / "spice" / "vastdeskew_top.sp"):
+    """Names of the 0 V supply meters in the analog top (vm_line gives line)."""
+    return [line.split()[0][3:].lower() for line in Path(path).read_text().splitlines()
+            if line.lower().startswith("vm_")]
+
+
+def loop_deck(corner, program, cap, hold, reset_at, loads, folder, top=None):
+    """The closed loop; top gives a mismatched analog top as (file, subcircuit name)."""
     names = list(reversed(bit_names()))
-    lines = head(corner, "vastdeskew closed loop at 3.2 GHz", folder)
-    lines += input_clock(PERIOD_32) + top_instance()
+    extra, subcircuit = ((top[0],), top[1]) if top else ((), "vastdeskew_top")
+    meters = supply_meters()
+    lines = head(corner, "vastdeskew closed loop at 3.2 GHz", folder, extra)
+    lines += input_clock(PERIOD_32) + top_instance(subcircuit)
     lines += ["vwake wake 0 {vdd}", "vstby stby 0 0",
               f"vrst rst 0 pwl(0 0 {reset_at:.6g} 0 {reset_at + 20e-12:.6g} {{vdd}})",
               "* controller's input pins and wire",
@@ -562,13 +582,19 @@ def loop_deck(corner, program, cap, hold, reset_at, loads, folder):
               "end",
               "echo planned = $&planned",
               *probes(), "let supply = i(vdd)",
-              f"wrdata wave.txt {' '.join(SIGNALS)} supply {' '.join(LOGIC_NODES)} {' '.join('v(' + n + ')' for n in bit_names())}",
+              *(f"let meter_{name} = i(v.xtop.vm_{name})" for name in meters),
+              f"wrdata wave.txt {' '.join(SIGNALS)} supply {' '.join(LOGIC_NODES)} {' '.join('v(' + n + ')' for n in bit_names())} "
+              + " ".join(f"meter_{name}" for name in meters),
               *ngspice.reached_line(), "rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def analyse_loop(wave, vdd, reset_at, preset, code_step):
-    """Code trajectory, lock judgement, starting error and the output's phase error from a closed-loop run."""
+def analyse_loop(wave, vdd, reset_at, preset, code_step, arbiter_offset=0.0, meters=()):
+    """Code trajectory, lock judgement, starting error and the output's phase error from a closed-loop run.
+
+    fb's error is counted from the arbiter's offset (the fb-after-ref delay where its decisions turn), which is
+    where the loop locks. meters names the supply meter columns (meter_<name>) to take power by block from.
+    """
     time = wave["time"]
     updates = measure.crossings(time, wave["v(upd_clk)"], vdd / 2, "fall")
     updates = updates[updates > reset_at]
@@ -587,6 +613,7 @@ def analyse_loop(wave, vdd, reset_at, preset, code_step):
     fb = measure.crossings(time, wave["fb"], vdd / 2, "rise")
     out_times, out_error = measure.phase_errors(out, src, PERIOD_32)
     fb_times, fb_error = measure.phase_errors(fb, ref, PERIOD_32)
+    fb_error = fb_error - arbiter_offset
 
     # Find the preset load and the first step from it
     if not released.any():
@@ -617,7 +644,8 @@ def analyse_loop(wave, vdd, reset_at, preset, code_step):
     window_late = late[-found["window_updates"]:]
     locks = np.nonzero(lock[load:])[0]
     lock_update = load + int(locks[0]) if len(locks) else None
-    return found | {
+    blocks = block_power(wave, vdd, begin, time[-1], meters) if meters else {}
+    return found | blocks | {
         "lock_updates": lock_update if lock_update is not None else len(lock),
         "lock_updates_from_preset": (lock_update - load) if lock_update is not None else len(lock) - load,
         "preset_load_update": load,
@@ -630,6 +658,36 @@ def analyse_loop(wave, vdd, reset_at, preset, code_step):
         "power_lock_analog_mw": measure.average_power(time, wave["supply"], vdd, begin, time[-1]) * 1e3,
         "late_toggles_per_update": float(np.mean(window_late[1:] != window_late[:-1])),
     }, np.column_stack([updates, codes, lock]), np.column_stack([out_times, out_error])
+
+
+POWER_GROUPS = {"line": ("line",), "clk_rx": ("rx",), "replica": ("drv_r", "split_r", "pad", "rx_r"),
+                "converters": ("d2s", "d2s_r", "d2s_ref", "d2s_fb"),
+                "output": ("drv", "split_out1", "split_out2", "split_out3", "split_out4"),
+                "bias": ("bias", "dac", "line_bias"), "detector": ("arb", "buf", "div")}
+POWER_SUM_TOLERANCE = 0.01
+
+
+def block_power(wave, vdd, begin, end, meters, groups=POWER_GROUPS):
+    """Power by group of blocks over [begin, end] from the supply meters, checked against the whole supply."""
+    grouped = [name for members in groups.values() for name in members]
+    if sorted(grouped) != sorted(set(grouped)):
+        raise MeasureError("a supply meter is in more than one group")
+    if set(grouped) != set(meters):
+        raise MeasureError(f"the groups hold meters {', '.join(sorted(set(grouped) - set(meters))) or 'none'} that the "
+                           f"top lacks, and leave out {', '.join(sorted(set(meters) - set(grouped))) or 'none'}")
+    time = wave["time"]
+
+    # Meters carry current into the block, the opposite sense to the supply source's own current
+    found = {}
+    for group, members in groups.items():
+        found[f"power_lock_{group}_uw"] = sum(
+            measure.average_power(time, -wave[f"meter_{name}"], vdd, begin, end) for name in members) * 1e6
+    total = measure.average_power(time, wave["supply"], vdd, begin, end) * 1e6
+    error = sum(found.values()) / total - 1
+    if abs(error) > POWER_SUM_TOLERANCE:
+        raise MeasureError(f"the blocks draw {sum(found.values()):.1f} uW and the supply {total:.1f} uW, "
+                           f"more than {100 * POWER_SUM_TOLERANCE:g}% apart")
+    return found | {"power_lock_blocks_error_pct": 100 * error}
 
 
 def check_start(found, step_ps=PHASE_STEP_PS, tolerance_ps=START_TOLERANCE_PS, settle_ps=START_SETTLE_PS):
@@ -674,8 +732,12 @@ def trajectory_error_pct(transistor_codes, transistor_lock, model_codes, model_l
     return 100 * rms / distance, length
 
 
-def model_agreement(results, preset, transistor_steps, transistor_lock, vdd, folder):
+def model_agreement(results, preset, transistor_steps, transistor_lock, vdd, folder, arbiter_offset=0.0,
+                    loop_shift=0.0):
     """The loop model's warm start from the same preset, with delays from this bench's stepped run.
+
+    arbiter_offset and loop_shift give the model the transistor run's mismatch: the arbiter's offset, and the
+    replica pairs' shift of the loop delay at every code.
 
     transistor_steps holds the transistor run's codes from its first step away from the preset, and transistor_lock
     the index of its first lock in that list. Both trajectories are aligned on that first step and given the
@@ -691,12 +753,14 @@ def model_agreement(results, preset, transistor_steps, transistor_lock, vdd, fol
     codes = sorted(results)
     # Assumed, not measured here: the supply gains (the run holds vdd), the arbiter's offset and bands, and the
     # settling and bit delays
-    assumed = {"loop_supply_gain": 0.0, "output_supply_gain": 0.0, "arbiter_offset": 0.0,
+    assumed = {"loop_supply_gain": 0.0, "output_supply_gain": 0.0,
                "arbiter_band_zero": 1e-12, "arbiter_band_half": 10e-12, "settle_tau": 0.2e-9, "bit_delay": 0.1e-9}
-    print("loop model with delays against code from the stepped run; assumed " +
+    print(f"loop model with delays against code from the stepped run shifted by {loop_shift * 1e12:+.2f} ps and an "
+          f"arbiter offset of {arbiter_offset * 1e12:+.2f} ps from the replica pairs; assumed " +
           ", ".join(f"{name} {value:g}" for name, value in assumed.items()), flush=True)
-    params = LoopParams(period=PERIOD_32, codes=codes, loop_delay=[results[code]["loop"] for code in codes],
-                        output_delay=[results[code]["output"] for code in codes], vdd=vdd, seed=1, **assumed)
+    params = LoopParams(period=PERIOD_32, codes=codes, loop_delay=[results[code]["loop"] + loop_shift for code in codes],
+                        output_delay=[results[code]["output"] for code in codes], vdd=vdd, seed=1,
+                        arbiter_offset=arbiter_offset, **assumed)
     case = {"name": "preset", "kind": "preset", "period": PERIOD_32, "preset_code": preset,
             "max_updates": 4 * len(transistor_steps) + 64, "hold": lock_judge.WINDOW_UPDATES}
     result = run_cases(params, [case], folder)[0]
@@ -733,16 +797,28 @@ def loop(corner):
     INITIAL.append(operating_point(corner))
     cpu["operating_point"] = children_cpu() - spent
 
-    # Measure delay against code in one run, and pick the lock point and a preset 60 ps from it
+    # Measure delay against code in one run
     results = stepped(corner, LOOP_CODES, PERIOD_32, corner.folder / "stepped")
     cpu["stepped"] = next(iter(results.values()))["cpu"]
-    point = lock_point(results, PERIOD_32)
+
+    # Measure the replica pairs and the arbiter over fixed seeds at the lock code, and take the worst seed
+    spent = children_cpu()
+    nominal = lock_point(results, PERIOD_32)
+    pairs, seed = replica.pair_offsets(corner, sys.modules[__name__], nominal["lock_code"], corner.folder / "replica")
+    figures |= replica.figures_of(pairs, seed)
+    cpu["replica"] = children_cpu() - spent
+
+    # Place the preset 60 ps from the lock point of that seed's loop
+    offset, shift = pairs[seed]["arbiter_offset"], replica.loop_shift(pairs, seed)
+    point = lock_point(results, PERIOD_32, offset - shift)
     lock_code, preset = point["lock_code"], point["preset_code"]
     step = point["step"]
-    figures |= {"lock_code_open_loop": lock_code, "lock_periods": point["periods"], "preset_code": preset,
-                "code_step_at_lock_ps": step * 1e12}
-    print(f"lock point near code {lock_code} at {point['periods']} periods, {step * 1e12:.2f} ps a code; "
-          f"preset {preset} for {PHASE_STEP_PS} ps", flush=True)
+    figures |= {"lock_code_open_loop": lock_code, "lock_code_open_loop_nominal": nominal["lock_code"],
+                "lock_periods": point["periods"], "preset_code": preset, "code_step_at_lock_ps": step * 1e12,
+                "replica_loop_shift_ps": shift * 1e12}
+    print(f"seed {seed} moves fb {shift * 1e12:+.2f} ps against ref and its arbiter turns at {offset * 1e12:+.2f} ps: "
+          f"lock point near code {lock_code} (without mismatch {nominal['lock_code']}) at {point['periods']} periods, "
+          f"{step * 1e12:.2f} ps a code; preset {preset} for {PHASE_STEP_PS} ps", flush=True)
 
     # Load the controller's inputs as the synthesised netlist does
     spent = children_cpu()
@@ -773,12 +849,31 @@ def loop(corner):
         print(f"the whole transistor loop would take {estimate:.0f} CPU minutes, over {MAX_CPU_MINUTES}, where the "
               "two-run form could serve; that form is not built, so the whole loop runs", flush=True)
 
-    # Run the whole loop until lock has held for the judged window
+    # Run the whole loop with that seed's pairs and arbiter until lock has held for the judged window. It starts
+    # from the operating point without mismatch, because source stepping failed on the mismatched top at ff and
+    # 0 C. The start check fails a preset that has not settled by the first step.
+    top = replica.write_top(corner, folder, seed)[:2]
+    print(f"closed loop with every pair instance and the arbiter mismatched as {replica.describe(seed)}", flush=True)
     hold = (lock_judge.WINDOW_UPDATES + 1) * update
-    deck = loop_deck(corner, program, cap, hold, reset_at, {port: load["total_ff"] for port, load in loads.items()}, folder)
-    _, cpu["closed_loop"] = ngspice.run(deck, folder, "loop", planned=True)
-    wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", *LOGIC_NODES, *(f"v({n})" for n in bit_names())])
-    found, trajectory, phase = analyse_loop(wave, corner.vdd, reset_at, preset, step)
+    deck = loop_deck(corner, program, cap, hold, reset_at, {port: load["total_ff"] for port, load in loads.items()},
+                     folder, top)
+
+    # Route the controller beside the closed loop, since the flow needs nothing from the run
+    # No other child ends while the flow runs, as the closed loop takes far longer, so the flow's thread can count
+    # the children's CPU that it adds.
+    def route_controller():
+        started = children_cpu()
+        routed = logic_power.route(corner.folder / "logic_power" / "flow")
+        return routed, children_cpu() - started
+
+    with ThreadPoolExecutor(1) as pool:
+        routing = pool.submit(route_controller)
+        _, cpu["closed_loop"] = ngspice.run(deck, folder, "loop", planned=True)
+        routed, cpu["controller_flow"] = routing.result()
+    meters = supply_meters()
+    wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", *LOGIC_NODES, *(f"v({n})" for n in bit_names()),
+                                                     *(f"meter_{name}" for name in meters)])
+    found, trajectory, phase = analyse_loop(wave, corner.vdd, reset_at, preset, step, offset, meters)
     np.savetxt(folder / "trajectory.csv", trajectory, delimiter=",", header="time,code,lock", comments="")
     np.savetxt(folder / "phase.csv", phase, delimiter=",", header="time,output_error", comments="")
     lock_judge.report(found)
@@ -790,9 +885,12 @@ def loop(corner):
         raise
     figures |= found | {"loop_cpu_s": cpu["closed_loop"], "form_full": 1}
 
-    # Rename the error without mismatch, since the specification's row takes it with fixed-seed arbiter and
-    # replica offsets, which this run does not carry
-    figures["static_phase_error_no_mismatch_ps"] = figures.pop("static_phase_error_ps")
+    # Hold the row to the error's size, since an early output misses the limit as a late one does
+    figures["static_phase_error_signed_ps"] = found["static_phase_error_ps"]
+    figures["static_phase_error_ps"] = abs(found["static_phase_error_ps"])
+    print(f"static phase error {found['static_phase_error_ps']:.2f} ps with seed {seed}, against "
+          f"{pairs[seed]['predicted'] * 1e12:.2f} ps predicted by its pairs and arbiter; lock, jitter, power and the "
+          "model comparison all come from this run", flush=True)
 
     # Compare the loop model's warm start from the same preset
     first = found["first_step_update"]
@@ -800,14 +898,15 @@ def loop(corner):
     locks = np.nonzero(trajectory[first:, 2])[0]
     transistor_lock = int(locks[0]) if len(locks) else None
     spent = children_cpu()
-    figures |= model_agreement(results, preset, steps, transistor_lock, corner.vdd, corner.folder / "model")
+    figures |= model_agreement(results, preset, steps, transistor_lock, corner.vdd, corner.folder / "model", offset, shift)
     cpu["model"] = children_cpu() - spent
 
-    # Add the controller's power over the judged window, from the netlist replaying the run's decisions
+    # Add the controller's power over the judged window, from the routed netlist replaying the run's decisions
     spent = children_cpu()
     late = np.interp(trajectory[:, 0], wave["time"], wave["v(late)"]) > corner.vdd / 2
-    logic = logic_power.replay_power_uw(corner.name, corner.folder / "logic_power", netlist, list(late),
-                                        [int(code) for code in trajectory[:, 1]], preset, found["window_updates"])
+    logic = logic_power.routed_power_uw(corner.name, corner.folder / "logic_power", list(late),
+                                        [int(code) for code in trajectory[:, 1]], preset, found["window_updates"],
+                                        routed=routed)
     cpu["logic_power"] = children_cpu() - spent
     figures |= {"power_lock_logic_uw": logic, "power_lock_mw": found["power_lock_analog_mw"] + logic * 1e-3}
     for part, seconds in cpu.items():
@@ -832,7 +931,7 @@ def main():
         errors = (logic_power.LogicPowerError, subprocess.CalledProcessError, *getattr(module, "ERRORS", ()))
     else:
         work = {"model": model, "loop": loop}[mode]
-        errors = (logic_power.LogicPowerError, subprocess.CalledProcessError)
+        errors = (logic_power.LogicPowerError, subprocess.CalledProcessError, *replica.ERRORS)
     return ngspice.bench_main(f"{mode} bench", work, errors)
 
 

@@ -37,7 +37,7 @@ Splitter skew
    The splitter's first inverter was 3.5 ps slower than the pass gate. The pass gate was cut to 1 N and 2 P fins. Its output resistance at 0.86 mA is about 200 ohm, not 170, so pad_emu's lower resistor is now 270 ohm.
 
 Converter mismatch
-   The first d2s, a five-transistor mirror amplifier, gave 48.8% duty on one seed. A 16-fin pair, an 8-fin mirror, a stacked tail and a skewed first inverter give 0.32% sigma. Source resistors in the mirror cut the mismatch but spread the duty over corners, since they scale with rscale, so they were dropped.
+   The first d2s, a five-transistor mirror amplifier, gave 48.8% duty on one seed. A 16-fin pair, an 8-fin mirror, a stacked tail and a skewed first inverter give 0.32% sigma. Source resistors in the mirror cut the mismatch but spread the duty over corners, since they scale with rscale, so they were dropped. d2s has since become two mirrored halves (see Output duty skew).
 
 Output driver enable
    Clearing the synchronizer straight from ``en`` could change the latch input at a rising edge of the clock and cut a pulse. Disable now passes through both flops, and keepers hold the state. Keepers driven by the next stage's node restored the old value before it could flip, so each keeper is now driven by its own feedback inverter.
@@ -52,7 +52,7 @@ DAC reference
    A low-voltage cascode reference can't bias deep-subthreshold sources, whose gate sits at 0.05 V at ss, below the drain voltage it needs, and the current read 29% high. A stacked cascode-diode reference puts every unit drain at the gate line's voltage. Tail swings at a code change moved the cascode gate line and left a 1.3 ns tail, which 2 pF of decoupling on that line removed.
 
 DAC wake-up
-   The series enable devices let the source drains fall to 0 V in standby, and on wake 0.65 pF of drain-to-gate capacitance lifts the source gate line by 25 mV, which recovers over about 10 ns. The current is 66% high three updates after wake. Steering every unit to the dump in standby settles within 1% in 0.15 ns at 28 uW of standby power. That change is not made yet, and standby is open.
+   The series enable devices let the source drains fall to 0 V in standby, and on wake 0.65 pF of drain-to-gate capacitance lifted the source gate line by 25 mV, which recovers over about 10 ns. The current was 66% high three updates after wake. Every unit, the fixed leg included, now steers to its dump while ``en`` is low, through a NAND of its bit and ``en`` on the dump switch and an ``en`` device on the output side of its switch, and the source stacks stay on. In the standby bench the DAC alone at the held code is 0.41, 0.27 and 0.26% high one, two and three updates after wake at tt, 0.17 to 0.11% at ss and 0.50 to 0.38% at ff (schematic, signoff sim runs while designing). What is left comes from every tail stepping at once between the dump and output levels, which still kicks the gate line by about 0.15 mV, 2 to 5 LSB after three updates against a budget of one.
 
 Lost first pulse
    At code 0 the line can swallow the first pulse after a long static state, so delays paired by edge count from the start of a run read one period long (1407 ps in place of 1094 ps at tt). The model bench now probes every fourth cell and sums the segment delays, each shorter than half a period, so a lost pulse can't shift them.
@@ -98,3 +98,42 @@ Bias start at cold start
 
 Three-code stepped run
    To bring the loop bench at ff under 30 CPU minutes (30.3 in the sign-off run of commit 9b800ab), its open-loop run was cut to three codes. Stepping 1023, 512, 0 left the replica loop at code 0 unsettled at ss (the last delays differed by 2.7 ps against the 2 ps check), and 1023, 341, 0 left the line at code 341 unsettled (4.6 ps), because the larger code steps settle more slowly at low current than the 4.29 ns window allows (loop bench at ss while designing, schematic). The run keeps four codes.
+
+Output duty skew
+   In the first loop's sign-off run dll_clk's duty sat at 51.5 to 51.7% with the input at 50%. In a small deck of the receiver, six line cells and the real output and replica loads, three parts added up to about 5 ps at 3.2 GHz. d2s loaded the line's outputs unequally, since its device on the high-swing node enters triode while its input is high, and the line's last crossing moved by 0.46% at ss to 0.95% at ff, while the taps up to cell 32 stayed at 50.0%. d2s itself added 0.4 to 0.8%, and the output splitters fall 1.6 ps slower than they rise into 30 fF. Skewing d2s's inverters alone left a spread of 0.9 to 1.1% over the corners, because an inverter's correction grows toward ss while the line's part grows toward ff. A dummy device on inn balanced the line but moved the replica loop by 2 ps for every 6 fins. d2s is now two mirrored halves on one tail, so each input drives one device into a diode and one into a high-swing node. Its first inverter's threshold (np4 at 4 fins) and a 5-fin pull-down at its output take up its own skew and the splitters'. The duty bench gives 49.98 to 50.27% without mismatch at every corner and both frequencies (schematic, signoff sim runs while designing).
+
+Replica delay paired by count
+   The duty bench's first lock-code probe paired fb edges with ref edges by count and read the loop one period long (1542 ps in place of about 1230 ps at tt, code 0), because out_drv_quarter's enable flops drop the first pulse after a static state. The probe now times the loop segment by segment, each segment shorter than half a period.
+
+Bias settling in the duty runs
+   At ss the replica loop still moved by 1 ps a cycle 1.2 ns after a code step, and a duty run started from the corner's operating point at code 0 lost 11 ps of a 2.4 GHz period 2.3 ns in. The probe holds each new code for 1.6 ns before timing it, and each duty run starts from a 3 ns transient at the lock code with the clock stopped.
+
+Second output path without initial conditions
+   With no initial voltages on the duty deck's second output path, its operating point fell into gmin stepping and ran for minutes. The first path's voltages are now copied onto the second path's nodes.
+
+Duty bench time step
+   At a 4 ps ceiling a restarted duty run stopped with a timestep too small on the line's bias, and at ff the 3 ps ceiling stops the probe on the receiver's output just after a code step. A stopped run is repeated at 2.5 ps, then 2 ps, and the rest of the corner keeps the finer ceiling.
+
+Update clock cut at sleep
+   The first standby bench runs counted one runt on upd_clk at every corner, a high pulse of 49 to 69 ps as the part went to sleep (schematic, controller in Icarus). ``asleep`` was set on the rising edge of upd_clk, so the wake domain's enable fell just after upd_clk rose, and div4 cleared its output at once. ``asleep`` now comes from a flop on the falling edge of upd_clk, which stops the clock after a whole high phase. With that flop the standby bench at tt counted no runt and the logic bench passed all 29 cases, both on a copy of the tree.
+
+Line bias start after wake
+   The line's supply current over the period that ends one update after wake is 57% low at tt and 90% low at ss, and at ss it is still 50% and 14% low after two and three updates (standby bench, schematic). The DAC alone is within 0.6% by then, so the delay comes from line_bias, which pulls vbn to ground and vbp to vdd in standby and recharges them from the DAC's current at wake. Relock on transistors still takes 13 updates at tt and ff and 15 at ss (49 to 58 cycles). Not fixed.
+
+Time step in the standby run
+   With a 3 ps ceiling the standby run stopped with a timestep too small at ff and once at tt. The run now holds the time step to 2 ps, as the loop bench does.
+
+Controller clock tree
+   The routed controller draws 358 uW in lock at tt, against 176 uW for the unplaced Yosys netlist, with the activity of a replay of the same tt loop run's decisions in both. The stock flow buffers upd_clk's 134 flops with a BUFx8 root and 16 BUFx16f, and that tree takes 165 uW. Wires and hold buffers add 21 uW. A tree of BUFx4 drew 84 uW in the same replay (274 uW in all), but the setup slack at the slow library fell to 13 ps in a whole flow run, so the stock tree is kept while the lock power leaves room.
+
+Detailed routing in the loop bench
+   The whole flow with detailed routing and SPEF took 727 CPU s on one core, over the loop bench's budget, so the loop bench stops the flow after global routing and takes the wires from the global routes. At tt that reads 2.8% above the detailed route's extracted SPEF (358 against 348 uW).
+
+Replica pair decks
+   The replica stage of the loop bench takes 3 to 4 CPU minutes a corner against an aim of 2, because each pair deck, the analog top with two delay cells in place of the line, still carries the whole DAC (243 devices). The six decks take 19 CPU s each alone and 25 to 33 s two at a time. A 3 ps step ceiling moved the pair figures by 0.1 to 0.2 ps, and KLU stopped on a time step too small, so the decks keep the default solver at 2 ps. Not fixed.
+
+Signed static phase error
+   The first loop run with mismatch at ff printed -8.84 ps as the static phase error, which the row's maximum of 8 ps passes by its sign alone. The bench now prints the error's size as ``static_phase_error_ps`` and the signed figure beside it.
+
+Mismatched top at ff
+   Source stepping found no operating point for the top with every pair instance mismatched at ff and 0 C. The closed loop now starts from the operating point without mismatch, and the start check still fails a preset that has not settled by the first step.

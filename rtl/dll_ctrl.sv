@@ -520,7 +520,18 @@ module dll_ctrl #(
   assign therm  = loop.therm;
   assign lock   = loop.lock;
   assign en_out = loop.en_out;
-  assign asleep = loop.asleep;
+
+  // Set asleep on the falling edge of upd_clk
+  // The wake domain's enable falls with asleep and stops div4 at once, so asleep must change while upd_clk
+  // is low. Taken from the rising edge, it cut the last high phase of upd_clk short.
+  logic asleep_low;
+  always_ff @(negedge upd_clk or negedge rst_n) begin
+    if (!rst_n)
+      asleep_low <= 1'b0;
+    else
+      asleep_low <= loop.asleep;
+  end
+  assign asleep = asleep_low;
 
   // Enables
   // The analog enables fall only while stby is still high, so they rise as

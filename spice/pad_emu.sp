@@ -1,19 +1,34 @@
 * Input network replica
-.subckt pad_emu int inc outp outn vdd vss
+.subckt pad_emu int inc en outp outn vdd vss
+
+* Scale by 16
+* Each side is 16 times one 50 ohm side of the input, so the dividers draw a quarter of what they drew at a scale
+* of 4 while the time constant stays 7.5 ps. Each node swings from 0.4 V to vdd behind 800 ohm, counting the
+* splitter's output stage (about 170 ohm on) and the enable device.
+
+* Open the dividers in standby
+* The splitter holds one input of the pair low whatever drv_r parks at, so without these devices one divider
+* would always draw its current.
+nenb_p en_b en vdd vdd pmos_lvt nfin=4 $ drives both enable gates within a few ps
+nenb_n en_b en vss vss nmos_lvt nfin=4 $ drives both enable gates within a few ps
 
 * Divide the true side
-* Set the lower resistor about 200 ohm short of 467 ohm, because the on resistance of the splitter's output stage is in series with it at 0.86 mA.
-rtop_p vdd outp {350*rscale}
-rbot_p int outp {270*rscale}
-cpad_p outp vss {37.5f*cscale}
+nen_p top_p en_b vdd vdd pmos_lvt nfin=48 $ about 160 ohm on, taken off rtop_p; drain kept off the pad node
+rtop_p top_p outp {1240*rscale}
+rbot_p int outp {1710*rscale}
+cpad_p outp vss {9.17f*cscale} $ a sixteenth of 150 fF, less the wire load and the quarter receiver's larger share of its input
 
 * Divide the complement side
-rtop_n vdd outn {350*rscale}
-rbot_n inc outn {270*rscale}
-cpad_n outn vss {37.5f*cscale}
+nen_n top_n en_b vdd vdd pmos_lvt nfin=48 $ matches nen_p
+rtop_n top_n outn {1240*rscale}
+rbot_n inc outn {1710*rscale}
+cpad_n outn vss {9.17f*cscale} $ matches cpad_p
 
 * Add wire loads
 cw_outp outp vss {cwire}
 cw_outn outn vss {cwire}
+cw_en_b en_b vss {cwire}
+cw_top_p top_p vss {cwire}
+cw_top_n top_n vss {cwire}
 
 .ends pad_emu

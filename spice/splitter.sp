@@ -15,7 +15,7 @@ npbuf_t buf_t mid_t vdd vdd pmos_lvt nfin=11 $ matches npbuf_c
 
 * Drive the divider inputs
 * Falling edges are slower than rising ones because the output stage also sinks the divider current. Both sides share it, so the crossings stay balanced.
-nout_c outc buf_c vss vss nmos_lvt nfin=32 $ about 200 ohm on at 0.86 mA, taken off the divider's lower resistor
+nout_c outc buf_c vss vss nmos_lvt nfin=32 $ about 170 ohm on, part of the pad divider's 3280 ohm
 npout_c outc buf_c vdd vdd pmos_lvt nfin=44 $ same on resistance as nout_c
 nout_t outt buf_t vss vss nmos_lvt nfin=32 $ matches nout_c
 npout_t outt buf_t vdd vdd pmos_lvt nfin=44 $ matches npout_c

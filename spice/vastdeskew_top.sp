@@ -28,7 +28,7 @@ xsplit_out4 drv_out dll_clk split_spare4 vdd_split_out4 vss splitter
 xd2s_r linep linen en_conv d2s_r_out vdd_d2s_r vss d2s
 xdrv_r d2s_r_out en_conv drv_r_out vdd_drv_r vss out_drv_quarter
 xsplit_r drv_r_out pad_t pad_c vdd_split_r vss splitter
-xpad pad_t pad_c emu_p emu_n vdd_pad vss pad_emu
+xpad pad_t pad_c en_conv emu_p emu_n vdd_pad vss pad_emu
 xrx_r emu_p emu_n en_conv rx_r_p rx_r_n iref_aux vdd_rx_r vss clk_rx_quarter
 
 * phase detector inputs

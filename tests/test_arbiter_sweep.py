@@ -235,3 +235,38 @@ def test_swapped_decisions_near_zero_fail():
 
 def test_offset_is_among_the_figures():
     assert arbiter_sweep.figures_of(shifted_zero(-0.3))["arbiter_offset_ps"] == pytest.approx(-0.3, rel=1e-9)
+
+
+# Offset of one arbiter by halving
+
+def arbiter_with(offset, band=0.0):
+    """Decisions of an arbiter that turns late at offset, with mixed decisions within band of it."""
+    def decide(delay):
+        if abs(delay - offset) < band / 2:
+            return [EARLY, LATE, EARLY]
+        return [LATE] * 3 if delay > offset else [EARLY] * 3
+    return decide
+
+
+@pytest.mark.parametrize("offset", [0.37, -0.62, 1.7, -5.2])
+def test_bisected_offset_of_a_known_arbiter(offset):
+    found, tried = arbiter_sweep.bisect_offset(arbiter_with(offset * PS))
+    assert found == pytest.approx(offset * PS, abs=arbiter_sweep.OFFSET_RESOLUTION)
+    assert len(tried) <= 12
+
+
+def test_bisected_offset_stops_inside_a_mixed_band():
+    found, _ = arbiter_sweep.bisect_offset(arbiter_with(0.3 * PS, band=0.2 * PS))
+    assert found == pytest.approx(0.3 * PS, abs=0.1 * PS)
+
+
+def test_bisected_offset_of_an_arbiter_with_swapped_inputs_fails():
+    def swapped(delay):
+        return [EARLY] * 3 if delay > 0 else [LATE] * 3
+    with pytest.raises(MeasureError):
+        arbiter_sweep.bisect_offset(swapped)
+
+
+def test_bisected_offset_beyond_the_wide_bracket_fails():
+    with pytest.raises(MeasureError):
+        arbiter_sweep.bisect_offset(arbiter_with(9 * PS))

@@ -64,6 +64,20 @@ def test_lock_point_of_a_known_curve():
     assert point["preset_code"] < point["lock_code"]
 
 
+@pytest.mark.parametrize("shift", [5e-12, -5e-12])
+def test_lock_point_follows_a_shift_of_the_lock_condition(shift):
+    # A loop that locks where the replica delay is 2 periods plus shift: the lock code moves by shift over the
+    # slope, the later one for a positive shift since delay falls as the code rises, and the preset with it
+    def delay(code):
+        return 1e-12 * (600 + 600 * (2047 / (1024 + code) - 1) / (2047 / 1024 - 1))
+    plain = vastdeskew.lock_point(sweep_of(delay), PERIOD)
+    moved = vastdeskew.lock_point(sweep_of(delay), PERIOD, shift)
+    assert moved["periods"] == 2
+    assert (moved["lock_code"] - plain["lock_code"]) * shift < 0
+    assert abs(moved["lock_code"] - plain["lock_code"]) == pytest.approx(abs(shift) / plain["step"], abs=2)
+    assert moved["curve"][moved["preset_code"]] == pytest.approx(2 * PERIOD + shift + 60e-12, abs=1.5e-12)
+
+
 def test_lock_point_needs_delay_falling_with_code():
     with pytest.raises(MeasureError):
         vastdeskew.lock_point(sweep_of(lambda code: 1e-12 * (600 + 0.5 * code)), PERIOD)
@@ -205,6 +219,25 @@ def test_loop_start_must_sit_60_ps_from_lock_on_the_preset_side(start, passes):
             vastdeskew.check_start(found)
 
 
+@pytest.mark.parametrize("arbiter_offset", [2.5e-12, -2.5e-12])
+def test_loop_counts_fb_from_the_arbiter_offset(arbiter_offset):
+    # An arbiter that turns at fb 2.5 ps after ref locks the loop there, so fb sits there and is judged from it
+    wave = loop_wave(4e-12)
+    wave["fb"] = square(wave["time"], 0.2e-9 + 20e-12 + arbiter_offset +
+                        np.interp(wave["time"], [0, 10.5e-9, 29e-9, 64 * UPDATE], [60e-12, 60e-12, 0.3e-12, 0.3e-12]),
+                        PERIOD, 0.7)
+    found, _, _ = vastdeskew.analyse_loop(wave, 0.7, 0.7e-9, PRESET, 0.5e-12, arbiter_offset)
+    assert found["arbiter_phase_error_ps"] == pytest.approx(0.3, abs=0.05)
+    assert found["initial_phase_error_ps"] == pytest.approx(60, abs=0.05)
+    assert found["locked"] == 1
+    assert found["static_phase_error_ps"] == pytest.approx(4, abs=0.05)
+
+    # Judged from zero instead, the same run is not in lock and starts off the band
+    found, _, _ = vastdeskew.analyse_loop(wave, 0.7, 0.7e-9, PRESET, 0.5e-12)
+    assert found["phase_ok"] == 0
+    assert found["initial_phase_error_ps"] == pytest.approx(60 + arbiter_offset * 1e12, abs=0.05)
+
+
 def test_loop_start_still_settling_fails():
     found = {"initial_phase_error_ps": 60.0, "initial_drift_ps": 3.0}
     with pytest.raises(MeasureError, match="settled"):
@@ -221,6 +254,53 @@ def test_loop_wave_with_a_missing_column_fails(tmp_path):
     np.savetxt(path, rows, header=" ".join(["time", *names]), comments="")
     with pytest.raises(MeasureError):
         read_wrdata(path, [*names, "v(released)"])
+
+
+# Power by block
+
+def metered(currents, supply=None, time=np.linspace(0, 10e-9, 101)):
+    """A wave with each meter's current (A, into its block) and the supply source's current."""
+    wave = {"time": time}
+    for name, current in currents.items():
+        wave[f"meter_{name}"] = np.full_like(time, current)
+    total = sum(currents.values()) if supply is None else supply
+    wave["supply"] = np.full_like(time, -total)
+    return wave
+
+
+def meter_currents():
+    meters = [name for members in vastdeskew.POWER_GROUPS.values() for name in members]
+    return {name: (2e-3 if name == "line" else 1e-5 * (index + 1)) for index, name in enumerate(meters)}
+
+
+def test_block_power_of_known_currents():
+    currents = meter_currents()
+    found = vastdeskew.block_power(metered(currents), 0.7, 2e-9, 8e-9, list(currents))
+    assert found["power_lock_line_uw"] == pytest.approx(1400, rel=1e-9)
+    replica_current = sum(currents[name] for name in vastdeskew.POWER_GROUPS["replica"])
+    assert found["power_lock_replica_uw"] == pytest.approx(0.7e6 * replica_current, rel=1e-9)
+    assert found["power_lock_blocks_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_block_power_that_misses_the_supply_fails():
+    currents = meter_currents()
+    with pytest.raises(MeasureError, match="apart"):
+        vastdeskew.block_power(metered(currents, supply=1.02 * sum(currents.values())), 0.7, 2e-9, 8e-9, list(currents))
+
+
+def test_block_power_with_a_meter_out_of_every_group_or_missing_fails():
+    currents = meter_currents()
+    with pytest.raises(MeasureError, match="leave out"):
+        vastdeskew.block_power(metered(currents | {"pad2": 1e-5}), 0.7, 2e-9, 8e-9, [*currents, "pad2"])
+    del currents["pad"]
+    with pytest.raises(MeasureError, match="lacks"):
+        vastdeskew.block_power(metered(currents), 0.7, 2e-9, 8e-9, list(currents))
+
+
+def test_supply_meters_of_the_top_are_each_in_one_group():
+    meters = vastdeskew.supply_meters()
+    grouped = [name for members in vastdeskew.POWER_GROUPS.values() for name in members]
+    assert sorted(meters) == sorted(grouped)
 
 
 # Model against transistors
@@ -436,3 +516,19 @@ def test_model_agreement_with_a_model_that_never_takes_the_preset_fails(monkeypa
     results = {code: {"loop": 1e-9 + (1023 - code) * 0.5e-12, "output": 1e-9} for code in (0, 341, 682, 1023)}
     with pytest.raises(MeasureError):
         vastdeskew.model_agreement(results, 200, [208, 216], 1, 0.7, tmp_path)
+
+
+def test_model_agreement_gives_the_model_the_run_s_mismatch(monkeypatch, tmp_path):
+    import types
+    seen = {}
+    module = types.ModuleType("model")
+    module.LoopParams = lambda **keys: seen.update(keys) or keys
+    codes = [1023, 200, 200, 208, 216, 230]
+    module.run_cases = lambda params, cases, folder: [{"name": "preset", "trajectory": list(enumerate(codes)),
+                                                       "lock_update": 5}]
+    monkeypatch.setitem(sys.modules, "model", module)
+    results = {code: {"loop": 1e-9 + (1023 - code) * 0.5e-12, "output": 1e-9} for code in (0, 341, 682, 1023)}
+    vastdeskew.model_agreement(results, 200, [208, 216, 230], 2, 0.7, tmp_path, 0.4e-12, -1.5e-12)
+    assert seen["arbiter_offset"] == pytest.approx(0.4e-12)
+    assert seen["loop_delay"][0] == pytest.approx(results[0]["loop"] - 1.5e-12)
+    assert seen["output_delay"][0] == pytest.approx(results[0]["output"])

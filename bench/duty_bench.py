@@ -1,0 +1,510 @@
+"""Duty bench"""
+
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from dac_code import bit_names, bits_of
+import measure
+import mismatch
+import ngspice
+from measure import MeasureError
+from mismatch import MismatchError
+
+ERRORS = (MismatchError,)
+SEEDS = (1, 2, 3, 4, 5)
+FREQUENCIES = (("24g", 1 / 2.4e9), ("32g", 1 / 3.2e9))
+PROBE_CELLS = 5
+PROBE_CODES = (0, 1023)
+PROBE_SETTLE = 1.6e-9
+PROBE_FILL = 0.8e-9
+PROBE_MARGIN = 0.1e-9
+PROBE_EDGES = 2
+PROBE_CEILING = "3p"
+FINER_CEILINGS = ("2.5p", "2p")
+FALLEN_BACK = []
+DUTY_CEILING = "3p"
+NOMINAL_SETTLE = 2.0e-9
+BIAS_SETTLE = 3.0e-9
+BIAS_CEILING = "20p"
+MEASURED_CYCLES = 3
+SETTLED_SPREAD_PCT = 0.25
+PERIOD_TOLERANCE = 0.02
+OUTPUT_PATH = ("xd2s", "xdrv", "xsplit_out1", "xsplit_out2", "xsplit_out3", "xsplit_out4")
+OUTPUT_CELLS = {"xd2s": "d2s", "xdrv": "out_drv", "xsplit_out1": "splitter", "xsplit_out2": "splitter",
+                "xsplit_out3": "splitter", "xsplit_out4": "splitter"}
+# The replica branch after d2s_r, the detector and the update clock don't reach dll_clk, so the pair top drops
+# them and puts a second output path in d2s_r's place, where it gives the line exactly the load it has in the top.
+DROPPED = ("xdrv_r", "xsplit_r", "xpad", "xrx_r", "xd2s_fb", "xarb", "ndum_p", "ndum_n", "nbuf1_p", "nbuf1_n", "nbuf2_p",
+           "nbuf2_n", "nwake_p", "nwake_n", "xdiv")
+OUTPUT_LOAD = "{30f*cscale}"
+
+
+# Duty measurement
+
+def duty_cycles(time, value, level, start, period):
+    """Each whole cycle's high time over its period in percent, from rise to rise after start."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) != len(value) or not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise MeasureError("the waveform holds a value that is not a number, or its columns differ in length")
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    rises = rises[rises >= start]
+    if len(rises) < 2:
+        raise MeasureError(f"fewer than two rising crossings of {level:.3g} V after {start * 1e9:.3f} ns")
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        if abs((end - begin) - period) > PERIOD_TOLERANCE * period:
+            raise MeasureError(f"a cycle from {begin * 1e9:.3f} ns lasts {(end - begin) * 1e12:.1f} ps, "
+                               f"not {period * 1e12:.1f} ps, so an edge was lost or added")
+        inside = falls[(falls > begin) & (falls < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"the cycle from {begin * 1e9:.3f} ns holds {len(inside)} falling crossings")
+        shares.append(100 * (inside[0] - begin) / (end - begin))
+    return np.array(shares)
+
+
+def settled_duty(time, value, level, start, period, cycles=MEASURED_CYCLES):
+    """Mean duty in percent over the last whole cycles after start, which must agree to SETTLED_SPREAD_PCT."""
+    shares = duty_cycles(time, value, level, start, period)
+    if len(shares) < cycles:
+        raise MeasureError(f"only {len(shares)} whole cycles after {start * 1e9:.3f} ns, not {cycles}")
+    last = shares[-cycles:]
+    if np.ptp(last) > SETTLED_SPREAD_PCT:
+        raise MeasureError(f"the last duty cycles {np.round(last, 2)} % differ by more than {SETTLED_SPREAD_PCT} %, "
+                           "so the output had not settled")
+    return float(np.mean(last))
+
+
+def farthest_from_half(figures):
+    """The (name, duty) pair farthest from 50%, from a dict of duty figures."""
+    if not figures:
+        raise MeasureError("no duty figures to pick the worst from")
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise MeasureError("a duty figure is not a number")
+    name = max(figures, key=lambda key: abs(figures[key] - 50))
+    return name, figures[name]
+
+
+# Rawfile state
+
+def binary_last_values(path):
+    """Node voltages at the last point of a binary rawfile, without internal device nodes."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} is missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ngspice.SimulationError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in header if line.startswith("No. Variables")))
+        start = header.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise ngspice.SimulationError(f"{path} has no variable list") from None
+    variables = [header[start + index].split() for index in range(count)]
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if len(values) < count or len(values) % count:
+        raise ngspice.SimulationError(f"{path} holds {len(values)} numbers, not whole points of {count} variables")
+    last = values[-count:]
+    found = {}
+    for (_, name, kind, *_), value in zip(variables, last):
+        if kind == "voltage" and "#" not in name:
+            found[name.removeprefix("v(").removesuffix(")")] = float(value)
+    return found
+
+
+def restart_conditions(state, path):
+    """Write .ic lines that restart a run from a saved state, leaving out the nodes that sources hold."""
+    held = ("vdd", "src_t", "src_c", *bit_names(), "en_dac", "en_line", "en_conv", "en_out", "wake")
+    lines = [f".ic v({name})={value:.9g}" for name, value in sorted(state.items()) if name not in held]
+    if not lines:
+        raise ngspice.SimulationError("the saved state holds no node voltage")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def with_second_path(initial, path):
+    """The operating point's .ic lines with path A's voltages copied onto path B's nodes."""
+    names = {"xtop.xd2s.": "xtop.xd2s_b.", "xtop.xdrv.": "xtop.xdrv_b.", "xtop.d2s_out": "xtop.d2s_b_out",
+             "xtop.drv_out": "xtop.drv_b_out", "dll_clk": "xtop.dll_clk_b"}
+    names |= {f"xtop.xsplit_out{index}.": f"xtop.xsplit_b{index}." for index in range(1, 5)}
+    names |= {f"xtop.split_spare{index}": f"xtop.split_b_spare{index}" for index in range(1, 5)}
+    lines = Path(initial).read_text().splitlines()
+    copied = []
+    for line in lines:
+        if not line.startswith(".ic v("):
+            continue
+        node, value = line[len(".ic v("):].split(")=")
+        for old, new in names.items():
+            if node == old or (old.endswith(".") and node.startswith(old)):
+                copied.append(f".ic v({new}{node[len(old):]})={value}")
+    if not copied:
+        raise ngspice.SimulationError(f"{initial} holds no voltage of the output path")
+    Path(path).write_text("\n".join(lines + copied) + "\n")
+    return path
+
+
+# Tops
+
+def top_lines(pieces):
+    text = (pieces.ROOT / "spice" / "vastdeskew_top.sp").read_text()
+    lines = mismatch.logical_lines(text)
+    heads = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt vastdeskew_top ")]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or not ends:
+        raise MismatchError("spice/vastdeskew_top.sp holds no single vastdeskew_top subcircuit")
+    return lines[heads[0]:ends[-1] + 1]
+
+
+def renamed_top(lines, name):
+    words = lines[0].split()
+    return [" ".join([words[0], name, *words[2:]]), *lines[1:-1], f".ends {name}"]
+
+
+def probe_top(pieces, folder):
+    """The top with a line of PROBE_CELLS cells, for the replica loop's delay at a few codes."""
+    cells = ["* Short delay line", ".subckt delay_line_probe inp inn outp outn vbn vbp vdd vss"]
+    previous = ("inp", "inn")
+    for cell in range(1, PROBE_CELLS + 1):
+        following = ("outp", "outn") if cell == PROBE_CELLS else (f"p{cell}", f"n{cell}")
+        cells.append(f"xc{cell} {previous[0]} {previous[1]} {following[0]} {following[1]} vbn vbp vdd vss delay_cell")
+        previous = following
+    cells.append(".ends delay_line_probe")
+    top = mismatch.rename_instances("\n".join(renamed_top(top_lines(pieces), "vastdeskew_probe")),
+                                    {"xline": "delay_line_probe"})
+    path = Path(folder) / "probe_top.sp"
+    path.write_text("\n".join(cells) + "\n\n" + top)
+    return path, "vastdeskew_probe"
+
+
+def path_cells(netlist_text, seed, tag):
+    """Subcircuit text and cell names for one output path, mismatched when seed is given."""
+    if seed is None:
+        return "", dict(OUTPUT_CELLS), []
+    texts, names, offsets = [], {}, []
+    for index, instance in enumerate(OUTPUT_PATH):
+        name = f"{OUTPUT_CELLS[instance]}_{tag}_{instance}"
+        text, drawn = mismatch.mismatched_copy(netlist_text, OUTPUT_CELLS[instance], name, stream(seed, index))
+        texts.append(text)
+        names[instance] = name
+        offsets += [value for _, value in drawn]
+    return "\n".join(texts), names, offsets
+
+
+def stream(seed, index):
+    """Each instance's own generator seed within a mismatch seed."""
+    return 1000 * seed + index + 1
+
+
+def pair_top(pieces, netlist_text, seeds, folder, name):
+    """The top with output path A on the stock instances and path B on d2s_r's place, each with its own seed."""
+    (seed_a, seed_b) = seeds
+    text_a, cells_a, offsets_a = path_cells(netlist_text, seed_a, "a")
+    text_b, cells_b, offsets_b = path_cells(netlist_text, seed_b, "b")
+    lines = top_lines(pieces)
+    names = [line.split()[0].lower() for line in lines if line.split()]
+    missing = [instance for instance in (*DROPPED, "xd2s_r", *OUTPUT_PATH) if instance not in names]
+    if missing:
+        raise MismatchError(f"the top holds no {', '.join(missing)}")
+    kept = []
+    for line in lines:
+        words = line.split()
+        instance = words[0].lower() if words else ""
+        if instance in DROPPED:
+            continue
+        if instance == "xd2s_r":
+            line = " ".join(["xd2s_b", *words[1:4], "d2s_b_out", *words[5:-1], cells_b["xd2s"]])
+        kept.append(line)
+
+    # Add path B's driver, splitters and load
+    added = [f"xdrv_b d2s_b_out en_out drv_b_out vdd vss {cells_b['xdrv']}"]
+    added += [f"xsplit_b{index} drv_b_out dll_clk_b split_b_spare{index} vdd vss {cells_b[f'xsplit_out{index}']}"
+              for index in range(1, 5)]
+    added += [f"cload_b dll_clk_b vss {OUTPUT_LOAD}", "cw_d2s_b_out d2s_b_out vss {cwire}", "cw_drv_b_out drv_b_out vss {cwire}"]
+    top = renamed_top(kept[:-1] + added + kept[-1:], name)
+    text = mismatch.rename_instances("\n".join(top), {instance: cells_a[instance] for instance in OUTPUT_PATH})
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text_a + "\n" + text_b + "\n" + text)
+    return path, offsets_a, offsets_b
+
+
+# Decks
+
+def deck_head(pieces, corner, title, folder, top, initial):
+    return [f"* {title}",
+            f'.include "{corner.header}"',
+            *pieces.netlist_includes(corner, Path(folder)),
+            f'.include "{pieces.ROOT / "spice" / "delay_line.sp"}"',
+            f'.include "{top}"',
+            "vdd vdd 0 {vdd}",
+            ".option rshunt=1e9 itl1=500",
+            f'.include "{initial}"']
+
+
+def top_instance(pieces, name):
+    instance, load = pieces.top_instance()[:2]
+    return [" ".join([*instance.split()[:-1], name]), load]
+
+
+def code_sources(codes, changes, vdd):
+    """DAC bit sources that step through the codes at the change times, from the first code at time zero."""
+    levels = np.array([bits_of(code) for code in codes]) * vdd
+    lines = []
+    for index, name in enumerate(bit_names()):
+        points = [f"0 {levels[0, index]:.6g}"]
+        for step, change in enumerate(changes, start=1):
+            if levels[step, index] != levels[step - 1, index]:
+                points += [f"{change:.6g} {levels[step - 1, index]:.6g}", f"{change + 20e-12:.6g} {levels[step, index]:.6g}"]
+        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+    return lines + [f"v{name} {name} 0 {vdd:.6g}" for name in ("en_dac", "en_line", "en_conv", "en_out", "wake")]
+
+
+def control(stop, ceiling, saved, start=0.0, state=False, probes=()):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             f"tran 1p {stop:.9g} {start:.9g} {ceiling}",
+             "let rx = v(xtop.rxp) - v(xtop.rxn)", "let line = v(xtop.linep) - v(xtop.linen)", *probes,
+             f"wrdata wave.txt {' '.join(saved)}"]
+    if state:
+        lines += ["set filetype=binary", "write state.raw"]
+    return lines + [*ngspice.reached_line(), ".endc", ".end"]
+
+
+def run_deck(build, ceiling, folder, name, stop):
+    """Run a deck built for a time-step ceiling, again at each finer ceiling while it stops on a time step too small.
+
+    A finer ceiling, once needed, is kept for every later run of the corner. Returns the log and the CPU seconds of
+    every try.
+    """
+    spent = children_cpu()
+    ceilings = [ceiling, *FINER_CEILINGS]
+    tried = ceilings.index(FALLEN_BACK[-1]) if FALLEN_BACK else 0
+    while True:
+        try:
+            text, _ = ngspice.run(build(ceilings[tried]), folder, name, stop_time=stop)
+            return text, children_cpu() - spent
+        except ngspice.SimulationError as error:
+            log = Path(folder) / f"{name}.log"
+            if tried + 1 == len(ceilings) or "timestep too small" not in log.read_text(errors="replace").lower():
+                raise
+            tried += 1
+            FALLEN_BACK.append(ceilings[tried])
+            print(f"{error}: running again, and every later run of the corner, with a {ceilings[tried]} ceiling on "
+                  "the time step", flush=True)
+
+
+def children_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+# Lock codes
+
+# Replica loop from the receiver's output, segment by segment, and the reference converter taken off
+LOOP_SEGMENTS = ("rx", "tap1", "tap2", "tap3", "tap4", "line", "d2s_r", "drv_r", "pad", "emu", "rx_r", "fb")
+NODES = {"rx": ("xtop.rxp", "xtop.rxn"), "line": ("xtop.linep", "xtop.linen"), "pad": ("xtop.pad_t", "xtop.pad_c"),
+         "emu": ("xtop.emu_p", "xtop.emu_n"), "rx_r": ("xtop.rx_r_p", "xtop.rx_r_n"), "d2s_r": ("xtop.d2s_r_out",),
+         "drv_r": ("xtop.drv_r_out",), "ref": ("xtop.ref",), "fb": ("xtop.fb",)}
+NODES |= {f"tap{cell}": (f"xtop.xline.p{cell}", f"xtop.xline.n{cell}") for cell in range(1, PROBE_CELLS)}
+
+
+def operating_code(initial):
+    """The code that an operating point from pieces.operating_point was solved at, or None."""
+    try:
+        return int(Path(initial).parent.name.rsplit("_", 1)[1])
+    except (IndexError, ValueError):
+        return None
+
+
+def probe_delays(pieces, corner, initial, folder):
+    """The replica loop's delay at each probe code, from the short-line top, with the missing cells added."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top, name = probe_top(pieces, folder)
+    period = dict(FREQUENCIES)["32g"]
+
+    # Start at the operating point's code, which needs no settling
+    held = operating_code(initial)
+    codes = [held] + [code for code in PROBE_CODES if code != held] if held in PROBE_CODES else list(PROBE_CODES)
+    # Segments are timed inside each window, so only the first code waits for its edges to fill the path
+    measured = (PROBE_EDGES + 0.5) * period + PROBE_MARGIN
+    windows, time = [], pieces.CLOCK_START
+    for step in range(len(codes)):
+        settle = PROBE_FILL if step == 0 else PROBE_SETTLE
+        windows.append((time + settle, time + settle + measured))
+        time += settle + measured
+    if held not in PROBE_CODES:
+        windows[0] = (windows[0][0] + PROBE_SETTLE, windows[0][1] + PROBE_SETTLE)
+        windows[1:] = [(begin + PROBE_SETTLE, end + PROBE_SETTLE) for begin, end in windows[1:]]
+    stop = windows[-1][1]
+
+    lines = deck_head(pieces, corner, "duty bench, replica loop delay on a short line", folder, top, initial)
+    lines += pieces.input_clock(period) + top_instance(pieces, name)
+    lines += code_sources(codes, [window[1] for window in windows[:-1]], corner.vdd)
+    probes = [f"let {node} = v({pair[0]}) - v({pair[1]})" for node, pair in NODES.items() if len(pair) == 2 and node not in ("rx", "line")]
+    probes += [f"let {node} = v({pair[0]})" for node, pair in NODES.items() if len(pair) == 1]
+    saved = list(NODES)
+    _, cpu = run_deck(lambda ceiling: "\n".join(lines + control(stop, ceiling, saved, probes=probes)) + "\n",
+                      PROBE_CEILING, folder, "probe", stop)
+    wave = measure.read_wrdata(folder / "wave.txt", saved)
+    edges = {node: measure.crossings(wave["time"], wave[node], 0.0 if len(NODES[node]) == 2 else corner.vdd / 2, "rise")
+             for node in saved}
+
+    results = {}
+    for code, window in zip(codes, windows):
+        segments = [segment_delay(edges[first], edges[second], window, period, f"{first} to {second} at code {code}")
+                    for first, second in zip(LOOP_SEGMENTS[:-1], LOOP_SEGMENTS[1:])]
+        reference = segment_delay(edges["rx"], edges["ref"], window, period, f"rx to ref at code {code}")
+        cell = sum(segments[1:PROBE_CELLS - 1]) / (PROBE_CELLS - 2)
+        loop = sum(segments) - reference
+        full = loop + (34 - PROBE_CELLS) * cell
+        print(f"  code {code}: short-line loop {loop * 1e12:.1f} ps, cell {cell * 1e12:.2f} ps, "
+              f"whole-line loop {full * 1e12:.1f} ps", flush=True)
+        results[code] = {"loop": full, "cell": cell}
+    return results, cpu
+
+
+def lock_code(results, period, rejected):
+    """Code and period count of the lock point that the search would find, from the loop delay at two codes.
+
+    The delay is fitted as a + b / (1024 + code), since the line's delay goes as one over its current. The search
+    takes the fewest whole periods whose crossing lies below the rejected top band.
+    """
+    codes = sorted(results)
+    if len(codes) != 2:
+        raise MeasureError(f"the lock fit takes the loop delay at two codes, not {len(codes)}")
+    delays = [results[code]["loop"] for code in codes]
+    if not delays[0] > delays[1]:
+        raise MeasureError("the replica loop's delay does not fall as the code rises")
+    slope, offset = np.polyfit([1 / (1024 + code) for code in codes], delays, 1)
+    curve = offset + slope / (1024 + np.arange(1024))
+    for periods in range(1, 12):
+        below = np.nonzero(curve <= periods * period)[0]
+        if len(below) and below[0] <= 1023 - rejected and curve[0] >= periods * period:
+            return int(below[0]), periods
+    raise MeasureError("the replica loop's delay meets no whole number of periods within the code range")
+
+
+def segment_delay(starts, ends, window, period, what):
+    """Mean delay from the last start edges in a window to the first end edge after each, each under half a period."""
+    starts = starts[(starts >= window[0]) & (starts <= window[1] - period / 2)]
+    following = np.searchsorted(ends, starts)
+    kept = following < len(ends)
+    delays = (ends[following[kept]] - starts[kept])[-PROBE_EDGES:]
+    if len(delays) < PROBE_EDGES:
+        raise MeasureError(f"{what}: only {len(delays)} settled edges")
+    if np.max(delays) > period / 2 or np.ptp(delays) > 1e-12:
+        raise MeasureError(f"{what}: delays {np.round(delays * 1e12, 1)} ps are unsteady or over half a period")
+    return float(np.mean(delays))
+
+
+# Duty runs
+
+def pair_run(pieces, corner, code, period, seeds, initial, folder, start_clock, cycles):
+    """One run of two output paths behind the line at a code; returns both duties, its CPU and its end state."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(corner.netlist).read_text()
+    name = "vastdeskew_pair"
+    top, offsets_a, offsets_b = pair_top(pieces, netlist_text, seeds, folder, name)
+    stop = start_clock + cycles * period - 0.1 * period
+    lines = deck_head(pieces, corner, f"duty bench at code {code}, paths with seeds {seeds}", folder, top, initial)
+    lines += pieces.input_clock(period, start=start_clock) + top_instance(pieces, name) + pieces.fixed_controls(code)
+    saved = ["v(dll_clk)", "v(xtop.dll_clk_b)", "line"]
+    _, cpu = run_deck(lambda ceiling: "\n".join(lines + control(stop, ceiling, saved, start=stop - (MEASURED_CYCLES + 1) * period,
+                                                              state=True)) + "\n", DUTY_CEILING, folder, "pair", stop)
+    wave = measure.read_wrdata(folder / "wave.txt", saved)
+    start = stop - (MEASURED_CYCLES + 1) * period
+    duties = [settled_duty(wave["time"], wave[node], corner.vdd / 2, start, period) for node in ("v(dll_clk)", "v(xtop.dll_clk_b)")]
+    line = settled_duty(wave["time"], wave["line"], 0.0, start, period)
+    state = restart_conditions(binary_last_values(folder / "state.raw"), folder / "restart.spice")
+    spreads = [float(np.std(offsets)) * 1e3 if offsets else 0.0 for offsets in (offsets_a, offsets_b)]
+    return {"duties": duties, "line": line, "cpu": cpu, "state": state, "spreads_mv": spreads}
+
+
+def settled_state(pieces, corner, code, seeds, initial, folder):
+    """The pair top's state at a code after the bias has settled with the clock stopped.
+
+    The corner's operating point holds another code, and the bias takes more than a nanosecond to follow a code
+    change at ss. With the clock stopped, a transient covers that settling in few time steps.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(corner.netlist).read_text()
+    name = "vastdeskew_pair"
+    top, _, _ = pair_top(pieces, netlist_text, seeds, folder, name)
+    lines = deck_head(pieces, corner, f"duty bench bias settling at code {code}", folder, top, initial)
+    lines += ["vck_t src_t 0 {vdd-0.3}", "vck_c src_c 0 {vdd}", *pieces.input_clock(1e-9)[2:]]
+    lines += top_instance(pieces, name) + pieces.fixed_controls(code)
+    lines += [".control", "set num_threads=1", f"tran 10p {BIAS_SETTLE:.6g} {BIAS_SETTLE - 20e-12:.6g} {BIAS_CEILING}",
+              "set filetype=binary", "write state.raw", *ngspice.reached_line(), ".endc", ".end"]
+    _, cpu = ngspice.run("\n".join(lines) + "\n", folder, "settle", stop_time=BIAS_SETTLE)
+    return restart_conditions(binary_last_values(folder / "state.raw"), folder / "initial.spice"), cpu
+
+
+def frequency_duties(pieces, corner, code, tag, period, initial):
+    """Nominal and seeded duties at one frequency: a first run from the settled bias, then restarts from its end.
+
+    A restart takes every node voltage of the run before it, so the line is already running at the lock code and
+    only the measured cycles are simulated. The output paths behind it settle within the first cycle.
+    """
+    order = [None, *SEEDS]
+    pairs = [tuple(order[index:index + 2]) for index in range(0, len(order), 2)]
+    guess = with_second_path(initial, corner.folder / f"initial_{tag}.spice")
+    state, cpu = settled_state(pieces, corner, code, pairs[0], guess, corner.folder / f"operating_point_{tag}")
+    found = {}
+    for number, seeds in enumerate(pairs):
+        if number == 0:
+            cycles = math.ceil(NOMINAL_SETTLE / period) + MEASURED_CYCLES + 1
+            start_clock = pieces.CLOCK_START
+        else:
+            cycles = MEASURED_CYCLES + 1
+            start_clock = 0.1 * period
+        result = pair_run(pieces, corner, code, period, seeds, state, corner.folder / f"duty_{tag}_{number}", start_clock, cycles)
+        state, cpu = result["state"], cpu + result["cpu"]
+        for seed, duty, spread in zip(seeds, result["duties"], result["spreads_mv"]):
+            label = "nominal" if seed is None else f"seed {seed}"
+            print(f"  {tag} {label}: duty {duty:.3f} % (line {result['line']:.3f} %, offsets {spread:.2f} mV rms)", flush=True)
+            found[seed] = duty
+    return found, cpu
+
+
+def bench(corner, pieces):
+    figures, cpu = {}, {}
+    spent = pieces.children_cpu()
+    initial = pieces.operating_point(corner)
+    cpu["operating_point"] = pieces.children_cpu() - spent
+    print(f"mismatch: seeds {', '.join(map(str, SEEDS))}, sigma {mismatch.SIGMA * 1e3:g} mV / sqrt(nfin) through delvtrand, "
+          f"on {', '.join(OUTPUT_PATH)}, each instance its own copy drawn with generator seed 1000 * seed + 1 to 6 "
+          "in that order", flush=True)
+
+    # Find the lock codes from the replica loop's delay at two codes
+    print(f"replica loop delay at codes {PROBE_CODES} on a {PROBE_CELLS}-cell line, segment by segment, plus the "
+          f"other {34 - PROBE_CELLS} cells at the measured cell delay", flush=True)
+    results, cpu["probe"] = probe_delays(pieces, corner, initial, corner.folder / "probe")
+    codes = {}
+    for tag, period in FREQUENCIES:
+        code, periods = lock_code(results, period, pieces.REJECTED_CODES)
+        codes[tag] = code
+        figures[f"lock_code_{tag}"] = code
+        figures[f"lock_periods_{tag}"] = periods
+        print(f"{tag}: lock near code {code} at {periods} periods", flush=True)
+
+    # Measure the nominal and seeded output paths at each frequency
+    worst = {}
+    for tag, period in FREQUENCIES:
+        found, cpu[f"duty_{tag}"] = frequency_duties(pieces, corner, codes[tag], tag, period, initial)
+        figures[f"duty_nominal_pct_{tag}"] = found[None]
+        for seed in SEEDS:
+            figures[f"duty_pct_seed{seed}_{tag}"] = found[seed]
+            worst[f"seed {seed} at {tag}"] = found[seed]
+    name, figures["duty_pct"] = farthest_from_half(worst)
+    print(f"farthest from 50%: {name}, {figures['duty_pct']:.3f} %", flush=True)
+    figures |= {"mismatch_seeds": len(SEEDS), "mismatch_sigma_mv": mismatch.SIGMA * 1e3}
+    for part, seconds in cpu.items():
+        figures[f"cpu_{part}_s"] = seconds
+    figures["cpu_duty_bench_min"] = sum(cpu.values()) / 60
+    return figures
