@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and were given only the specification and the plan. Each case below was worked by hand from the plan, and the plan was changed where the case held. Cases R3.1 to R3.18 came later, from a reading of the first closed loop (every netlist, bench, the controller and the sign-off figures) and of the revised plan, each worked on a copy or from the netlists. Severity is serious where a row of the specification or the loop's function would fail, and moderate where a margin is lost. The last column names the test or run that covers the case now, or says that none exists yet.
+The plan was read by reviewers who had no part in it and were given only the specification and the plan. Each case below was worked by hand from the plan, and the plan was changed where the case held. Cases R3.1 to R3.19 came later, from a reading of the first closed loop (every netlist, bench, the controller and the sign-off figures) and of the revised plan, each worked on a copy or from the netlists. Severity is serious where a row of the specification or the loop's function would fail, and moderate where a margin is lost. The last column names the test or run that covers the case now, or says that none exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The line's thermal jitter alone reaches the random-jitter limit at 31 uA per cell.
      - serious
      - Size the line from the jitter formula: about 60 uA per cell at the lock code, 0.3 V swing.
-     - The model bench counts dead-clock cases at codes 0 and 1023 and runs one cell's .noise at the fitted lock code. In the sign-off run (schematic) the cell's F is 5.4 at tt and the 34-cell line alone gives 1.49 ps rms at the lock code, over the 1 ps limit, so the case holds and the random-jitter row is open.
+     - The noise bench estimates every block's random jitter at tt by .noise densities and kicked impulse sensitivities (schematic, an estimate). On the kept line it gives 4.64 ps rms at the 3.2 GHz lock code, of which the line's own devices give 1.21 ps, so the case holds, and vbn and vbp from line_bias, the DAC and bias_ref give 4.46 ps. The model bench still counts dead-clock cases at codes 0 and 1023. The random-jitter row is open (listed as pending).
    * - DR7
      - The transistor loop can't settle 60 ps in 100 ns at one code per update, and a run takes 50 to 100 minutes.
      - serious
@@ -60,7 +60,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - DR10
      - A full-impedance replica input network costs 1 mW and pushes lock power past 3 mW.
      - serious
-     - The replica branch is scaled in impedance by 4.
+     - The replica branch is scaled in impedance by 4, and pad_emu by 16.
      - The loop bench's power in lock at tt.
    * - R2.1
      - Slow supply or temperature drift in lock moves the lock code by 15 to 35 codes, which an excursion limit of 8 to 15 codes from the lock code reads as loss of lock.
@@ -116,7 +116,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The line barely covers the 2.4 GHz period at ss.
      - serious
      - A range of 440 ps at every corner, traded against the random-jitter row.
-     - Not fixed. The model's cold lock at ss has one start phase with no lock point (line range 419 ps), so the cold-lock row is open there (listed as pending).
+     - Not fixed. A line with 3.0 fF on each output gave 454 ps at ss and cold lock in 1560 cycles there (model bench while designing), but it did not hold a one-code span in lock at tt, so the first line is kept (the fourth random-jitter attempt). The cold-lock row stays open at ss (listed as pending).
    * - R3.8
      - Random jitter is over the limit and the power to fix it is spent elsewhere.
      - serious
@@ -141,17 +141,17 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - A noise factor near 2 still misses the random-jitter row.
      - serious
      - The target is the product F n.
-     - Not built. Listed as pending.
+     - The noise bench prints every source at tt. Four attempts are recorded under doc/attempts. The best estimate, 3.24 ps rms, came from a line that was not kept, and bias noise on vbp, not F n, sets the figure. The row is open (listed as pending).
    * - R3.13
      - pad_emu draws 0.6 mW in standby.
      - serious
-     - A series PMOS opens each upper resistor in standby.
-     - Not built. Listed as pending.
+     - pad_emu is scaled in impedance by 16 in place of 4, and a series PMOS opens each upper resistor in standby.
+     - The standby bench's power: 55.0 uW at tt, 57.5 uW at ss and 66.1 uW at ff (schematic, standby bench while designing). In lock pad_emu draws 148 uW at tt, against about 570 uW at a scale of 4.
    * - R3.14
      - A DAC switched by series enables cannot relock in 64 cycles.
      - serious
-     - Every unit steers to its dump in standby.
-     - Not built. Listed as pending. The model takes the wake settling as an assumed three updates.
+     - Every unit, the fixed leg included, steers to its dump in standby, and the source stacks stay on.
+     - The standby bench prints the DAC's current error one, two and three updates after wake (0.41, 0.27 and 0.26% at tt, the DAC alone) and the line's (57% low, then 0.43 and 0.16% high at tt, and still 14% low after three updates at ss, see the design failures), and relocks on transistors from 8 codes above the fitted lock point in 13 updates at tt and ff and 15 at ss (49 to 58 cycles, standby bench while designing).
    * - R3.15
      - The two-run form would save little and lose the step response.
      - serious
@@ -172,3 +172,8 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - moderate
      - Lock points within 48 codes of 1023 are rejected, judged by the early coarse code above the crossing.
      - The logic bench's lock point just below the band with 10 ps of drift toward the rail, which holds lock.
+   * - R3.19
+     - The output's duty cycle is 1.6% off before any mismatch: 51.65% at tt, 51.47% at ss and 51.62% at ff in the first loop's sign-off run, with the input at exactly 50%.
+     - moderate
+     - d2s is two mirrored halves, so both line outputs carry the same load, and its first inverter's threshold and a 5-fin pull-down at its output take up its own skew and the output splitters' slower fall.
+     - The duty bench prints the nominal duty beside each of five seeds at 2.4 and 3.2 GHz at every corner: nominal 49.98 to 50.27%, worst seed 48.46 to 51.44% (duty bench while designing, schematic).
