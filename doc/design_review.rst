@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - div4 is clocked through d2s_ref, which standby switched off, so upd_clk stops before the logic closes its gate and the held code is lost on exit.
      - serious
      - A wake domain (clk_rx, d2s_ref, div4) on one enable, not (stby and asleep). ``asleep`` is set last from an ungated flop. div4 starts behind an enable synchronizer.
-     - The logic bench's standby case stops and restarts the update clock around the controller and checks the held code, the order of the enables and ``asleep`` set last. Runts on transistors need the standby bench, which is not built yet (listed as pending).
+     - The logic bench's standby case stops and restarts the update clock around the controller and checks the held code, the order of the enables and ``asleep`` set last. The standby bench on transistors, with the controller in Icarus, counts no runt on dll_clk or upd_clk through entry and exit and keeps the held code at every corner, with ``asleep`` from a flop on the falling edge of upd_clk (standby bench, signoff sim runs of commit 830ea51 with the fourth random-jitter attempt's line, schematic). Taken from the rising edge, ``asleep`` cut one upd_clk pulse to 49 to 69 ps (see the design failures).
    * - DR2
      - The search detector reads stale decisions after a restart as early then late and locks near code 1023, or half a period off.
      - serious
@@ -51,7 +51,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - Unequal loads on d2s_ref and d2s_fb, on clk_rx and clk_rx_r, and a true and complement pair from two converters give 2 to 4 ps each.
      - moderate
      - d2s_ref drives only the arbiter and a buffer, d2s_fb an equal dummy, and the complement comes from one driver through a splitter.
-     - The loop bench's static phase error, taken from the input clock to dll_clk. A replica bench of each pair is not built yet.
+     - The loop bench's replica stage prints each pair's delay difference at the lock code, without mismatch and for seeds 1 to 5, at every corner, and adds them with the arbiter's offset into the predicted static phase error. Without mismatch the splitter pair gives +3.1 ps at tt and +5.0 ps at ss, since the output splitters into 30 fF are slower than the replica splitter into pad_emu, and the receiver pair gives -5.3 ps at ff, over the 3.5 ps that the budget gives all the pairs (listed as pending).
    * - DR9
      - The line's tail current follows vdd, so 20 mV of ripple gives 11 ps and the loop can't follow.
      - serious
@@ -105,8 +105,8 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - R3.5
      - The static phase error is measured without arbiter or replica offsets.
      - serious
-     - A replica bench with fixed-seed offsets, and a loop run with mismatched instances.
-     - Not built. The row stands in the pending list with its figure without mismatch.
+     - The loop bench measures each matched pair and the arbiter over seeds 1 to 5, and the closed loop runs with every pair instance, pad_emu and the arbiter as their own mismatched copies of the seed with the largest predicted error.
+     - The loop bench prints ``static_phase_error_ps`` with ``static_phase_error_seed``, the signed error, the predicted sum and each pair's part. Its replica stage predicts +5.05 ps at tt (seed 3), +8.57 ps at ss (seed 5) and -5.15 ps at ff (seed 4) (signoff sim of commit 830ea51, schematic). The row is open at ss (listed as pending).
    * - R3.6
      - The loop bench's ``locked`` can't fail once the lock flag is high.
      - serious
@@ -120,13 +120,13 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - R3.8
      - Random jitter is over the limit and the power to fix it is spent elsewhere.
      - serious
-     - An estimate of every source, then a cell with lower F and the power of pad_emu returned to the line.
-     - Not built. Listed as pending.
+     - An estimate of every source by the specification's method, then a lower-noise bias and the power of pad_emu returned to the line. The controller's power comes from the stock flow's routed netlist with its clock tree, at the activity of a replay of the loop run's decisions over the lock window.
+     - The noise bench prints every source and the total: 4.66 ps rms at tt, 4.48 ps of it from vbn and vbp (signoff sim of commit 830ea51, schematic, an estimate). Four attempts are recorded under doc/attempts, the best at 3.24 ps. The loop bench prints lock power by block from the top's supply meters, checked against the whole supply within 1%, and the controller's power from the routed netlist (371 uW at tt, 165 uW of it the clock tree). The random-jitter row is open (listed as pending).
    * - R3.9
      - The sign-off leaves no room for faults or a smaller machine.
      - serious
-     - Short benches per concern, one stepped open-loop run in place of six runs in the loop bench, and a model bench within 12 CPU minutes.
-     - The README's CPU table from the sign-off run.
+     - Short benches per concern, one stepped open-loop run in place of six runs in the loop bench, a model bench within 12 CPU minutes, and the controller's flow beside the closed loop.
+     - The README's CPU table from the sign-off run. The loop bench with the replica stage, the mismatched closed loop and the routed controller takes about 40 to 50 CPU minutes a corner and the standby bench about 20, so the sign-off is over 45 minutes on 8 cores (listed as pending).
    * - R3.10
      - The controller's inputs are unloaded and the 60 ps start is unchecked.
      - moderate

@@ -137,3 +137,6 @@ Signed static phase error
 
 Mismatched top at ff
    Source stepping found no operating point for the top with every pair instance mismatched at ff and 0 C. The closed loop now starts from the operating point without mismatch, and the start check still fails a preset that has not settled by the first step.
+
+Crossings of the corners
+   The duty bench, the shortest bench that carries the line, ran once at each crossing (doc/crossings.rst, commit 830ea51). With slow devices and fast passives, and with fast devices hot at low supply, the replica loop's delay met no whole number of periods within the code range, so the bench found no lock code and stopped. With slow devices at 0 C the top found no DC operating point at any of codes 0, 1023 and 512. With fast devices and slow passives the duty cycle was 48.53%. Neither failure is mended yet, and both are listed as pending.

@@ -315,9 +315,12 @@ module dll_ctrl #(
           n.run        = run_next;
           if (reversal)
             n.excursion = 4'd0;
+          // Discard the decisions still in flight after a step, since they would count toward a second step the
+          // same way and let a loop whose decisions are mixed at one code dither over three codes
           if (run_next >= in.win_min) begin
-            n.run  = 4'd0;
-            n.code = step(s.code, decision, 10'd1);
+            n.run   = 4'd0;
+            n.blank = DISCARD_JUMP;
+            n.code  = step(s.code, decision, 10'd1);
             if (reversal)
               n.excursion = 4'd1;
             else if (s.excursion != 4'd15)

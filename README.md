@@ -7,7 +7,7 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 ```
  CK_t/CK_c --Rs,Cpad--> clk_rx ==> delay_line ==> d2s --> out_drv --> 4 x splitter --> dll_clk (30 fF)
                           |            ^ vbn,vbp   |
-                          |            |           +--> d2s_r --> drv_r --> splitter --> pad_emu (4 Rs, Cpad/4) --> clk_rx_r --> d2s_fb --fb--+
+                          |            |           +--> d2s_r --> drv_r --> splitter --> pad_emu (16 Rs, Cpad/16) --> clk_rx_r --> d2s_fb --fb--+
                           v            |                                                                                                       |
                         d2s_ref --ref--|-----------------------------------------> arbiter_pd <-----------------------------------------------------+
                           |            |                                              | late (retimed on ref)
@@ -58,7 +58,7 @@ Run every test, the whole sign-off and the list of open items (this is what CI r
 make test
 ```
 
-`make model CORNER=ss_0p665v_100c` runs the block measurements at one corner, and `make plots` redraws the plots in `doc/` from the last sign-off run.
+`make model CORNER=ss_0p665v_100c` runs the block measurements at one corner, and `make plots` redraws the plots in `doc/` from the last sign-off run. `make crossings` runs the shortest benches at the crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) outside CI and writes `doc/crossings.rst` with their rows, failures too. `python3 doc/noise_by_source.py FIGURES` draws `doc/noise_by_source.png` from the figures file of a noise bench run.
 
 ## Repository
 
@@ -67,17 +67,17 @@ make test
 | `spice/` | One hand-written subcircuit per analog block, and the analog top `vastdeskew_top` |
 | `rtl/` | The controller `dll_ctrl` |
 | `model/` | The loop model: the plant edge by edge in Python around the controller in Icarus Verilog, driven by cocotb (`model/README.md`) |
-| `bench/` | The bench script `vastdeskew.py` (modes `model` and `loop`), its measurements, and behavioural stand-ins used only while bringing the loop up |
+| `bench/` | The bench script `vastdeskew.py` (modes `model`, `loop`, `duty`, `standby` and `noise`, the last three in modules of their own), its measurements, and behavioural stand-ins used only while bringing the loop up |
 | `tests/` | pytest for the measurements and the model, the controller's testbench around the loop model (`tests/logic/`), and the planted faults (`tests/faults/`) |
 | `flow/` | The stock OpenROAD flow for the controller on asap7 |
 | `signoff/` | The locked limits, the configuration and the list of open items |
-| `doc/` | Design review, design failures, plots and the script that draws them |
+| `doc/` | Design review, design failures, the random-jitter attempts (`doc/attempts/`), the corner crossings, plots and the scripts that draw them |
 
 ## Controller
 
 After reset the controller holds code 1023, full current and the shortest delay, and searches down in coarse steps of 16 codes to code 0. Each coarse code is held for L+1+search_wait updates. The first L+1 decisions after a code change are discarded (L is the parameter `LATENCY`, 3 by default, which covers every corner) and the majority of the rest judges the code early or late, a tie counting as neither. A lock point is accepted where three clear early coarse codes are followed by a late one, which marks zero phase error, and rejected when its early code lies within 48 codes of 1023. The loop then steps one code per decision and declares lock at the second reversal. If code 0 is judged without an accepted lock point, search_fail is set and the search starts again from 1023.
 
-In lock the code moves only after `win` agreeing decisions. A code at a rail with `win` decisions pushing past it, or `lol_codes` one-way steps since the last reversal, sets lol and runs the search again. A warm start from PRESET steps eight codes per decision to its first reversal, sets the midpoint, and then steps one code per decision to the second reversal. After standby a loop that was locked steps two codes per decision to the first reversal, sets the midpoint and declares lock, and runs the full search if lock has not returned within 64 updates. A loop that was not locked when standby began runs the full search on exit.
+In lock the code moves only after `win` agreeing decisions. A code at a rail with `win` decisions pushing past it, or `lol_codes` one-way steps since the last reversal, sets lol and runs the search again. A warm start from PRESET steps eight codes per decision to its first reversal, sets the midpoint, and then steps one code per decision to the second reversal. After standby a loop that was locked steps two codes per decision to the first reversal, sets the midpoint and declares lock, and runs the full search if lock has not returned within 64 updates. A loop that was not locked when standby began runs the full search on exit. Standby entry closes the output gate, waits four updates, switches off the DAC current, the line and the converters other than d2s_ref, and sets `asleep` last from a flop on the falling edge of `upd_clk`, so the wake domain (clk_rx, d2s_ref and div4, enabled by not (stby and asleep)) stops `upd_clk` after a whole high phase. The DAC then steers every unit, the fixed leg included, to its dump, so its sources stay biased for the wake, and a series PMOS opens each upper resistor of pad_emu.
 
 `late` drives only the select of a 2:1 multiplexer in front of each flop that it affects, in a module of its own that the flow keeps whole, and both inputs of each multiplexer come from registers. arbiter_pd changes `late` once per update, on the ref edge that div4's `load` output marks one period before the update edge, so the flow times `late` against a virtual ref clock with one ref period. The thermometer bits and `lock` are registered from the next state on the code's own edge.
 
@@ -146,7 +146,7 @@ The `logic` bench (`tests/logic/run.sh`) closes the loop model around the contro
 | upd_div 0 to 3 from a preset | Lock, with the code moving on every 2^upd_div-th update alone |
 | Every input unknown until reset | No output unknown after reset |
 
-Two faults are planted by the sign-off in a copy of the project. `tests/faults/search_verdict_inverted.patch` reads each coarse code's majority the wrong way round, so the search takes half a period for a lock point, and the logic bench must fail. `tests/faults/dac_fixed_leg_oversized.patch` draws the DAC's fixed leg as twenty 64-LSB units, so the current spans 1.8:1 and the line's range shrinks, and the model bench's line-range row at ff must fail. The same fault moves the model's cold lock at tt from 1500 to 4096 cycles (a phase with no lock point, model bench at tt with the patch while designing), but the sign-off can't use that row to catch it while the row is open at ss.
+Three faults are planted by the sign-off in a copy of the project. `tests/faults/search_verdict_inverted.patch` reads each coarse code's majority the wrong way round, so the search takes half a period for a lock point, and the logic bench must fail. `tests/faults/dac_fixed_leg_oversized.patch` draws the DAC's fixed leg as twenty 64-LSB units, so the current spans 1.8:1 and the line's range shrinks, and the model bench's line-range row at ff must fail. The same fault moved the model's cold lock at tt from 1500 to 4096 cycles on the first DAC (a phase with no lock point, model bench at tt with the patch while designing), but the sign-off can't use that row to catch it while the row is open at ss. `tests/faults/d2s_threshold_nfin_copied.patch` draws d2s's nn4 with the four fins of np4, which lowers the restoring inverter's threshold, and the duty bench's duty-cycle row must fail (43.5% at ss, 46.4 and 44.9% without mismatch, duty bench at ss with the patch while designing).
 
 ## CPU time
 
