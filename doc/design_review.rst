@@ -51,7 +51,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - Unequal loads on d2s_ref and d2s_fb, on clk_rx and clk_rx_r, and a true and complement pair from two converters give 2 to 4 ps each.
      - moderate
      - d2s_ref drives only the arbiter and a buffer, d2s_fb an equal dummy, and the complement comes from one driver through a splitter.
-     - The loop bench's replica stage prints each pair's delay difference at the lock code, without mismatch and for seeds 1 to 5, at every corner, and adds them with the arbiter's offset into the predicted static phase error. Without mismatch the splitter pair gives +3.1 ps at tt and +5.0 ps at ss, since the output splitters into 30 fF are slower than the replica splitter into pad_emu, and the receiver pair gives -5.3 ps at ff, over the 3.5 ps that the budget gives all the pairs (listed as pending).
+     - The loop bench's replica stage prints each pair's delay difference at the lock code, without mismatch and for seeds 1 to 5, at every corner, and adds them with the arbiter's offset into the predicted static phase error. Without mismatch the splitter pair gives +3.1 ps (tt), +5.0 ps (ss) and +1.9 ps (ff), since the output splitters into 30 fF are slower than the replica splitter into pad_emu, and the receiver pair -1.2 to -1.7 ps (sign-off run of commit 20486e4, schematic). With seed 5 at ss the closed loop's error is 9.35 ps (listed as pending).
    * - DR9
      - The line's tail current follows vdd, so 20 mV of ripple gives 11 ps and the loop can't follow.
      - serious
@@ -106,12 +106,12 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The static phase error is measured without arbiter or replica offsets.
      - serious
      - The loop bench measures each matched pair and the arbiter over seeds 1 to 5, and the closed loop runs with every pair instance, pad_emu and the arbiter as their own mismatched copies of the seed with the largest predicted error.
-     - The loop bench prints ``static_phase_error_ps`` with ``static_phase_error_seed``, the signed error, the predicted sum and each pair's part. Its replica stage predicts +5.05 ps at tt (seed 3), +8.57 ps at ss (seed 5) and -5.15 ps at ff (seed 4) (signoff sim of commit 830ea51, schematic). The row is open at ss (listed as pending).
+     - The loop bench prints ``static_phase_error_ps`` with ``static_phase_error_seed``, the signed error, the predicted sum and each pair's part: 4.99 ps at tt (seed 3, 5.05 ps predicted), 9.35 ps at ss (seed 5, 8.57 ps predicted) and 4.96 ps early at ff (seed 4, 5.15 ps predicted) in the sign-off run of commit 20486e4 (schematic). The row is open at ss (listed as pending).
    * - R3.6
      - The loop bench's ``locked`` can't fail once the lock flag is high.
      - serious
      - ``locked`` needs lock held, decisions both ways, a span of at most one code and the arbiter's phase error within three code steps, over at least 16 updates or two reversals in lock.
-     - ``tests/test_lock_judge.py`` reads the walking case as 0 and a dither as 1. The loop bench prints each part.
+     - ``tests/test_lock_judge.py`` reads the walking case as 0 and a dither as 1. The loop bench prints each part. In the sign-off run of commit 20486e4 the judge read the worst seed's loop at tt as not locked, because the code stepped over three codes in lock (see the design failures, three-code dither), and the controller now discards the decisions in flight after each step in lock.
    * - R3.7
      - The line barely covers the 2.4 GHz period at ss.
      - serious
@@ -121,12 +121,12 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - Random jitter is over the limit and the power to fix it is spent elsewhere.
      - serious
      - An estimate of every source by the specification's method, then a lower-noise bias and the power of pad_emu returned to the line. The controller's power comes from the stock flow's routed netlist with its clock tree, at the activity of a replay of the loop run's decisions over the lock window.
-     - The noise bench prints every source and the total: 4.66 ps rms at tt, 4.48 ps of it from vbn and vbp (signoff sim of commit 830ea51, schematic, an estimate). Four attempts are recorded under doc/attempts, the best at 3.24 ps. The loop bench prints lock power by block from the top's supply meters, checked against the whole supply within 1%, and the controller's power from the routed netlist (371 uW at tt, 165 uW of it the clock tree). The random-jitter row is open (listed as pending).
+     - The noise bench prints every source and the total: 4.66 ps rms at tt, 4.48 ps of it from vbn and vbp (sign-off run of commit 20486e4, schematic, an estimate). Four attempts are recorded under doc/attempts, the best at 3.24 ps. The loop bench prints lock power by block from the top's supply meters, checked against the whole supply within 1%, and the controller's power from the routed netlist: 2.66 mW at tt, of which 397 uW is the controller (same run). The random-jitter row is open (listed as pending).
    * - R3.9
      - The sign-off leaves no room for faults or a smaller machine.
      - serious
      - Short benches per concern, one stepped open-loop run in place of six runs in the loop bench, a model bench within 12 CPU minutes, and the controller's flow beside the closed loop.
-     - The README's CPU table from the sign-off run. The loop bench with the replica stage, the mismatched closed loop and the routed controller takes about 40 to 50 CPU minutes a corner and the standby bench about 20, so the sign-off is over 45 minutes on 8 cores (listed as pending).
+     - The README's CPU table from the sign-off run. The loop bench with the replica stage, the mismatched closed loop and the routed controller takes 35 to 37 CPU minutes a corner and the standby bench 16 to 18, and the sign-off of commit 20486e4 took 2178 s for the rows and 605 s for the faults, 46 minutes on 8 cores (listed as pending).
    * - R3.10
      - The controller's inputs are unloaded and the 60 ps start is unchecked.
      - moderate

@@ -140,3 +140,6 @@ Mismatched top at ff
 
 Crossings of the corners
    The duty bench, the shortest bench that carries the line, ran once at each crossing (doc/crossings.rst, commit 830ea51). With slow devices and fast passives, and with fast devices hot at low supply, the replica loop's delay met no whole number of periods within the code range, so the bench found no lock code and stopped. With slow devices at 0 C the top found no DC operating point at any of codes 0, 1023 and 512. With fast devices and slow passives the duty cycle was 48.53%. Neither failure is mended yet, and both are listed as pending.
+
+Three-code dither in lock
+   In the sign-off run of commit 20486e4 the closed loop at tt with the worst mismatch seed held lock with decisions both ways and a phase error of -0.27 ps, but the code stepped 434, 435, 434, 433 in the judged window, so the lock judge's one-code span failed and the lock rows with it (schematic). Its decisions were mixed at the lock code, since the deterministic jitter (1.21 ps pp) exceeds the code step (0.51 ps). In lock the controller reset its count of agreeing decisions after each step but still took the L decisions in flight, which were made before the step and agree with it, so two fresh decisions were enough for a second step the same way. The controller now discards those L decisions after each step in lock, as the search does after a code change. The logic bench passes all 29 cases with the change.

@@ -18,29 +18,46 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 48c00ca (SIGNOFF OPEN, every failure on the pending list, both faults caught). An earlier sign-off run of commit 9b800ab, with the same benches, netlists and controller, printed the same figures. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 20486e4, which ended SIGNOFF FAIL: the lock rows failed at tt, and every other failure was on the pending list. Commit f949e60 changes the controller for that failure (see Controller), and the sign-off run of that commit is the one to read for the lock rows. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz | locks | locked at every corner, judged over 16 or 17 updates in lock with two reversals, decisions both ways, a code span of 1 and the arbiter's phase error within three code steps; lock 39 (tt), 44 (ss) and 39 (ff) updates after reset, from a start 61.2, 62.8 and 62.4 ps from lock (open loop, lock codes 433, 412 and 223) | tt, ss, ff | `loop` bench in the sign-off run | schematic |
-| Static phase error with fixed-seed arbiter and replica offsets | 8 ps | not measured, since no run carries the offsets yet; without mismatch 1.62 ps (tt), 2.92 ps (ss), 1.22 ps (ff) | tt, ss, ff | same | schematic |
-| Deterministic jitter | 10 ps pp | 0.65 ps pp (tt), 0.95 ps pp (ss), 1.94 ps pp (ff) | tt, ss, ff | same | schematic |
-| Power in lock | 3 mW | 2.86 mW: 2.68 mW analog and 176 uW of controller | tt | same; the controller from OpenSTA on the unplaced Yosys netlist with each pin's activity from a replay of the run's decisions | schematic and synthesised netlist |
-| Model against transistors, code trajectory after the preset | 20% | 0.60% (tt), 0.48% (ss), 6.89% (ff) | tt, ss, ff | same | model and schematic |
-| Line range | 460 ps at ff | 482 ps (ff); 525 ps (tt) and 419 ps (ss) | ff | `model` bench in the sign-off run | schematic |
-| Code step, five DAC mismatch seeds | 6 ps at ss | 1.35 ps (code 191 to 192, seed 3); largest DNL -2.2 LSB (code 383 to 384, seed 5) | ss | same | schematic |
-| Cold lock at 2.4 GHz, worst of 22 start phases | 2048 cycles | 1500 (tt), 1568 (ff); at ss one phase has no lock point and never locks, so the row reads the 4096-cycle cap | tt, ss, ff | same | model |
-| Relock after an 8-code drift in standby, worst way | 64 cycles | 54 (tt), 50 (ss), 54 (ff) | tt, ss, ff | same | model |
-| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: the loop loses lock and searches again, 311 ps (tt), 309 ps (ss), 139 ps (ff) | tt, ss, ff | same | model |
-| Random jitter | 1.0 ps rms | not estimated yet; the 34-cell line alone gives 1.49 ps rms at the lock code (F 5.4 on the cell's own kT/C) | tt | `model` bench in the sign-off run, one cell's `.noise` | schematic |
+| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at ss and ff, judged over 16 updates in lock with two reversals, decisions both ways, a code span of 1 and the arbiter's phase error within three code steps of its offset; not judged locked at tt, where the code stepped over three codes (433 to 435) in the window with decisions both ways and a phase error of -0.27 ps | tt, ss, ff | `loop` bench in the sign-off run | schematic |
+| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 4.99 ps (tt, seed 3, 5.05 predicted), 9.35 ps (ss, seed 5, 8.57 predicted), not met, 4.96 ps early (ff, seed 4, 5.15 predicted) | tt, ss, ff | same | schematic |
+| Deterministic jitter | 10 ps pp | 1.21 ps pp (tt), 0.74 ps pp (ss), 1.16 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
+| Power in lock | 3 mW | 2.66 mW: 2.26 mW analog and 397 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
+| Model against transistors, code trajectory after the preset | 20% | 1.79% (tt), 0.93% (ss), 7.12% (ff) | tt, ss, ff | same | model and schematic |
+| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.43% (tt), 51.41% (ss), 51.13% (ff); without mismatch 50.22 and 50.33% (tt), 50.11 and 50.11% (ss), 50.08 and 50.10% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
+| Power in standby | 150 uW | 55.1 uW (tt); 56.6 uW (ss), 65.7 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
+| Runt pulses through standby entry and exit | 0 | 0 on `dll_clk` and `upd_clk` at every corner, held code kept | tt, ss, ff | same | schematic, controller in Icarus |
+| Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 4.66 ps rms estimated, of which vbn and vbp through line_bias, the DAC and bias_ref 4.48 ps, the line's own devices 1.21 ps, d2s and out_drv 0.28 ps, clk_rx 0.22 ps, the source resistors 0.05 ps and the splitters 0.03 ps, at lock code 452 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
+| Line range | 460 ps at ff | 482 ps (ff); 525 ps (tt) and 420 ps (ss) | ff | `model` bench in the sign-off run | schematic |
+| Code step, five DAC mismatch seeds | 6 ps at ss | 1.48 ps (seed 3) | ss | same | schematic |
+| Cold lock at 2.4 GHz, worst of 22 start phases | 2048 cycles | 1508 (tt), 1572 (ff); at ss one phase has no lock point and never locks, so the row reads the 4096-cycle cap | tt, ss, ff | same | model |
+| Relock after an 8-code drift in standby, worst way | 64 cycles | 54 at every corner (model); 49 cycles from wake on transistors at every corner (`standby` bench) | tt, ss, ff | same | model, and schematic |
+| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: the loop loses lock and searches again, 308 ps (tt), 312 ps (ss), 144 ps (ff) | tt, ss, ff | `model` bench in the sign-off run | model |
 | Controller cases around the loop model | 0 failures | 0 of 29 cases failed | none | `logic` bench in the sign-off run | RTL and model |
 | Controller outputs unknown after reset | 0 | 0 | none | same | RTL |
-| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.031 ns (the `late` path at the slow library), hold 0.022 ns | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
+| Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.023 ns (the `late` path at the slow library), hold 0.027 ns | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
 | Routing violations | 0 | 0 | none | same | the controller's routed layout |
 
-Beside the rows, the model bench prints the loop latency L (2 at every corner at 3.2 and 2.4 GHz, model), the fall-back to full start-up after a standby drift too large to relock (270 cycles from the end of standby), and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner, an early window of 50.01 to 50.06% of the period, and unsettled bands of 0.10 to 0.15 ps at zero and 8 to 14 ps at half a period (schematic). ``late`` changes at least 345 ps before the update edge and holds at least 885 ps after it at every corner (the model bench's load-timing run, schematic).
+Beside the rows, the model bench prints the loop latency L (2 at every corner, model), the fall-back to full start-up after a standby drift too large to relock (270 cycles from the end of standby), and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner and unsettled bands of 0.10 to 0.15 ps at zero and 8 to 14 ps at half a period (schematic). The standby bench gives the DAC's current 0.44, 0.29 and 0.27% high one, two and three updates after wake at tt (0.31 to 0.16% at ss, 0.53 to 0.38% at ff), while the line's current is 59% low one update after wake at tt and still 27% low three updates after wake at ss, because line_bias recharges vbn and vbp from the DAC's current (see the design failures). Without mismatch the replica pairs give +3.1 ps (tt), +5.0 ps (ss) and +1.9 ps (ff) for the splitters, since the output splitters into 30 fF are slower than the replica splitter into pad_emu, and -1.2 to -1.7 ps for the receivers, so the splitters alone take most of the 3.5 ps that the plan gives all the pairs.
 
-`doc/lock_transient.png` shows the code and the phase error of the tt run, and `doc/tuning_curves.png` the line's delay against code at the three corners, both drawn by `doc/plots.py` from the sign-off run.
+Lock power by block at tt, from the supply meters over the judged window of the sign-off run's tt loop (the blocks add up to the supply's power within 1%):
+
+| Block | Power, tt (uW) | Plan (uW) |
+|---|---|---|
+| Delay line | 1495 | 1300 |
+| clk_rx | 72 | 150 |
+| Replica branch: drv_r, replica splitter, pad_emu, clk_rx_r | 227 | 350 |
+| Converters: d2s, d2s_r, d2s_ref, d2s_fb | 153 | 200 |
+| Output: out_drv and four splitters into 30 fF | 178 | 120 |
+| Bias: bias_ref, dac, line_bias | 115 | 180 |
+| Detector: arbiter_pd, ref buffer and fb dummy, div4 | 20 | 60 |
+| Controller, routed with its clock tree | 397 | 100 |
+| Total | 2657 | 3000 |
+
+`doc/lock_transient.png` shows the code and the phase error of the first loop's tt run and `doc/tuning_curves.png` the line's delay against code at the three corners, both drawn by `doc/plots.py` from the first loop's sign-off run (commit 48c00ca). `doc/noise_by_source.png` shows the random jitter by source from a noise bench run at tt of commit 830ea51 (4.66 ps rms, the same figures as the sign-off run). The four attempts at the random-jitter row are recorded in `doc/attempts/`, and the crossings of the corners in `doc/crossings.rst`.
 
 ## Getting started
 
@@ -77,7 +94,7 @@ make test
 
 After reset the controller holds code 1023, full current and the shortest delay, and searches down in coarse steps of 16 codes to code 0. Each coarse code is held for L+1+search_wait updates. The first L+1 decisions after a code change are discarded (L is the parameter `LATENCY`, 3 by default, which covers every corner) and the majority of the rest judges the code early or late, a tie counting as neither. A lock point is accepted where three clear early coarse codes are followed by a late one, which marks zero phase error, and rejected when its early code lies within 48 codes of 1023. The loop then steps one code per decision and declares lock at the second reversal. If code 0 is judged without an accepted lock point, search_fail is set and the search starts again from 1023.
 
-In lock the code moves only after `win` agreeing decisions. A code at a rail with `win` decisions pushing past it, or `lol_codes` one-way steps since the last reversal, sets lol and runs the search again. A warm start from PRESET steps eight codes per decision to its first reversal, sets the midpoint, and then steps one code per decision to the second reversal. After standby a loop that was locked steps two codes per decision to the first reversal, sets the midpoint and declares lock, and runs the full search if lock has not returned within 64 updates. A loop that was not locked when standby began runs the full search on exit. Standby entry closes the output gate, waits four updates, switches off the DAC current, the line and the converters other than d2s_ref, and sets `asleep` last from a flop on the falling edge of `upd_clk`, so the wake domain (clk_rx, d2s_ref and div4, enabled by not (stby and asleep)) stops `upd_clk` after a whole high phase. The DAC then steers every unit, the fixed leg included, to its dump, so its sources stay biased for the wake, and a series PMOS opens each upper resistor of pad_emu.
+In lock the code moves only after `win` agreeing decisions, and the L decisions still in flight after each step are discarded, because they would count toward a second step the same way. Without the discard, the worst mismatch seed at tt in the sign-off run of commit 20486e4 stepped over three codes in lock (433 to 435) where its decisions were mixed at one code. A code at a rail with `win` decisions pushing past it, or `lol_codes` one-way steps since the last reversal, sets lol and runs the search again. A warm start from PRESET steps eight codes per decision to its first reversal, sets the midpoint, and then steps one code per decision to the second reversal. After standby a loop that was locked steps two codes per decision to the first reversal, sets the midpoint and declares lock, and runs the full search if lock has not returned within 64 updates. A loop that was not locked when standby began runs the full search on exit. Standby entry closes the output gate, waits four updates, switches off the DAC current, the line and the converters other than d2s_ref, and sets `asleep` last from a flop on the falling edge of `upd_clk`, so the wake domain (clk_rx, d2s_ref and div4, enabled by not (stby and asleep)) stops `upd_clk` after a whole high phase. The DAC then steers every unit, the fixed leg included, to its dump, so its sources stay biased for the wake, and a series PMOS opens each upper resistor of pad_emu.
 
 `late` drives only the select of a 2:1 multiplexer in front of each flop that it affects, in a module of its own that the flow keeps whole, and both inputs of each multiplexer come from registers. arbiter_pd changes `late` once per update, on the ref edge that div4's `load` output marks one period before the update edge, so the flow times `late` against a virtual ref clock with one ref period. The thermometer bits and `lock` are registered from the next state on the code's own edge.
 
@@ -150,18 +167,20 @@ Three faults are planted by the sign-off in a copy of the project. `tests/faults
 
 ## CPU time
 
-One ngspice run of the whole analog top takes 17 to 20 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors. The loop bench comes within 30 CPU minutes at tt and ss but takes 30.3 to 31.2 minutes at ff, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
+One ngspice run of the whole analog top takes 17 to 20 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
 
-The table gives the CPU time of two sign-off runs, of commit 9b800ab and of commit 48c00ca, which ran the same benches on the same netlists and controller and printed the same figures. The time differs by a few percent with the load of the machine.
+The table gives the CPU time of each bench in the sign-off run of commit 20486e4. The time differs by a few percent with the load of the machine. The noise bench runs at tt alone, since its row is at tt.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop`: stepped open-loop run | 346 s, 346 s | 327 s, 335 s | 348 s, 375 s |
-| `loop`: closed loop | 1425 s, 1397 s | 1392 s, 1442 s | 1449 s, 1479 s |
-| `loop`: whole bench | 29.8, 29.4 minutes | 28.9, 29.9 minutes | 30.3, 31.2 minutes |
-| `model`: arbiter sweep | 89 s, 94 s | 94 s, 93 s | 86 s, 91 s |
-| `model`: stepped open-loop run | 307 s, 324 s | 287 s, 315 s | 447 s, 480 s (the 3 ps ceiling stopped, rerun at 2 ps) |
-| `model`: DAC steps | none | 339 s, 337 s | none |
-| `model`: whole bench, loop model included | 7.0, 7.6 minutes | 12.6, 13.0 minutes | 9.4, 9.9 minutes |
+| `loop`: stepped open-loop run | 404 s | 385 s | 415 s |
+| `loop`: replica pairs and arbiter offsets | 229 s | 208 s | 241 s |
+| `loop`: closed loop with the worst seed | 1296 s | 1328 s | 1384 s |
+| `loop`: controller flow, beside the closed loop | 171 s | 186 s | 171 s |
+| `loop`: whole bench | 35.6 minutes | 35.4 minutes | 37.3 minutes |
+| `model`: whole bench, loop model included | 7.6 minutes | 16.6 minutes (DAC steps 524 s) | 11.7 minutes |
+| `standby`: whole bench | 18.1 minutes | 16.4 minutes | 17.0 minutes |
+| `duty`: whole bench | 4.7 minutes | 4.2 minutes | 5.4 minutes |
+| `noise`: whole bench | 4.0 minutes | not run | not run |
 
-Each figure adds the CPU time of every ngspice run of the bench, and for the model bench the loop model's Icarus runs (5 to 6 s). The model bench at ss is 0.6 to 1.0 minutes over its 12-minute aim there. In the sign-off run of commit 48c00ca on 8 cores the specification's rows took 1898 s of wall time, with the three loop benches, the three model benches, the logic bench and the flow side by side, and the two faults (the logic bench once and the model bench at every corner) 556 s more, so the whole sign-off took 41 minutes and `.ci/run` 46. The benches add up to about 2.6 CPU hours with the faults, so a 2-core machine needs about 80 minutes.
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. Every bench is over its aim: the loop bench over 30 minutes at every corner, the model bench over 12 at ss (the DAC now has more devices for its standby steering, and its 1024-code mismatch steps take 524 s), the standby bench over 12, and the duty bench over 4. In the sign-off run on 8 cores the specification's rows took 2178 s of wall time and the three faults (the logic bench once, the model and duty benches at every corner) 605 s more, 46 minutes in all against 45. The benches add up to about 4.6 CPU hours with the faults, so a 2-core machine would need over 120 minutes (listed as pending).
