@@ -18,7 +18,7 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 20486e4, which ended SIGNOFF FAIL: the lock rows failed at tt, and every other failure was on the pending list. Commit f949e60 changes the controller for that failure (see Controller), and the sign-off run of that commit is the one to read for the lock rows. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 20486e4, which ended SIGNOFF FAIL: the lock rows failed at tt, and every other failure was on the pending list. Commit f949e60 changes the controller for that failure (see Controller). In the sign-off run of that commit the worst seed's loop is judged locked at tt (span 1, 4.90 ps static phase error, 1.04 ps pp, 2.63 mW) and at ss (9.41 ps, 0.73 ps pp), schematic. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
