@@ -18,7 +18,7 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 20486e4, which ended SIGNOFF FAIL: the lock rows failed at tt, and every other failure was on the pending list. Commit f949e60 changes the controller for that failure (see Controller). In the sign-off run of that commit the worst seed's loop is judged locked at tt (span 1, 4.90 ps static phase error, 1.04 ps pp, 2.63 mW) and at ss (9.41 ps, 0.73 ps pp), schematic. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 20486e4, which ended SIGNOFF FAIL: the lock rows failed at tt, and every other failure was on the pending list. Commit f949e60 changes the controller for that failure (see Controller). In the sign-off run of that commit the worst seed's loop is judged locked at tt (span 1, 4.90 ps static phase error, 1.04 ps pp, 2.63 mW), at ss (9.41 ps, 0.73 ps pp) and at ff (4.94 ps, 1.16 ps pp), schematic, and its rows took 2689 s on 8 cores. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Code step, five DAC mismatch seeds | 6 ps at ss | 1.48 ps (seed 3) | ss | same | schematic |
 | Cold lock at 2.4 GHz, worst of 22 start phases | 2048 cycles | 1508 (tt), 1572 (ff); at ss one phase has no lock point and never locks, so the row reads the 4096-cycle cap | tt, ss, ff | same | model |
 | Relock after an 8-code drift in standby, worst way | 64 cycles | 54 at every corner (model); 49 cycles from wake on transistors at every corner (`standby` bench) | tt, ss, ff | same | model, and schematic |
-| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: the loop loses lock and searches again, 308 ps (tt), 312 ps (ss), 144 ps (ff) | tt, ss, ff | `model` bench in the sign-off run | model |
+| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: the loop loses lock and searches again, 308 ps (tt), 312 ps (ss), 144 ps (ff); with the discard in lock of commit f949e60 the loop holds lock, 16.0 ps (tt), 18.8 ps (ss), 15.4 ps (ff) in that commit's sign-off run | tt, ss, ff | `model` bench in the sign-off run | model |
 | Controller cases around the loop model | 0 failures | 0 of 29 cases failed | none | `logic` bench in the sign-off run | RTL and model |
 | Controller outputs unknown after reset | 0 | 0 | none | same | RTL |
 | Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.023 ns (the `late` path at the slow library), hold 0.027 ns | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
