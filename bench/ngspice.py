@@ -77,6 +77,11 @@ def run(deck_text, folder, name, stop_time=None, planned=False):
     return text, cpu
 
 
+def stopped_on_timestep(log):
+    """Whether an ngspice log shows a transient stopped by a time step too small."""
+    return Path(log).is_file() and "timestep too small" in Path(log).read_text(errors="replace").lower()
+
+
 def reached_line():
     """Control lines that print how far the transient ran, for run()'s check."""
     return ["let reached_time = time[length(time) - 1]", "echo reached = $&reached_time"]

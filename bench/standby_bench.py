@@ -195,16 +195,7 @@ def relock_timing(time, lock, vdd, wake, update_edges, period):
 
 COSIM_WRAPPER = """`timescale 1ps/1ps
 module dll_ctrl_standby(input [3:0] in, output [27:0] out);
-  wire upd_clk = in[3];
-  wire rst_n = in[2];
-  wire late = in[1];
-  wire stby = in[0];
-  wire [5:0] bin;
-  wire [14:0] therm;
-  wire en_dac, en_line, en_conv, en_out, asleep, lock;
-  wire [9:0] code;
-  wire [7:0] reg_rdata;
-
+{nets}
   dll_ctrl #(.START_WARM(1), .PRESET_RESET({held})) ctrl(
     .upd_clk(upd_clk), .rst_n(rst_n), .late(late), .stby(stby),
     .reg_addr(3'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_re(1'b0), .reg_rdata(reg_rdata),
@@ -231,11 +222,11 @@ endmodule
 """
 
 
-def controller(folder, held):
+def controller(folder, held, nets):
     """Compile the controller with a wrapper that starts it in lock at the held code."""
     folder.mkdir(parents=True, exist_ok=True)
     wrapper = folder / "dll_ctrl_standby.sv"
-    wrapper.write_text(COSIM_WRAPPER.format(held=held))
+    wrapper.write_text(COSIM_WRAPPER.format(held=held, nets=nets))
     program = folder / "dll_ctrl_standby.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl" / "dll_ctrl.sv"), str(wrapper)],
                    check=True, cwd=folder)
@@ -444,7 +435,7 @@ def bench(corner, pieces):
     # Run entry, sleep, wake and relock
     folder = corner.folder / "standby"
     spent = children_cpu()
-    program = controller(folder, held)
+    program = controller(folder, held, pieces.COSIM_NETS)
     stby_rise, stby_fall, cap = schedule()
     print(f"stby from {stby_rise * 1e9:.2f} to {stby_fall * 1e9:.2f} ns, at most {cap * 1e9:.2f} ns", flush=True)
     text, saved = deck(pieces, corner, program, loads, folder, STEP_CEILING)

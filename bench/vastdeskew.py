@@ -313,6 +313,9 @@ def lock_point(results, period, shift=0.0):
 SUPPLY_STEP = 15e-3
 # Take the supply gain at code 341, the step nearest the lock codes at 3.2 GHz (224 at ff to 435 at tt)
 MODEL_STEPS = ((0, 0.0), (341, 0.0), (341, SUPPLY_STEP), (682, 0.0), (1023, 0.0))
+# Split the steps over two runs at once. Both settlings that the model reads (0 to 341 and 682 to 1023) stay
+# inside one run, since the change to 682 comes with the supply's return and is not read.
+MODEL_STEP_RUNS = (MODEL_STEPS[:3], MODEL_STEPS[3:])
 GAIN_CODE = 341
 # A 3 ps ceiling on the time step moves the delays by under 0.1% from the 2 ps one and saves a quarter of the
 # CPU time. At 4 and 5 ps the input pad node stopped the run with a time step too small, so such a stop is
@@ -334,35 +337,44 @@ def children_cpu():
 
 
 def model_steps(corner):
-    """Settled figures at each code and supply of MODEL_STEPS from one open-loop run at 3.2 GHz."""
-    folder = corner.folder / "steps"
-    folder.mkdir(parents=True, exist_ok=True)
-    pieces = [line for line in head(corner, "vastdeskew open loop stepping code and supply", folder) if line != "vdd vdd 0 {vdd}"]
-    pieces += input_clock(PERIOD_32) + top_instance()
-    try:
-        return open_loop_steps.run(pieces, probes(), tap_names(), MODEL_STEPS, PERIOD_32, corner.vdd, folder, MODEL_STEP_CEILING)
-    except SimulationError as error:
-        if not stopped_on_timestep(folder / "steps.log"):
-            raise
-        print(f"{error}: running again with a {FALLBACK_STEP_CEILING * 1e12:g} ps ceiling on the time step", flush=True)
-        return open_loop_steps.run(pieces, probes(), tap_names(), MODEL_STEPS, PERIOD_32, corner.vdd, folder, FALLBACK_STEP_CEILING)
+    """Settled figures at each code and supply of MODEL_STEPS from the open-loop runs of MODEL_STEP_RUNS at once.
+
+    Each step carries the index of its run, and the edges of each run are returned in that order with the runs'
+    CPU seconds.
+    """
+    def one(index):
+        folder = corner.folder / f"steps_{index + 1}"
+        folder.mkdir(parents=True, exist_ok=True)
+        pieces = [line for line in head(corner, "vastdeskew open loop stepping code and supply", folder) if line != "vdd vdd 0 {vdd}"]
+        pieces += input_clock(PERIOD_32) + top_instance()
+        steps = MODEL_STEP_RUNS[index]
+        try:
+            found, edge, cpu = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
+                                                   MODEL_STEP_CEILING)
+        except SimulationError as error:
+            if not ngspice.stopped_on_timestep(folder / "steps.log"):
+                raise
+            print(f"{error}: running again with a {FALLBACK_STEP_CEILING * 1e12:g} ps ceiling on the time step", flush=True)
+            found, edge, cpu = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
+                                                   FALLBACK_STEP_CEILING)
+        return [step | {"run": index} for step in found], edge, cpu
+
+    with ThreadPoolExecutor(len(MODEL_STEP_RUNS)) as pool:
+        parts = list(pool.map(one, range(len(MODEL_STEP_RUNS))))
+    return [step for part in parts for step in part[0]], [part[1] for part in parts], sum(part[2] for part in parts)
 
 
-def stopped_on_timestep(log):
-    """Whether an ngspice log shows a transient stopped by a time step too small."""
-    return Path(log).is_file() and "timestep too small" in Path(log).read_text(errors="replace").lower()
-
-
-def loop_parameters(corner, steps, edge, arbiter):
-    """The loop model's parameters from the open-loop steps and the arbiter sweep."""
+def loop_parameters(corner, steps, edges, arbiter):
+    """The loop model's parameters from the open-loop steps and the arbiter sweep; edges holds each run's edges."""
     nominal = {step["code"]: step for step in steps if step["offset"] == 0}
     shifted = {step["code"]: step for step in steps if step["offset"] != 0}
     codes = sorted(nominal)
     gains = open_loop_steps.supply_gains(nominal[GAIN_CODE], shifted[GAIN_CODE], shifted[GAIN_CODE]["offset"])
     settle = {}
     for previous, step in zip(steps, steps[1:]):
-        if step["code"] != previous["code"] and step["offset"] == previous["offset"]:
-            settle[step["code"]] = open_loop_steps.settling(edge, step["window"], previous, step, PERIOD_32)
+        run = step.get("run", 0)
+        if step["code"] != previous["code"] and step["offset"] == previous["offset"] and previous.get("run", 0) == run:
+            settle[step["code"]] = open_loop_steps.settling(edges[run], step["window"], previous, step, PERIOD_32)
 
     slowest = max(settle.values())
     values = dict(period=PERIOD_32, codes=codes,
@@ -399,16 +411,16 @@ def model(corner):
         cpu[part] = now - spent
         spent = now
 
-    # Sweep the arbiter on its own bench, which needs no operating point of the top
-    figures = arbiter_sweep.arbiter_sweep(corner, corner.folder / "arbiter")
-    lap("arbiter")
-    INITIAL.append(operating_point(corner))
-    lap("operating_point")
+    # Sweep the arbiter on its own bench beside the open-loop steps, since it needs no operating point of the top
+    with ThreadPoolExecutor(1) as pool:
+        arbiter = pool.submit(arbiter_sweep.arbiter_sweep, corner, corner.folder / "arbiter")
+        INITIAL.append(operating_point(corner))
+        steps, edges, steps_cpu = model_steps(corner)
+        figures = arbiter.result()
+    lap("arbiter_and_operating_point")
+    cpu["open_loop_steps"] = steps_cpu
+    cpu["arbiter_and_operating_point"] -= steps_cpu
     folder = corner.folder
-
-    # Step code and supply in one open-loop run
-    steps, edge, _ = model_steps(corner)
-    lap("open_loop_steps")
     results = {step["code"]: step for step in steps if step["offset"] == 0}
     for code in SWEEP_CODES:
         figures[f"line_delay_code{code}_ps"] = results[code]["line_segments"] * 1e12
@@ -439,7 +451,7 @@ def model(corner):
     lap("load_timing")
 
     # Run the loop model on the measured parameters
-    values, measured = loop_parameters(corner, steps, edge, figures)
+    values, measured = loop_parameters(corner, steps, edges, figures)
     figures |= measured
     print("loop model parameters: " + ", ".join(f"{name} {value}" for name, value in values.items()), flush=True)
     print(f"assumed, not measured: bit_delay {BIT_DELAY * 1e9:g} ns, wake_settle {WAKE_SETTLE * 1e9:g} ns, "
@@ -463,26 +475,35 @@ def model(corner):
 # Mode: loop
 
 def stepped(corner, codes, period, folder):
-    """Open-loop figures at each code from one run that steps the code."""
-    folder.mkdir(parents=True, exist_ok=True)
-    pieces = head(corner, f"vastdeskew open loop stepping the code at {round(1e-6 / period)} MHz", folder)
-    pieces += input_clock(period) + top_instance()
-    return stepped_sweep.stepped_sweep(pieces, probes(), tap_names(), codes, period, corner.vdd, folder)
+    """Open-loop figures at each code from two runs at once, each stepping half of the codes."""
+    codes = list(codes)
+    half = (len(codes) + 1) // 2
+    groups = [group for group in (codes[:half], codes[half:]) if group]
+
+    def one(group):
+        run_folder = folder / ("codes_" + "_".join(map(str, group)))
+        run_folder.mkdir(parents=True, exist_ok=True)
+        pieces = head(corner, f"vastdeskew open loop stepping the code at {round(1e-6 / period)} MHz", run_folder)
+        pieces += input_clock(period) + top_instance()
+        return stepped_sweep.stepped_sweep(pieces, probes(), tap_names(), group, period, corner.vdd, run_folder)
+
+    with ThreadPoolExecutor(len(groups)) as pool:
+        parts = list(pool.map(one, groups))
+    return {code: found for part in parts for code, found in part.items()}
 
 
 def controller(folder, preset):
     """Compile the controller with a bus master that writes PRESET and starts the warm start."""
     wrapper = folder / "dll_ctrl_cosim.sv"
-    wrapper.write_text(COSIM_WRAPPER.format(preset=preset))
+    wrapper.write_text(COSIM_WRAPPER.format(preset=preset, nets=COSIM_NETS))
     program = folder / "dll_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl" / "dll_ctrl.sv"), str(wrapper)],
                    check=True, cwd=folder)
     return program
 
 
-COSIM_WRAPPER = """`timescale 1ps/1ps
-module dll_ctrl_cosim(input [3:0] in, output [23:0] out);
-  wire upd_clk = in[3];
+# The bridge's four inputs and the controller's outputs, for every wrapper that runs it in d_cosim
+COSIM_NETS = """  wire upd_clk = in[3];
   wire rst_n = in[2];
   wire late = in[1];
   wire stby = in[0];
@@ -491,7 +512,11 @@ module dll_ctrl_cosim(input [3:0] in, output [23:0] out);
   wire en_dac, en_line, en_conv, en_out, asleep, lock;
   wire [9:0] code;
   wire [7:0] reg_rdata;
-  reg [2:0] reg_addr;
+"""
+
+COSIM_WRAPPER = """`timescale 1ps/1ps
+module dll_ctrl_cosim(input [3:0] in, output [23:0] out);
+{nets}  reg [2:0] reg_addr;
   reg [7:0] reg_wdata;
   reg reg_we;
   reg [2:0] step;
@@ -797,9 +822,10 @@ def loop(corner):
     INITIAL.append(operating_point(corner))
     cpu["operating_point"] = children_cpu() - spent
 
-    # Measure delay against code in one run
+    # Measure delay against code
+    spent = children_cpu()
     results = stepped(corner, LOOP_CODES, PERIOD_32, corner.folder / "stepped")
-    cpu["stepped"] = next(iter(results.values()))["cpu"]
+    cpu["stepped"] = children_cpu() - spent
 
     # Measure the replica pairs and the arbiter over fixed seeds at the lock code, and take the worst seed
     spent = children_cpu()
@@ -840,7 +866,8 @@ def loop(corner):
     update = 4 * PERIOD_32
     updates = int(math.ceil(abs(lock_code - preset) / PRESET_STEP)) + START_UPDATES + SETTLE_UPDATES + lock_judge.WINDOW_UPDATES
     cap = reset_at + (updates + SPARE_UPDATES) * update
-    rate = cpu["stepped"] / next(iter(results.values()))["stop"]
+    runs = {found["folder"]: found for found in results.values()}
+    rate = sum(found["cpu"] for found in runs.values()) / sum(found["stop"] for found in runs.values())
     estimate = rate * (reset_at + updates * update) / 60
     figures |= {"cpu_rate_s_per_ns": rate * 1e-9, "cpu_estimate_min": estimate}
     print(f"closed loop: about {updates} updates and {estimate:.1f} CPU minutes, "

@@ -143,3 +143,9 @@ Crossings of the corners
 
 Three-code dither in lock
    In the sign-off run of commit 20486e4 the closed loop at tt with the worst mismatch seed held lock with decisions both ways and a phase error of -0.27 ps, but the code stepped 434, 435, 434, 433 in the judged window, so the lock judge's one-code span failed and the lock rows with it (schematic). Its decisions were mixed at the lock code, since the deterministic jitter (1.21 ps pp) exceeds the code step (0.51 ps). In lock the controller reset its count of agreeing decisions after each step but still took the L decisions in flight, which were made before the step and agree with it, so two fresh decisions were enough for a second step the same way. The controller now discards those L decisions after each step in lock, as the search does after a code change. The logic bench passes all 29 cases with the change.
+
+Coarser time step for the benches
+   To shorten the sign-off, the loop and standby benches' open-loop runs and the standby run were tried at a 3 ps ceiling on the time step, with a second run at 2 ps after a stop on a time step too small. At ss the standby bench gave the same figures in 15.9 CPU minutes against 21.2. At ff the stepped run and the standby run both stopped on a time step too small at 3 ps and ran again, which costs more than 2 ps from the start. At tt the loop bench with its stepped run at 3 ps and the closed loop at 2 ps gave the same lock and static phase error, but the loop model, which takes its delays from the stepped run, reversed one coarse step later than the transistors, and the model agreement went from 1.79% to 6.34%. Over 12 ns of the closed loop at tt a 3 ps ceiling moved fb 0.7 to 1.0 ps later and took 0.80 times the CPU of 2 ps. Every transistor run of the loop and standby benches stays at 2 ps, and the open-loop runs now run side by side in two halves to save wall time instead. These runs were made while designing, schematic.
+
+Model steps in two runs
+   The model bench's open-loop steps now run as two runs side by side with the arbiter sweep. At ff both runs stopped on a time step too small at 3 ps and ran again at 2 ps, where the single run had passed at 3 ps, and the bench still took 7.3 minutes of wall time against 12 (model bench at ff while designing, schematic).

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import ngspice  # noqa: E402
 import open_loop_steps  # noqa: E402
 import vastdeskew  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -41,7 +42,7 @@ CORNER = SimpleNamespace(vdd=0.7)
 
 def test_parameters_carry_the_measured_delays_and_gains():
     steps, edge = steps_and_edges()
-    values, figures = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    values, figures = vastdeskew.loop_parameters(CORNER, steps, [edge], ARBITER)
     assert values["codes"] == [0, 341, 682, 1023]
     assert values["loop_delay"] == pytest.approx([LOOP[code] for code in values["codes"]])
     assert values["output_delay"] == pytest.approx([LOOP[code] + 2 * PS for code in values["codes"]])
@@ -53,7 +54,7 @@ def test_parameters_carry_the_measured_delays_and_gains():
 
 def test_arbiter_figures_are_taken_in_seconds():
     steps, edge = steps_and_edges()
-    values, _ = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    values, _ = vastdeskew.loop_parameters(CORNER, steps, [edge], ARBITER)
     assert values["arbiter_offset"] == pytest.approx(0.2 * PS)
     assert values["arbiter_band_zero"] == pytest.approx(0.15 * PS)
     assert values["arbiter_band_half"] == pytest.approx(14 * PS)
@@ -61,31 +62,45 @@ def test_arbiter_figures_are_taken_in_seconds():
 
 def test_rising_supply_gain_keeps_its_sign():
     steps, edge = steps_and_edges(gain=0.3e-9)
-    values, _ = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    values, _ = vastdeskew.loop_parameters(CORNER, steps, [edge], ARBITER)
     assert values["loop_supply_gain"] == pytest.approx(0.3e-9)
 
 
 @pytest.mark.parametrize("tau", [60 * PS, 240 * PS])
 def test_settling_takes_the_slowest_code_change(tau):
     steps, edge = steps_and_edges(tau=tau)
-    values, figures = vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+    values, figures = vastdeskew.loop_parameters(CORNER, steps, [edge], ARBITER)
     assert values["settle_tau"] == pytest.approx(tau, rel=0.02)
     assert figures["settle_tau_to_code341_bound"] == 0
     # The change to code 682 comes with a supply step, so it is not read
     assert "settle_tau_to_code682_ps" not in figures
 
 
+def test_a_code_change_between_runs_is_not_read():
+    steps, edge = steps_and_edges()
+    runs = [0, 1, 1, 2, 2]
+    steps = [step | {"run": run} for step, run in zip(steps, runs)]
+    _, figures = vastdeskew.loop_parameters(CORNER, steps, [edge, edge, edge], ARBITER)
+    assert "settle_tau_to_code341_ps" not in figures
+    assert figures["settle_tau_to_code1023_ps"] == pytest.approx(TAU * 1e12, rel=0.02)
+
+
+def test_the_step_runs_hold_every_step_once_in_order():
+    assert tuple(step for run in vastdeskew.MODEL_STEP_RUNS for step in run) == vastdeskew.MODEL_STEPS
+    assert all(len(run) >= 2 for run in vastdeskew.MODEL_STEP_RUNS)
+
+
 def test_missing_supply_step_fails():
     steps, edge = steps_and_edges()
     steps = [step for step in steps if step["offset"] == 0]
     with pytest.raises(KeyError):
-        vastdeskew.loop_parameters(CORNER, steps, edge, ARBITER)
+        vastdeskew.loop_parameters(CORNER, steps, [edge], ARBITER)
 
 
 def test_stop_on_a_time_step_is_told_from_other_errors(tmp_path):
     log = tmp_path / "steps.log"
     log.write_text('doAnalyses: TRAN:  Timestep too small; time = 1.9e-09: trouble with node "ck_t"\n')
-    assert vastdeskew.stopped_on_timestep(log)
+    assert ngspice.stopped_on_timestep(log)
     log.write_text("Error: unknown subckt: xtop\n")
-    assert not vastdeskew.stopped_on_timestep(log)
-    assert not vastdeskew.stopped_on_timestep(tmp_path / "missing.log")
+    assert not ngspice.stopped_on_timestep(log)
+    assert not ngspice.stopped_on_timestep(tmp_path / "missing.log")

@@ -114,13 +114,13 @@ The bench script is run by `signoff` at each corner of the specification with th
 The `model` mode does the block measurements at each corner and runs the loop model on them:
 
 - The arbiter's phase sweep over a whole period at 3.2 GHz, on its own bench with the register loading on every edge: wrong decisions, the share of the period judged early, the unsettled bands at zero and at half a period, and the offset.
-- One open-loop run of the whole top at 3.2 GHz that steps the code through 0, 341, 682 and 1023 and the supply by 15 mV at code 341. It gives the line's delay summed over four-cell segments and its range, the replica loop and output delays against code, their supply gains, and the settling after a code change.
+- Two open-loop runs of the whole top at 3.2 GHz, side by side with each other and with the arbiter's sweep. The first steps the code through 0 and 341 and the supply by 15 mV at code 341, and the second steps the code through 682 and 1023. They give the line's delay summed over four-cell segments and its range, the replica loop and output delays against code, their supply gains, and the settling after the changes to codes 341 and 1023. Each runs at a 3 ps ceiling on the time step and again at 2 ps if it stops on a time step too small.
 - At ss, the DAC alone at all 1024 codes with five fixed mismatch seeds (threshold shifts of 15 mV over the square root of the fin count), each code's current turned into a delay step through the line's fitted delay curve. The largest step and the largest DNL are printed.
 - One delay cell's `.noise` at the fitted lock code, giving its noise factor F on its own kT/C and the line's thermal jitter.
 - The arbiter and div4 on transistors with fb walking against ref, which shows when `late` changes against the update edge.
 - The loop model at that corner's parameters (`model/README.md`): cold lock at 2.4 GHz over 16 start phases spread over a period and the phases at the zero crossing at code 1023 and at code 975, each with 2 ps either side; relock after an 8-code drift in standby each way; 20 mV of 10 MHz supply ripple in lock; a standby drift too large to relock; and a line too short for the period. The bit delay (0.1 ns), the wake settling (three updates) and the bias start (60 ns) are assumed and printed as such.
 
-The `loop` mode measures delay against code in one open-loop run that steps the code through 1023, 682, 341 and 0, and picks the lock point that the start-up search would find.
+The `loop` mode measures delay against code in two open-loop runs side by side, one stepping the code through 1023 and 682 and the other through 341 and 0, and picks the lock point that the start-up search would find.
 
 At that code it measures the matched pairs of the replica in short decks: the analog top with two delay cells in place of the line, the 50 ohm input clock and the 30 fF load, once without mismatch and once for each of the seeds 1 to 5. In a seeded deck each pair instance, pad_emu and the arbiter is its own copy of its cell, with a threshold offset of 15 mV over the square root of the fin count on every transistor, drawn from numpy's `default_rng(100 * seed + n)`, where n is the instance's place in `bench/replica.py`'s list. Each figure is the delay of the output or reference side less that of the replica side, so a positive figure makes `dll_clk` late, and the five figures add up to the output's error against the replica loop.
 
@@ -138,7 +138,7 @@ Lock power is read by block from the top's supply meters (one 0 V source for eac
 
 The `duty` mode measures `dll_clk`'s duty cycle at 2.4 and 3.2 GHz with d2s, out_drv and the four output splitters mismatched. It first finds each frequency's lock code from the replica loop's delay at codes 0 and 1023, taken on a copy of the top with a five-cell line segment by segment, with the other cells added at the measured cell delay, and fitted as a + b/(1024 + code). The duty runs use the top without the replica branch after d2s_r, the detector and the update clock, and place a second output path in d2s_r's place, so that the line's outputs carry exactly their load in the top. Each path is d2s, out_drv and four splitters into 30 fF, and every instance is its own mismatched copy (seeds 1 to 5). At each frequency the bias first settles at the lock code with the clock stopped. One run then carries the nominal path and seed 1 through the whole line from the input clock's 50 ohm sources, and two restarts from its last state carry seeds 2 to 5. The duty is taken at vdd/2 over three whole cycles, which must agree within 0.25%. `duty_pct` is the figure farthest from 50% over the seeds and both frequencies, and the nominal figures are printed beside it.
 
-The `standby` mode runs standby entry and exit on the whole top with the controller in Icarus Verilog. It steps the code through 704, 416 and 128 in one open-loop run and fits the lock point as the loop bench does. The controller then starts in lock 8 codes above that point, as if the lock point had drifted since lock, and `stby` rises 2.5 ns after reset. The bench checks that en_out falls first, the other enables next and `asleep` last. The part sleeps for about 5 ns after the wake domain stops, and the run ends once lock has held for two updates after wake. `runt_pulses` counts, on `dll_clk` and `upd_clk` from the rise of `stby` on, every partial swing (past vdd/4 and back without reaching 3vdd/4, or the reverse) and every pulse narrower than 40% of its own period. `held_code_ok` is 1 when the code half an update after the first update edge after wake equals the code held while asleep. `power_standby_uw` averages the whole top's supply from 2 ns after the wake domain stops until wake, and the bench fails when the two halves of that stretch differ by more than 10%. The controller's own standby power is not counted, since its clock is stopped. `line_wake_error_pct_update1` to 3 compare the line's supply current over the period that ends one to three updates after wake with its value before power-down, and `dac_wake_error_pct_update1` to 3 do the same for bias_ref and the DAC alone at the held code. `relock_updates` and `relock_cycles` count from the fall of `stby` to lock. The wake domain's enable, not (stby and asleep), is a gate in the Verilog wrapper beside the controller, because the d_cosim bridge holds the digital side.
+The `standby` mode runs standby entry and exit on the whole top with the controller in Icarus Verilog. It steps the code through 704 and 416 in one open-loop run and to 128 in another beside it, and fits the lock point as the loop bench does. The controller then starts in lock 8 codes above that point, as if the lock point had drifted since lock, and `stby` rises 2.5 ns after reset. The bench checks that en_out falls first, the other enables next and `asleep` last. The part sleeps for about 5 ns after the wake domain stops, and the run ends once lock has held for two updates after wake. `runt_pulses` counts, on `dll_clk` and `upd_clk` from the rise of `stby` on, every partial swing (past vdd/4 and back without reaching 3vdd/4, or the reverse) and every pulse narrower than 40% of its own period. `held_code_ok` is 1 when the code half an update after the first update edge after wake equals the code held while asleep. `power_standby_uw` averages the whole top's supply from 2 ns after the wake domain stops until wake, and the bench fails when the two halves of that stretch differ by more than 10%. The controller's own standby power is not counted, since its clock is stopped. `line_wake_error_pct_update1` to 3 compare the line's supply current over the period that ends one to three updates after wake with its value before power-down, and `dac_wake_error_pct_update1` to 3 do the same for bias_ref and the DAC alone at the held code. `relock_updates` and `relock_cycles` count from the fall of `stby` to lock. The wake domain's enable, not (stby and asleep), is a gate in the Verilog wrapper beside the controller, because the d_cosim bridge holds the digital side.
 
 The `noise` mode estimates the random jitter that the path from the input pins to `dll_clk` adds at 3.2 GHz, over 1 MHz to 1.6 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate from each device's `.noise` density and simulated impulse sensitivities, not a measured jitter, and the bench prints that with its figures. It finds the 3.2 GHz lock code from an interior cell's delay at codes 0, 512 and 1023 times the cell count, plus the replica path, less the receiver's path to ref. Three transient runs at that code then kick the nodes that carry the edge with a small charge, one kick per cycle, and read each kick's shift of the edge:
 
