@@ -495,7 +495,8 @@ def stepped(corner, codes, period, folder):
 def controller(folder, preset):
     """Compile the controller with a bus master that writes PRESET and starts the warm start."""
     wrapper = folder / "dll_ctrl_cosim.sv"
-    wrapper.write_text(COSIM_WRAPPER.format(preset=preset, nets=COSIM_NETS))
+    wrapper.write_text(COSIM_WRAPPER.format(preset=preset, nets=COSIM_NETS, window=lock_judge.WINDOW_UPDATES,
+                                            settled=LOCK_SETTLED))
     program = folder / "dll_ctrl.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "rtl" / "dll_ctrl.sv"), str(wrapper)],
                    check=True, cwd=folder)
@@ -514,8 +515,88 @@ COSIM_NETS = """  wire upd_clk = in[3];
   wire [7:0] reg_rdata;
 """
 
+# The lock judge's span, hold and decision parts, read once per update, for the closed loop's stop
+LOCK_SETTLED = """module lock_settled #(parameter integer WINDOW = 16, parameter integer DEPTH = 512)
+  (input sample, input rst_n, input [9:0] code, input lock, input late, output reg settled);
+  reg [9:0] codes [0:DEPTH-1];
+  reg locks [0:DEPTH-1];
+  reg lates [0:DEPTH-1];
+  integer count, start, high, index, last_move, turn, previous_turn, last_turn, first, low, top;
+  reg rising, was_rising, saw_late, saw_early;
+
+  initial begin
+    count = 0;
+    settled = 0;
+  end
+
+  // Read the updates as the bench does, at each falling edge after reset
+  always @(negedge sample or negedge rst_n)
+    if (!rst_n) begin
+      count = 0;
+      settled = 0;
+    end else if (count < DEPTH) begin
+      codes[count] = code;
+      locks[count] = lock;
+      lates[count] = late;
+      count = count + 1;
+      settled = 0;
+      if (count >= WINDOW && lock) begin
+        // Count the last run of lock
+        high = 0;
+        while (high < count && locks[count - 1 - high])
+          high = high + 1;
+
+        // Find the reversals, each at the code after the step that turns
+        last_move = -1;
+        turn = -1;
+        previous_turn = -1;
+        last_turn = -1;
+        was_rising = 0;
+        for (index = 1; index < count; index = index + 1)
+          if (codes[index] != codes[index - 1]) begin
+            rising = codes[index] > codes[index - 1];
+            if (last_move >= 0 && rising != was_rising) begin
+              last_turn = index;
+              if (index >= count - high) begin
+                previous_turn = turn;
+                turn = index;
+              end
+            end
+            last_move = index;
+            was_rising = rising;
+          end
+
+        // Take the window back to the second last reversal in lock
+        start = count - WINDOW;
+        if (previous_turn >= 0 && start > previous_turn - 1 && start > count - high)
+          start = (previous_turn - 1 > count - high) ? previous_turn - 1 : count - high;
+
+        // Judge the hold, both ways and the span since the last reversal
+        saw_late = 0;
+        saw_early = 0;
+        for (index = start; index < count; index = index + 1)
+          if (lates[index])
+            saw_late = 1;
+          else
+            saw_early = 1;
+        first = (last_turn >= 0 && last_turn - 1 < start) ? last_turn - 1 : start;
+        low = codes[first];
+        top = codes[first];
+        for (index = first; index < count; index = index + 1) begin
+          if (codes[index] < low)
+            low = codes[index];
+          if (codes[index] > top)
+            top = codes[index];
+        end
+        settled = high >= count - start && saw_late && saw_early && top - low <= 1;
+      end
+    end
+endmodule
+"""
+
+
 COSIM_WRAPPER = """`timescale 1ps/1ps
-module dll_ctrl_cosim(input [3:0] in, output [23:0] out);
+module dll_ctrl_cosim(input [3:0] in, output [24:0] out);
 {nets}  reg [2:0] reg_addr;
   reg [7:0] reg_wdata;
   reg reg_we;
@@ -559,9 +640,15 @@ module dll_ctrl_cosim(input [3:0] in, output [23:0] out);
     end
   endgenerate
 
-  assign out = {{released ? therm : preset_therm, released ? bin : PRESET[5:0], lock, en_dac, released}};
+  // Tell the deck when the run can stop, from the code that the DAC sees
+  wire settled;
+  lock_settled #(.WINDOW({window})) judge(.sample(upd_clk), .rst_n(rst_n), .code(released ? code : PRESET),
+                                          .lock(lock), .late(late), .settled(settled));
+
+  assign out = {{released ? therm : preset_therm, released ? bin : PRESET[5:0], lock, en_dac, released, settled}};
 endmodule
-"""
+
+{settled}"""
 
 
 def supply_meters(path=ROOT / "spice" / "vastdeskew_top.sp"):
@@ -585,16 +672,17 @@ def loop_deck(corner, program, cap, hold, reset_at, loads, folder, top=None):
               "* controller in Icarus Verilog",
               "abridge_in [upd_clk rst late stby] [d_clk d_rst d_late d_stby] to_logic",
               ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              f"actl [d_clk d_rst d_late d_stby] [{' '.join('d_' + name for name in names)} d_lock d_en d_released] null ctl",
+              f"actl [d_clk d_rst d_late d_stby] [{' '.join('d_' + name for name in names)} d_lock d_en d_released d_settled] null ctl",
               f'.model ctl d_cosim simulation="ivlng" sim_args=["{program}"] delay=1p',
-              f"abridge_out [{' '.join('d_' + name for name in names)} d_lock d_en d_released] [{' '.join(names)} lock en_dac released] to_analog",
+              f"abridge_out [{' '.join('d_' + name for name in names)} d_lock d_en d_released d_settled] "
+              f"[{' '.join(names)} lock en_dac released settled] to_analog",
               ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p",
               "ven_line en_line en_dac 0", "ven_conv en_conv en_dac 0", "ven_out en_out en_dac 0"]
-    # Time how long lock has held, to stop the run once it has held for the hold window
-    # The timer charges 1 pF at 1 uA while lock is high and empties within about 1 ns when it falls.
+    # Time how long the wrapper's judge has seen the loop settled, to stop the run after hold
+    # The timer charges 1 pF at 1 uA while settled is high and empties within about 1 ns when it falls.
     # ngspice can't resume a paused run of this deck (its first step fails), so the run stops once, at the timer.
     threshold = 1e6 * hold
-    lines += [f"bheld 0 held i = v(lock) > {corner.vdd / 2:.4g} ? 1u : -1m*v(held)", "cheld held 0 1p"]
+    lines += [f"bheld 0 held i = v(settled) > {corner.vdd / 2:.4g} ? 1u : -1m*v(held)", "cheld held 0 1p"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"stop when v(held) > {threshold:.6g}",
               f"tran 1p {cap:.6g} 0 2p",
@@ -876,12 +964,12 @@ def loop(corner):
         print(f"the whole transistor loop would take {estimate:.0f} CPU minutes, over {MAX_CPU_MINUTES}, where the "
               "two-run form could serve; that form is not built, so the whole loop runs", flush=True)
 
-    # Run the whole loop with that seed's pairs and arbiter until lock has held for the judged window. It starts
+    # Run the whole loop with that seed's pairs and arbiter until the wrapper's judge sees it settled. It starts
     # from the operating point without mismatch, because source stepping failed on the mismatched top at ff and
     # 0 C. The start check fails a preset that has not settled by the first step.
     top = replica.write_top(corner, folder, seed)[:2]
     print(f"closed loop with every pair instance and the arbiter mismatched as {replica.describe(seed)}", flush=True)
-    hold = (lock_judge.WINDOW_UPDATES + 1) * update
+    hold = update / 2
     deck = loop_deck(corner, program, cap, hold, reset_at, {port: load["total_ff"] for port, load in loads.items()},
                      folder, top)
 

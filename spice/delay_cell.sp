@@ -24,8 +24,8 @@ npdp5 outp outp dp4 vdd pmos_slvt nfin=20 $ matches npdn5
 npbp outp vbp vdd vdd pmos_slvt nfin=8 $ matches npbn
 
 * Set the delay
-cln outn vss {2.4f*cscale} $ line near 840 ps at 58 uA, tt
-clp outp vss {2.4f*cscale} $ matches cln
+cln outn vss {3.0f*cscale} $ range over 440 ps at ss, full swing at code 0 there
+clp outp vss {3.0f*cscale} $ matches cln
 
 * Add wire loads
 cw_outn outn vss {cwire}

@@ -132,7 +132,7 @@ At that code it measures the matched pairs of the replica in short decks: the an
 | splitters | four output splitters into 30 fF | replica splitter into pad_emu |
 | converters | d2s_ref | d2s_fb |
 
-The arbiter's offset, the fb-after-ref delay at which its decisions turn, comes from its own sweep deck with the seed's copy, by halving a bracket of 1 ps either side down to 0.1 ps. The pairs and the offset add up to each seed's predicted error. The closed loop then runs with the copies of the seed whose prediction lies farthest from zero, from a preset 60 ps from that seed's own lock point, with the controller in Icarus Verilog through ngspice's d_cosim and `upd_clk` and `late` loaded by the synthesised controller's pins and wire (the clock tree's root buffer on `upd_clk`). The bench fails unless the loop starts 60 plus or minus 5 ps from lock on the preset's side. The run stops once lock has held for 17 updates. Lock is judged over at least 16 updates: lock held, decisions both ways, the code within one code, and the arbiter's phase error within three code steps of its offset. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the whole replica is inside the figure, and `static_phase_error_ps` is the error's size, printed with the seed, its signed value, the predicted sum and each pair's part. Lock, jitter, power and the model comparison all come from this run. The loop model runs from the same preset with this bench's delays and the seed's offsets, and `model_error_pct` is the RMS difference of the two code trajectories over acquisition over the distance from preset to lock.
+The arbiter's offset, the fb-after-ref delay at which its decisions turn, comes from its own sweep deck with the seed's copy, by halving a bracket of 1 ps either side down to 0.1 ps. The pairs and the offset add up to each seed's predicted error. The closed loop then runs with the copies of the seed whose prediction lies farthest from zero, from a preset 60 ps from that seed's own lock point, with the controller in Icarus Verilog through ngspice's d_cosim and `upd_clk` and `late` loaded by the synthesised controller's pins and wire (the clock tree's root buffer on `upd_clk`). The bench fails unless the loop starts 60 plus or minus 5 ps from lock on the preset's side. The run stops once the loop has settled as the lock judge reads it, or at its cap of 16 updates past the bench's estimate: a copy of the judge's hold, decision and span parts in the controller's Verilog wrapper reads the code, `lock` and `late` at each falling edge of `upd_clk`, as the bench does, and the run ends half an update after they first pass. A loop that declares lock on mixed decisions can still walk a code or two toward its lock point, and such a run goes on until the walk has ended. Lock is judged over at least 16 updates: lock held, decisions both ways, the code within one code, and the arbiter's phase error within three code steps of its offset. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the whole replica is inside the figure, and `static_phase_error_ps` is the error's size, printed with the seed, its signed value, the predicted sum and each pair's part. Lock, jitter, power and the model comparison all come from this run. The loop model runs from the same preset with this bench's delays and the seed's offsets, and `model_error_pct` is the RMS difference of the two code trajectories over acquisition over the distance from preset to lock.
 
 Lock power is read by block from the top's supply meters (one 0 V source for each block instance) over the judged window, and the bench fails unless the blocks add up to the supply's power within 1%. The controller's power comes from OpenROAD on the stock flow's netlist, routed to global routing with its clock tree, with every pin's activity from a gate-level replay of the run's decisions over the judged window. The flow runs on one core beside the closed loop and stops after global routing to stay within the CPU budget, and its wires come from the global routes, which read 2.8% above the detailed route's extracted SPEF at tt.
 
