@@ -118,7 +118,7 @@ Update clock cut at sleep
    The first standby bench runs counted one runt on upd_clk at every corner, a high pulse of 49 to 69 ps as the part went to sleep (schematic, controller in Icarus). ``asleep`` was set on the rising edge of upd_clk, so the wake domain's enable fell just after upd_clk rose, and div4 cleared its output at once. ``asleep`` now comes from a flop on the falling edge of upd_clk, which stops the clock after a whole high phase. With that flop the standby bench at tt counted no runt and the logic bench passed all 29 cases, both on a copy of the tree.
 
 Line bias start after wake
-   The line's supply current over the period that ends one update after wake is 57% low at tt and 90% low at ss, and at ss it is still 50% and 14% low after two and three updates (standby bench, schematic). The DAC alone is within 0.6% by then, so the delay comes from line_bias, which pulls vbn to ground and vbp to vdd in standby and recharges them from the DAC's current at wake. Relock on transistors still takes 13 updates at tt and ff and 15 at ss (49 to 58 cycles). Not fixed.
+   The line's supply current over the period that ends one update after wake is 57% low at tt and 90% low at ss, and at ss it is still 50% and 14% low after two and three updates (standby bench, schematic). The DAC alone is within 0.6% by then, so the delay comes from line_bias, which pulls vbn to ground and vbp to vdd in standby and recharges them from the DAC's current at wake. Relock on transistors still takes 13 updates at tt and ff and 15 at ss (49 to 58 cycles). Not fixed. With the quieter line_bias of the fifth random-jitter attempt the line's current is 58% low one update after wake at tt, and 88%, 51% and 12% low one, two and three updates after wake at ss, and relock takes 13 to 14 updates (standby bench in the sign-off run of commit e71d27e, schematic).
 
 Time step in the standby run
    With a 3 ps ceiling the standby run stopped with a timestep too small at ff and once at tt. The run now holds the time step to 2 ps, as the loop bench does.

@@ -7,7 +7,7 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 ```
  CK_t/CK_c --Rs,Cpad--> clk_rx ==> delay_line ==> d2s --> out_drv --> 4 x splitter --> dll_clk (30 fF)
                           |            ^ vbn,vbp   |
-                          |            |           +--> d2s_r --> drv_r --> splitter --> pad_emu (16 Rs, Cpad/16) --> clk_rx_r --> d2s_fb --fb--+
+                          |            |           +--> d2s_r --> drv_r --> splitter --> pad_emu (16 Rs, Cpad/16 trimmed, 8 fF load) --> clk_rx_r --> d2s_fb --fb--+
                           v            |                                                                                                       |
                         d2s_ref --ref--|-----------------------------------------> arbiter_pd <-----------------------------------------------------+
                           |            |                                              | late (retimed on ref)
@@ -18,46 +18,46 @@ The delay line is a chain of differential diff-amp cells with replica-biased PMO
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 20486e4, which ended SIGNOFF FAIL: the lock rows failed at tt, and every other failure was on the pending list. Commit f949e60 changes the controller for that failure (see Controller). In the sign-off run of that commit the worst seed's loop is judged locked at tt (span 1, 4.90 ps static phase error, 1.04 ps pp, 2.63 mW), at ss (9.41 ps, 0.73 ps pp) and at ff (4.94 ps, 1.16 ps pp), schematic, and its rows took 2689 s on 8 cores. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit e71d27e, which ended SIGNOFF OPEN: every failure was on the pending list. Its rows took 2370 s and its faults 555 s on 8 cores. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at ss and ff, judged over 16 updates in lock with two reversals, decisions both ways, a code span of 1 and the arbiter's phase error within three code steps of its offset; not judged locked at tt, where the code stepped over three codes (433 to 435) in the window with decisions both ways and a phase error of -0.27 ps | tt, ss, ff | `loop` bench in the sign-off run | schematic |
-| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 4.99 ps (tt, seed 3, 5.05 predicted), 9.35 ps (ss, seed 5, 8.57 predicted), not met, 4.96 ps early (ff, seed 4, 5.15 predicted) | tt, ss, ff | same | schematic |
-| Deterministic jitter | 10 ps pp | 1.21 ps pp (tt), 0.74 ps pp (ss), 1.16 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
-| Power in lock | 3 mW | 2.66 mW: 2.26 mW analog and 397 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
-| Model against transistors, code trajectory after the preset | 20% | 1.79% (tt), 0.93% (ss), 7.12% (ff) | tt, ss, ff | same | model and schematic |
-| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.43% (tt), 51.41% (ss), 51.13% (ff); without mismatch 50.22 and 50.33% (tt), 50.11 and 50.11% (ss), 50.08 and 50.10% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
-| Power in standby | 150 uW | 55.1 uW (tt); 56.6 uW (ss), 65.7 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
+| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at every corner, judged over 16 updates in lock with two or three reversals, decisions both ways (50% late), a code span of 1 and the arbiter's phase error within three code steps of its offset | tt, ss, ff | `loop` bench in the sign-off run | schematic |
+| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.75 ps early (tt, seed 4, 5.95 predicted), 6.76 ps (ss, seed 5, 6.09 predicted), 5.84 ps early (ff, seed 4, 6.30 predicted) | tt, ss, ff | same | schematic |
+| Deterministic jitter | 10 ps pp | 0.89 ps pp (tt), 0.87 ps pp (ss), 1.00 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
+| Power in lock | 3 mW | 2.92 mW: 2.52 mW analog and 395 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
+| Model against transistors, code trajectory after the preset | 20% | 5.22% (tt), 3.72% (ss), 6.55% (ff) | tt, ss, ff | same | model and schematic |
+| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.42% (tt), 48.48% (ss), 48.84% (ff); without mismatch 50.20 and 50.29% (tt), 49.99 and 50.11% (ss), 50.13 and 50.15% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
+| Power in standby | 150 uW | 55.6 uW (tt); 57.5 uW (ss), 66.4 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
 | Runt pulses through standby entry and exit | 0 | 0 on `dll_clk` and `upd_clk` at every corner, held code kept | tt, ss, ff | same | schematic, controller in Icarus |
-| Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 4.66 ps rms estimated, of which vbn and vbp through line_bias, the DAC and bias_ref 4.48 ps, the line's own devices 1.21 ps, d2s and out_drv 0.28 ps, clk_rx 0.22 ps, the source resistors 0.05 ps and the splitters 0.03 ps, at lock code 452 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
-| Line range | 460 ps at ff | 482 ps (ff); 525 ps (tt) and 420 ps (ss) | ff | `model` bench in the sign-off run | schematic |
-| Code step, five DAC mismatch seeds | 6 ps at ss | 1.48 ps (seed 3) | ss | same | schematic |
-| Cold lock at 2.4 GHz, worst of 22 start phases | 2048 cycles | 1508 (tt), 1572 (ff); at ss one phase has no lock point and never locks, so the row reads the 4096-cycle cap | tt, ss, ff | same | model |
-| Relock after an 8-code drift in standby, worst way | 64 cycles | 54 at every corner (model); 49 cycles from wake on transistors at every corner (`standby` bench) | tt, ss, ff | same | model, and schematic |
-| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: the loop loses lock and searches again, 308 ps (tt), 312 ps (ss), 144 ps (ff); with the discard in lock of commit f949e60 the loop holds lock, 16.0 ps (tt), 18.8 ps (ss), 15.4 ps (ff) in that commit's sign-off run | tt, ss, ff | `model` bench in the sign-off run | model |
+| Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 3.41 ps rms estimated, of which vbn and vbp through line_bias, the DAC and bias_ref 3.19 ps, the line's own devices 1.16 ps, d2s and out_drv 0.29 ps, clk_rx 0.22 ps, the source resistors 0.05 ps and the splitters 0.03 ps, at lock code 594 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
+| Line range | 460 ps at ff | 517 ps (ff); 566 ps (tt) and 456 ps (ss) | ff | `model` bench in the sign-off run | schematic |
+| Code step, five DAC mismatch seeds | 6 ps at ss | 1.59 ps | ss | same | schematic |
+| Cold lock at 2.4 GHz, worst of 22 start phases | 2048 cycles | 1452 (tt), 1568 (ss), 1472 (ff), every phase locked | tt, ss, ff | same | model |
+| Relock after an 8-code drift in standby, worst way | 64 cycles | 54 at every corner (model); 53 cycles from wake on transistors at tt and ss and 49 at ff (`standby` bench) | tt, ss, ff | same | model, and schematic |
+| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: 17.0 ps (tt), 18.5 ps (ss), 15.9 ps (ff), with lock held through the ripple | tt, ss, ff | `model` bench in the sign-off run | model |
 | Controller cases around the loop model | 0 failures | 0 of 29 cases failed | none | `logic` bench in the sign-off run | RTL and model |
 | Controller outputs unknown after reset | 0 | 0 | none | same | RTL |
 | Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.023 ns (the `late` path at the slow library), hold 0.027 ns | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
 | Routing violations | 0 | 0 | none | same | the controller's routed layout |
 
-Beside the rows, the model bench prints the loop latency L (2 at every corner, model), the fall-back to full start-up after a standby drift too large to relock (270 cycles from the end of standby), and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner and unsettled bands of 0.10 to 0.15 ps at zero and 8 to 14 ps at half a period (schematic). The standby bench gives the DAC's current 0.44, 0.29 and 0.27% high one, two and three updates after wake at tt (0.31 to 0.16% at ss, 0.53 to 0.38% at ff), while the line's current is 59% low one update after wake at tt and still 27% low three updates after wake at ss, because line_bias recharges vbn and vbp from the DAC's current (see the design failures). Without mismatch the replica pairs give +3.1 ps (tt), +5.0 ps (ss) and +1.9 ps (ff) for the splitters, since the output splitters into 30 fF are slower than the replica splitter into pad_emu, and -1.2 to -1.7 ps for the receivers, so the splitters alone take most of the 3.5 ps that the plan gives all the pairs.
+Beside the rows, the model bench prints the loop latency L (2 at every corner, model), the fall-back to full start-up after a standby drift too large to relock, and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner. The standby bench gives the DAC's current 0.44, 0.30 and 0.29% high one, two and three updates after wake at tt (0.29 to 0.17% at ss, 0.54 to 0.40% at ff), while the line's current is 58% low one update after wake at tt and still 12% low three updates after wake at ss, because line_bias recharges vbn and vbp from the DAC's current (see the design failures). Without mismatch the replica pairs give -0.03 ps (tt), +0.12 ps (ss) and -0.11 ps (ff) for the splitters, since each pad_emu input carries 8 fF, the share of `dll_clk` that one output splitter drives. The receivers give +0.16, +1.02 and -0.68 ps, with pad_emu's capacitors trimmed to 6.6 fF so that the pairs add up to -0.84, +0.16 and -1.53 ps (sign-off run, schematic, and doc/attempts/static_phase_error-1.md and -2.md).
 
 Lock power by block at tt, from the supply meters over the judged window of the sign-off run's tt loop (the blocks add up to the supply's power within 1%):
 
 | Block | Power, tt (uW) | Plan (uW) |
 |---|---|---|
-| Delay line | 1495 | 1300 |
-| clk_rx | 72 | 150 |
-| Replica branch: drv_r, replica splitter, pad_emu, clk_rx_r | 227 | 350 |
-| Converters: d2s, d2s_r, d2s_ref, d2s_fb | 153 | 200 |
-| Output: out_drv and four splitters into 30 fF | 178 | 120 |
-| Bias: bias_ref, dac, line_bias | 115 | 180 |
-| Detector: arbiter_pd, ref buffer and fb dummy, div4 | 20 | 60 |
-| Controller, routed with its clock tree | 397 | 100 |
-| Total | 2657 | 3000 |
+| Delay line | 1654 | 1300 |
+| clk_rx | 90 | 150 |
+| Replica branch: drv_r, replica splitter, pad_emu, clk_rx_r | 243 | 350 |
+| Converters: d2s, d2s_r, d2s_ref, d2s_fb | 151 | 200 |
+| Output: out_drv and four splitters into 30 fF | 177 | 120 |
+| Bias: bias_ref, dac, line_bias | 186 | 180 |
+| Detector: arbiter_pd, ref buffer and fb dummy, div4 | 21 | 60 |
+| Controller, routed with its clock tree | 395 | 100 |
+| Total | 2917 | 3000 |
 
-`doc/lock_transient.png` shows the code and the phase error of the first loop's tt run and `doc/tuning_curves.png` the line's delay against code at the three corners, both drawn by `doc/plots.py` from the first loop's sign-off run (commit 48c00ca). `doc/noise_by_source.png` shows the random jitter by source from a noise bench run at tt of commit 830ea51 (4.66 ps rms, the same figures as the sign-off run). The four attempts at the random-jitter row are recorded in `doc/attempts/`, and the crossings of the corners in `doc/crossings.rst`.
+`doc/lock_transient.png` shows the code and the phase error of the sign-off run's tt loop, `doc/tuning_curves.png` the line's delay against code at the three corners from its model bench, both drawn by `doc/plots.py`, and `doc/noise_by_source.png` the random jitter by source from its noise bench (3.41 ps rms), drawn by `doc/noise_by_source.py`. The five attempts at the random-jitter row and the two at the static phase error are recorded in `doc/attempts/`, and the crossings of the corners in `doc/crossings.rst`.
 
 ## Getting started
 
@@ -129,7 +129,7 @@ At that code it measures the matched pairs of the replica in short decks: the an
 | receivers | 50 ohm, pad capacitance and clk_rx | pad_emu and clk_rx_r |
 | d2s | d2s | d2s_r |
 | out_drv | out_drv | drv_r |
-| splitters | four output splitters into 30 fF | replica splitter into pad_emu |
+| splitters | four output splitters into 30 fF | replica splitter into pad_emu, whose inputs carry 8 fF each |
 | converters | d2s_ref | d2s_fb |
 
 The arbiter's offset, the fb-after-ref delay at which its decisions turn, comes from its own sweep deck with the seed's copy, by halving a bracket of 1 ps either side down to 0.1 ps. The pairs and the offset add up to each seed's predicted error. The closed loop then runs with the copies of the seed whose prediction lies farthest from zero, from a preset 60 ps from that seed's own lock point, with the controller in Icarus Verilog through ngspice's d_cosim and `upd_clk` and `late` loaded by the synthesised controller's pins and wire (the clock tree's root buffer on `upd_clk`). The bench fails unless the loop starts 60 plus or minus 5 ps from lock on the preset's side. The run stops once the loop has settled as the lock judge reads it, or at its cap of 16 updates past the bench's estimate: a copy of the judge's hold, decision and span parts in the controller's Verilog wrapper reads the code, `lock` and `late` at each falling edge of `upd_clk`, as the bench does, and the run ends half an update after they first pass. A loop that declares lock on mixed decisions can still walk a code or two toward its lock point, and such a run goes on until the walk has ended. Lock is judged over at least 16 updates: lock held, decisions both ways, the code within one code, and the arbiter's phase error within three code steps of its offset. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the whole replica is inside the figure, and `static_phase_error_ps` is the error's size, printed with the seed, its signed value, the predicted sum and each pair's part. Lock, jitter, power and the model comparison all come from this run. The loop model runs from the same preset with this bench's delays and the seed's offsets, and `model_error_pct` is the RMS difference of the two code trajectories over acquisition over the distance from preset to lock.
@@ -167,20 +167,20 @@ Three faults are planted by the sign-off in a copy of the project. `tests/faults
 
 ## CPU time
 
-One ngspice run of the whole analog top takes 17 to 20 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
+One ngspice run of the whole analog top takes 22 to 28 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
 
-The table gives the CPU time of each bench in the sign-off run of commit 20486e4. The time differs by a few percent with the load of the machine. The noise bench runs at tt alone, since its row is at tt.
+The table gives the CPU time of each bench in the sign-off run of commit e71d27e. The time differs by up to a third with the load of the machine. The noise bench runs at tt alone, since its row is at tt.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop`: stepped open-loop run | 404 s | 385 s | 415 s |
-| `loop`: replica pairs and arbiter offsets | 229 s | 208 s | 241 s |
-| `loop`: closed loop with the worst seed | 1296 s | 1328 s | 1384 s |
-| `loop`: controller flow, beside the closed loop | 171 s | 186 s | 171 s |
-| `loop`: whole bench | 35.6 minutes | 35.4 minutes | 37.3 minutes |
-| `model`: whole bench, loop model included | 7.6 minutes | 16.6 minutes (DAC steps 524 s) | 11.7 minutes |
-| `standby`: whole bench | 18.1 minutes | 16.4 minutes | 17.0 minutes |
-| `duty`: whole bench | 4.7 minutes | 4.2 minutes | 5.4 minutes |
-| `noise`: whole bench | 4.0 minutes | not run | not run |
+| `loop`: two stepped open-loop runs side by side | 384 s | 378 s | 409 s |
+| `loop`: replica pairs and arbiter offsets | 184 s | 168 s | 175 s |
+| `loop`: closed loop with the worst seed | 1501 s | 1664 s | 1692 s |
+| `loop`: controller flow, beside the closed loop | 202 s | 199 s | 205 s |
+| `loop`: whole bench | 38.4 minutes | 40.5 minutes | 41.7 minutes |
+| `model`: whole bench, loop model included | 9.1 minutes | 17.4 minutes (DAC steps 610 s) | 11.8 minutes |
+| `standby`: whole bench | 19.7 minutes | 18.5 minutes | 19.2 minutes |
+| `duty`: whole bench | 4.2 minutes | 3.9 minutes | 6.0 minutes |
+| `noise`: whole bench | 3.8 minutes | not run | not run |
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. Every bench is over its aim: the loop bench over 30 minutes at every corner, the model bench over 12 at ss (the DAC now has more devices for its standby steering, and its 1024-code mismatch steps take 524 s), the standby bench over 12, and the duty bench over 4. In the sign-off run on 8 cores the specification's rows took 2178 s of wall time and the three faults (the logic bench once, the model and duty benches at every corner) 605 s more, 46 minutes in all against 45. The benches add up to about 4.6 CPU hours with the faults, so a 2-core machine would need over 120 minutes (listed as pending).
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. Every bench is over its aim: the loop bench over 30 minutes at every corner, the model bench over 12 at ss, the standby bench over 12, and the duty bench over 4 at ff. At ff both of the model bench's open-loop runs stop on a time step too small at the 3 ps ceiling and run again at 2 ps. In the sign-off run on 8 cores the specification's rows took 2370 s of wall time and the three faults (the logic bench once, the model bench at ff and the duty bench at every corner) 555 s more, 49 minutes in all against 45. The benches add up to about 4.4 CPU hours with the faults, so a 2-core machine would need over 120 minutes (listed as pending).
