@@ -139,7 +139,7 @@ Mismatched top at ff
    Source stepping found no operating point for the top with every pair instance mismatched at ff and 0 C. The closed loop now starts from the operating point without mismatch, and the start check still fails a preset that has not settled by the first step.
 
 Crossings of the corners
-   The duty bench, the shortest bench that carries the line, ran once at each crossing (doc/crossings.rst, commit 830ea51). With slow devices and fast passives, and with fast devices hot at low supply, the replica loop's delay met no whole number of periods within the code range, so the bench found no lock code and stopped. With slow devices at 0 C the top found no DC operating point at any of codes 0, 1023 and 512. With fast devices and slow passives the duty cycle was 48.53%. Neither failure is mended yet, and both are listed as pending.
+   The duty, standby and model benches ran once at each crossing (doc/crossings.rst, commit 56a7ff5, schematic). With slow devices at 0 C the top found no DC operating point at any of codes 0, 1023 and 512. With fast devices hot at 0.665 V the line's range fell to 303 ps, the model's cold lock read its 4096-cycle cap and the duty bench found no lock code. With slow devices and fast passives the range fell to 264 ps and cold lock read its cap. With fast devices and slow passives the line passed no settled edge at code 0 and the duty cycle did not settle. The standby bench passed hot at low supply and with fast passives, and duty passed with fast passives (51.61%). None of these is mended yet, and all are listed as pending. On commit 830ea51 the duty bench had found no operating point at slow devices and 0 C, and no lock code hot at low supply and with fast passives. The architecture's Budgets ask for 440 ps of range at every corner and crossing.
 
 Three-code dither in lock
    In the sign-off run of commit 20486e4 the closed loop at tt with the worst mismatch seed held lock with decisions both ways and a phase error of -0.27 ps, but the code stepped 434, 435, 434, 433 in the judged window, so the lock judge's one-code span failed and the lock rows with it (schematic). Its decisions were mixed at the lock code, since the deterministic jitter (1.21 ps pp) exceeds the code step (0.51 ps). In lock the controller reset its count of agreeing decisions after each step but still took the L decisions in flight, which were made before the step and agree with it, so two fresh decisions were enough for a second step the same way. The controller now discards those L decisions after each step in lock, as the search does after a code change. The logic bench passes all 29 cases with the change.
