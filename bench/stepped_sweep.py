@@ -127,7 +127,7 @@ def stepped_sweep(pieces, probes, taps, codes, period, vdd, folder, name="steppe
 
     pieces: deck lines up to and including the top instance and its load (title, includes, supply, input clock);
     probes: let lines that define src, rx, line, ref, fb and the taps; taps: the tap vector names, in line order.
-    Each result also carries the run's CPU seconds, stop time and folder.
+    Each result also carries the run's CPU seconds and stop time.
     """
     codes = list(codes)
     if len(codes) < 1 or len(set(codes)) != len(codes):
@@ -142,4 +142,4 @@ def stepped_sweep(pieces, probes, taps, codes, period, vdd, folder, name="steppe
     for code in codes:
         print(f"  code {code}: loop {found[code]['loop'] * 1e12:.1f} ps, output {found[code]['output'] * 1e12:.1f} ps, "
               f"line {found[code]['line_segments'] * 1e12:.1f} ps by segments", flush=True)
-    return {code: figures | {"cpu": cpu, "stop": stop, "folder": str(folder)} for code, figures in found.items()}
+    return {code: figures | {"cpu": cpu, "stop": stop} for code, figures in found.items()}

@@ -339,8 +339,7 @@ def children_cpu():
 def model_steps(corner):
     """Settled figures at each code and supply of MODEL_STEPS from the open-loop runs of MODEL_STEP_RUNS at once.
 
-    Each step carries the index of its run, and the edges of each run are returned in that order with the runs'
-    CPU seconds.
+    Each step carries the index of its run, and the edges of each run are returned in that order.
     """
     def one(index):
         folder = corner.folder / f"steps_{index + 1}"
@@ -349,19 +348,19 @@ def model_steps(corner):
         pieces += input_clock(PERIOD_32) + top_instance()
         steps = MODEL_STEP_RUNS[index]
         try:
-            found, edge, cpu = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
-                                                   MODEL_STEP_CEILING)
+            found, edge, _ = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
+                                                 MODEL_STEP_CEILING)
         except SimulationError as error:
             if not ngspice.stopped_on_timestep(folder / "steps.log"):
                 raise
             print(f"{error}: running again with a {FALLBACK_STEP_CEILING * 1e12:g} ps ceiling on the time step", flush=True)
-            found, edge, cpu = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
-                                                   FALLBACK_STEP_CEILING)
-        return [step | {"run": index} for step in found], edge, cpu
+            found, edge, _ = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
+                                                 FALLBACK_STEP_CEILING)
+        return [step | {"run": index} for step in found], edge
 
     with ThreadPoolExecutor(len(MODEL_STEP_RUNS)) as pool:
         parts = list(pool.map(one, range(len(MODEL_STEP_RUNS))))
-    return [step for part in parts for step in part[0]], [part[1] for part in parts], sum(part[2] for part in parts)
+    return [step for part in parts for step in part[0]], [part[1] for part in parts]
 
 
 def loop_parameters(corner, steps, edges, arbiter):
@@ -415,11 +414,12 @@ def model(corner):
     with ThreadPoolExecutor(1) as pool:
         arbiter = pool.submit(arbiter_sweep.arbiter_sweep, corner, corner.folder / "arbiter")
         INITIAL.append(operating_point(corner))
-        steps, edges, steps_cpu = model_steps(corner)
+        steps, edges = model_steps(corner)
         figures = arbiter.result()
-    lap("arbiter_and_operating_point")
-    cpu["open_loop_steps"] = steps_cpu
-    cpu["arbiter_and_operating_point"] -= steps_cpu
+    # Split the lap by the arbiter's own runs, so that a step run stopped on its time step counts with the steps
+    lap("operating_point_and_open_loop_steps")
+    cpu["arbiter"] = figures["arbiter_cpu_s"]
+    cpu["operating_point_and_open_loop_steps"] -= cpu["arbiter"]
     folder = corner.folder
     results = {step["code"]: step for step in steps if step["offset"] == 0}
     for code in SWEEP_CODES:
@@ -954,8 +954,7 @@ def loop(corner):
     update = 4 * PERIOD_32
     updates = int(math.ceil(abs(lock_code - preset) / PRESET_STEP)) + START_UPDATES + SETTLE_UPDATES + lock_judge.WINDOW_UPDATES
     cap = reset_at + (updates + SPARE_UPDATES) * update
-    runs = {found["folder"]: found for found in results.values()}
-    rate = sum(found["cpu"] for found in runs.values()) / sum(found["stop"] for found in runs.values())
+    rate = cpu["stepped"] / (len(LOOP_CODES) * stepped_sweep.hold_for(PERIOD_32))
     estimate = rate * (reset_at + updates * update) / 60
     figures |= {"cpu_rate_s_per_ns": rate * 1e-9, "cpu_estimate_min": estimate}
     print(f"closed loop: about {updates} updates and {estimate:.1f} CPU minutes, "

@@ -126,7 +126,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The sign-off leaves no room for faults or a smaller machine.
      - serious
      - Short benches per concern, one stepped open-loop run in place of six runs in the loop bench, a model bench within 12 CPU minutes, and the controller's flow beside the closed loop.
-     - The README's CPU table from the sign-off run. The loop bench with the replica stage, the mismatched closed loop and the routed controller takes 35 to 37 CPU minutes a corner and the standby bench 16 to 18, and the sign-off of commit 20486e4 took 2178 s for the rows and 605 s for the faults, 46 minutes on 8 cores (listed as pending).
+     - The README's CPU table from the sign-off run. The loop bench with the replica stage, the mismatched closed loop and the routed controller takes 38 to 42 CPU minutes a corner and the standby bench 18 to 20, and the sign-off run of commit e71d27e took 2370 s for the rows and 555 s for the faults, 49 minutes on 8 cores, with about 4.4 CPU hours in all (listed as pending).
    * - R3.10
      - The controller's inputs are unloaded and the 60 ps start is unchecked.
      - moderate
@@ -146,12 +146,12 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - pad_emu draws 0.6 mW in standby.
      - serious
      - pad_emu is scaled in impedance by 16 in place of 4, and a series PMOS opens each upper resistor in standby.
-     - The standby bench's power: 55.0 uW at tt, 57.5 uW at ss and 66.1 uW at ff (schematic, standby bench while designing). In lock pad_emu draws 148 uW at tt, against about 570 uW at a scale of 4.
+     - The standby bench's power: 55.6 uW at tt, 57.5 uW at ss and 66.4 uW at ff, and in lock pad_emu draws 147 uW at tt, against about 570 uW at a scale of 4 (the sign-off run of commit e71d27e, schematic).
    * - R3.14
      - A DAC switched by series enables cannot relock in 64 cycles.
      - serious
      - Every unit, the fixed leg included, steers to its dump in standby, and the source stacks stay on.
-     - The standby bench prints the DAC's current error one, two and three updates after wake (0.41, 0.27 and 0.26% at tt, the DAC alone) and the line's (57% low, then 0.43 and 0.16% high at tt, and still 14% low after three updates at ss, see the design failures), and relocks on transistors from 8 codes above the fitted lock point in 13 updates at tt and ff and 15 at ss (49 to 58 cycles, standby bench while designing).
+     - The standby bench prints the DAC's current error one, two and three updates after wake (0.44, 0.30 and 0.29% high at tt, the DAC alone) and the line's (58% low one update after wake at tt, and still 12% low after three updates at ss, see the design failures), and relocks on transistors from 8 codes above the fitted lock point in 14 updates at tt and ss and 13 at ff (49 to 53 cycles) (the sign-off run of commit e71d27e, schematic).
    * - R3.15
      - The two-run form would save little and lose the step response.
      - serious
@@ -176,4 +176,4 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The output's duty cycle is 1.6% off before any mismatch: 51.65% at tt, 51.47% at ss and 51.62% at ff in the first loop's sign-off run, with the input at exactly 50%.
      - moderate
      - d2s is two mirrored halves, so both line outputs carry the same load, and its first inverter's threshold and a 5-fin pull-down at its output take up its own skew and the output splitters' slower fall.
-     - The duty bench prints the nominal duty beside each of five seeds at 2.4 and 3.2 GHz at every corner: nominal 49.98 to 50.27%, worst seed 48.46 to 51.44% (duty bench while designing, schematic).
+     - The duty bench prints the nominal duty beside each of five seeds at 2.4 and 3.2 GHz at every corner: nominal 49.99 to 50.29%, worst seed 48.48 to 51.42% (the sign-off run of commit e71d27e, schematic).

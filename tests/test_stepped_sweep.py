@@ -125,7 +125,7 @@ def test_the_codes_are_split_over_two_runs_in_their_own_folders(tmp_path, monkey
 
     def sweep(pieces, probes, taps, codes, period, vdd, folder, name="stepped"):
         calls.append((tuple(codes), folder))
-        return {code: {"code": code, "cpu": 1.0, "stop": 2.0, "folder": str(folder)} for code in codes}
+        return {code: {"code": code, "cpu": 1.0, "stop": 2.0} for code in codes}
     monkeypatch.setattr(stepped_sweep, "stepped_sweep", sweep)
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
