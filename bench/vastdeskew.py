@@ -36,7 +36,23 @@ PHASE_STEP_PS = 60
 PRESET_STEP = 8
 SETTLE_UPDATES = 20
 SPARE_UPDATES = 16
-WORKERS = 2
+# Runs side by side: the cores that signoff grants the bench (OMP_NUM_THREADS, one a bench), or two by hand, since more
+# runs than cores cost CPU time in cache and memory traffic as well as wall time
+def granted_cores(environ=os.environ):
+    """Cores granted to this bench, from OMP_NUM_THREADS as signoff sets it; 2 when it is not set."""
+    text = environ.get("OMP_NUM_THREADS", "").strip()
+    if not text:
+        return 2
+    try:
+        cores = int(text)
+    except ValueError:
+        raise SystemExit(f"OMP_NUM_THREADS is {text!r}, not a whole number of cores") from None
+    if cores < 1:
+        raise SystemExit(f"OMP_NUM_THREADS is {cores}, fewer than one core")
+    return cores
+
+
+WORKERS = granted_cores()
 START_UPDATES = 8
 REJECTED_CODES = 48
 START_TOLERANCE_PS = 5
@@ -373,7 +389,7 @@ def model_steps(corner):
                                                  FALLBACK_STEP_CEILING)
         return [step | {"run": index} for step in found], edge
 
-    with ThreadPoolExecutor(len(MODEL_STEP_RUNS)) as pool:
+    with ThreadPoolExecutor(min(WORKERS, len(MODEL_STEP_RUNS))) as pool:
         parts = list(pool.map(one, range(len(MODEL_STEP_RUNS))))
     return [step for part in parts for step in part[0]], [part[1] for part in parts]
 
@@ -425,12 +441,13 @@ def model(corner):
         cpu[part] = now - spent
         spent = now
 
-    # Sweep the arbiter on its own bench beside the open-loop steps, since it needs no operating point of the top
+    # Sweep the arbiter on its own bench beside the open-loop steps where a second core is granted, since it needs no
+    # operating point of the top, and after them where not
     with ThreadPoolExecutor(1) as pool:
-        arbiter = pool.submit(arbiter_sweep.arbiter_sweep, corner, corner.folder / "arbiter")
+        arbiter = pool.submit(arbiter_sweep.arbiter_sweep, corner, corner.folder / "arbiter") if WORKERS > 1 else None
         INITIAL.append(operating_point(corner))
         steps, edges = model_steps(corner)
-        figures = arbiter.result()
+        figures = arbiter.result() if arbiter else arbiter_sweep.arbiter_sweep(corner, corner.folder / "arbiter")
     # Split the lap by the arbiter's own runs, so that a step run stopped on its time step counts with the steps
     lap("operating_point_and_open_loop_steps")
     cpu["arbiter"] = figures["arbiter_cpu_s"]
@@ -968,19 +985,21 @@ def loop(corner):
     deck = loop_deck(corner, program, cap, hold, reset_at, {port: load["total_ff"] for port, load in loads.items()},
                      folder, top)
 
-    # Route the controller beside the closed loop at the power row's corner, since the flow needs nothing from the run
-    # No other child ends while the flow runs, as the closed loop takes far longer, so the flow's thread can count
-    # the children's CPU that it adds.
+    # Route the controller at the power row's corner, beside the closed loop where a second core is granted, since the
+    # flow needs nothing from the run, and after it where not. No other child ends while the flow runs beside the
+    # closed loop, as the closed loop takes far longer, so the flow's thread can count the children's CPU that it adds.
     def route_controller():
         started = children_cpu()
         routed = logic_power.route(corner.folder / "logic_power" / "flow")
         return routed, children_cpu() - started
 
     with ThreadPoolExecutor(1) as pool:
-        routing = pool.submit(route_controller) if corner.name == POWER_CORNER else None
+        routing = pool.submit(route_controller) if corner.name == POWER_CORNER and WORKERS > 1 else None
         _, cpu["closed_loop"] = ngspice.run(deck, folder, "loop", planned=True)
         if routing:
             routed, cpu["controller_flow"] = routing.result()
+        elif corner.name == POWER_CORNER:
+            routed, cpu["controller_flow"] = route_controller()
     meters = supply_meters()
     wave = measure.read_wrdata(folder / "wave.txt", [*SIGNALS, "supply", *LOGIC_NODES, *(f"v({n})" for n in bit_names()),
                                                      *(f"meter_{name}" for name in meters)])

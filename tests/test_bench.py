@@ -569,3 +569,14 @@ def test_failed_run_carries_its_cpu(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="printed .Error") as caught:
         run("* deck\n.end\n", tmp_path / "run", "deck")
     assert caught.value.cpu >= 0.0
+
+
+# Runs side by side
+
+def test_granted_cores_follow_signoff_and_fail_on_garbage():
+    assert vastdeskew.granted_cores({"OMP_NUM_THREADS": "1"}) == 1
+    assert vastdeskew.granted_cores({"OMP_NUM_THREADS": "3"}) == 3
+    assert vastdeskew.granted_cores({}) == 2
+    for text in ("two", "0", "-1", "1.5"):
+        with pytest.raises(SystemExit):
+            vastdeskew.granted_cores({"OMP_NUM_THREADS": text})
