@@ -1032,7 +1032,7 @@ def loop(corner):
     cpu["model"] = children_cpu() - spent
 
     # Add the controller's power over the judged window, from the routed netlist replaying the run's decisions
-    if routing:
+    if corner.name == POWER_CORNER:
         spent = children_cpu()
         late = np.interp(trajectory[:, 0], wave["time"], wave["v(late)"]) > corner.vdd / 2
         logic = logic_power.routed_power_uw(corner.name, corner.folder / "logic_power", list(late),

@@ -185,3 +185,10 @@ Shorter closed loop, no less CPU
 
 Power replay behind the warm start
    With the closed loop's controller leaving reset in the warm start, the loop bench at tt locked (static phase error -5.36 ps), but its power step stopped: the routed netlist, built without START_WARM, still took PRESET over three bus writes on its first updates, so its code read 555 where the run's read 587 (loop bench at tt while designing, schematic and routed netlist). The replay now writes PRESET and preset_go over four updates ahead of the run's first decision, and the netlist then follows the run's code over the judged window (373 uW from that run's trajectory).
+
+Operating point with slow devices at 0 C
+   With slow devices at 0 C and 0.665 V the whole top finds no DC solution at any of codes 0, 1023 and 512: source stepping fails, and the transient operating point stops on a time step too small at bias_ref's source_p1 (the model bench's own operating-point deck). Gmin stepping, which the benches skip, fails on the line's load nodes (7.6 CPU minutes), and seeding the deck with every node voltage of the ss operating point as ``.nodeset`` changed nothing (9.4 CPU minutes). The reference itself starts there: bias_ref alone, its outputs held at 0.3 V, starts 67.7 ns into a 100 ns supply ramp at 0 C and 89.8 ns in at -40 C, and bias_ref, the DAC at code 0 or 1023 and line_bias together start 66.8 ns in and settle at vbn 0.353 V and vbp 0.396 V at code 0 (short decks of these blocks alone at ss and 0 C, schematic). A power-up ramp of the whole top over 20 ns with the clock held still starts bias_ref 16.7 ns in, but stops on a time step too small at 24.6 ns, as the converters' outputs flip with the output path enabled, and at 12.0 ns with the converters, the output and the wake domain held off (20 and 50 ps ceilings, schematic). The failure therefore lies in the solver, not in the reference's start-up, and is not mended: the benches still take no operating point there (listed).
+
+Closed loop's floor of CPU time
+   The first 2 ns of the tt closed loop of the sign-off run of commit 12507ec, run alone on an idle machine with ``rusage all``, took 1101 time points and 3778 Newton iterations in 60.6 CPU s (30 s per simulated nanosecond), 52.5 s of it in loading the devices, about 11 us per device and iteration over the top's 1260 BSIM-CMG devices, and 3.5 s in the sparse factorization (schematic). The time steps sit at the 2 ps ceiling, so the cost follows the simulated time. From a 60 ps error the warm start takes 16 coarse updates of 8 codes at tt (0.46 ps a code), then the midpoint, a few one-code steps and the second reversal before lock, and the judge needs 16 updates in lock, which puts the closed loop at about 50 ns and 1500 CPU s a corner at the least. The operating points, the short-line probe and the replica stage add about 490 s a corner and the controller's flow 220 s at tt, so the whole loop bench cannot come within 28 CPU minutes a corner while it runs the whole loop on transistors (release run of commit 6a331cb: 38.5 minutes at tt, 35.5 at ff). Each bench of that run kept to the one core that the sign-off grants it, and the tt closed loop took 1591 CPU s (30.5 s/ns, the rate of the idle machine) against 1815 s in the sign-off run of commit 12507ec, where two to three runs of each bench shared its core.
+
