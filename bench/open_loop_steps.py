@@ -9,6 +9,7 @@ from dac_code import bit_names, bits_of
 import measure
 import ngspice
 import stepped_sweep
+import supply_gains
 from measure import MeasureError
 
 BIT_EDGE = 20e-12
@@ -175,16 +176,18 @@ def settling(edge, window, previous, current, period):
 
 # Run
 
-def run(pieces, probes, taps, steps, period, vdd, folder, ceiling=2e-12, name="steps"):
+def run(pieces, probes, taps, steps, period, vdd, folder, ceiling=2e-12, name="steps", extra=()):
     """Settled figures for each step, in order, from one open-loop run; each also carries its window.
 
-    steps: (code, supply offset) pairs, the first starting from the operating point.
+    steps: (code, supply offset) pairs, the first starting from the operating point; extra: more vectors to save,
+    set by let lines in probes. The first supply step at a held code also carries its gains by block, which need
+    the vectors of supply_gains.PROBES.
     """
     steps = list(steps)
     if not steps:
         raise MeasureError("no steps")
     hold = stepped_sweep.hold_for(period)
-    saved = stepped_sweep.saved_nodes(taps)
+    saved = [*stepped_sweep.saved_nodes(taps), *extra]
     text, stop = deck(pieces, probes, saved, steps, hold, ceiling)
     print(f"open-loop steps: {', '.join(f'code {code} at {offset * 1e3:+g} mV' for code, offset in steps)}, "
           f"{hold * 1e9:.2f} ns each", flush=True)
@@ -201,4 +204,11 @@ def run(pieces, probes, taps, steps, period, vdd, folder, ceiling=2e-12, name="s
         print(f"  code {code} at {offset * 1e3:+g} mV: loop {figures['loop'] * 1e12:.2f} ps, "
               f"output {figures['output'] * 1e12:.2f} ps, line {figures['line_segments'] * 1e12:.2f} ps by segments", flush=True)
         found.append(figures)
+
+    # Read each block's gain on the edges just after the supply step
+    index = supply_gains.supply_step(steps)
+    if index is not None:
+        gains = supply_gains.step_gains(edge, wave, taps, found[index - 1], found[index], period)
+        print("\n".join(supply_gains.report(gains)), flush=True)
+        found[index]["supply_gains"] = gains
     return found, edge, cpu

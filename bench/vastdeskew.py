@@ -25,6 +25,7 @@ import line_probe
 import ngspice
 import open_loop_steps
 import replica
+import supply_gains
 from measure import MeasureError
 from ngspice import SimulationError
 
@@ -378,15 +379,20 @@ def model_steps(corner):
         pieces += input_clock(PERIOD_32) + top_instance()
         steps = MODEL_STEP_RUNS[index]
         ceiling = STEP_CEILINGS.get(corner.process, MODEL_STEP_CEILING)
+
+        # Save the bias nets and the DAC's meter in the run with the supply step alone
+        lines, extra = probes(), []
+        if supply_gains.supply_step(steps) is not None:
+            lines, extra = lines + supply_gains.probe_lines(), supply_gains.saved_nodes()
         try:
-            found, edge, _ = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
-                                                 ceiling)
+            found, edge, _ = open_loop_steps.run(pieces, lines, tap_names(), steps, PERIOD_32, corner.vdd, folder,
+                                                 ceiling, extra=extra)
         except SimulationError as error:
             if ceiling <= FALLBACK_STEP_CEILING or not ngspice.stopped_on_timestep(folder / "steps.log"):
                 raise
             print(f"{error}: running again with a {FALLBACK_STEP_CEILING * 1e12:g} ps ceiling on the time step", flush=True)
-            found, edge, _ = open_loop_steps.run(pieces, probes(), tap_names(), steps, PERIOD_32, corner.vdd, folder,
-                                                 FALLBACK_STEP_CEILING)
+            found, edge, _ = open_loop_steps.run(pieces, lines, tap_names(), steps, PERIOD_32, corner.vdd, folder,
+                                                 FALLBACK_STEP_CEILING, extra=extra)
         return [step | {"run": index} for step in found], edge
 
     with ThreadPoolExecutor(min(WORKERS, len(MODEL_STEP_RUNS))) as pool:
@@ -485,6 +491,12 @@ def model(corner):
     # Run the loop model on the measured parameters
     values, measured = loop_parameters(corner, steps, edges, figures)
     figures |= measured
+
+    # Give each block's gain just after the supply step, beside the settled ones
+    stepped = [step["supply_gains"] for step in steps if "supply_gains" in step]
+    if len(stepped) != 1:
+        raise MeasureError(f"{len(stepped)} supply steps carry gains by block, not one")
+    figures |= supply_gains.figures(stepped[0])
     print("loop model parameters: " + ", ".join(f"{name} {value}" for name, value in values.items()), flush=True)
     print(f"assumed, not measured: bit_delay {BIT_DELAY * 1e9:g} ns, wake_settle {WAKE_SETTLE * 1e9:g} ns, "
           f"bias_start {BIAS_START * 1e9:g} ns", flush=True)

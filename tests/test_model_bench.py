@@ -108,12 +108,16 @@ def test_stop_on_a_time_step_is_told_from_other_errors(tmp_path):
 
 # Time step ceiling of the step runs
 
+saved = []
+
+
 def stepping(monkeypatch, tmp_path, process, stops):
     """Ceilings that model_steps asks for at a process, with the runs at the ceilings in stops ending on a time step."""
     asked = []
 
-    def run(pieces, probes, taps, steps, period, vdd, folder, ceiling):
+    def run(pieces, probes, taps, steps, period, vdd, folder, ceiling, extra=()):
         asked.append(ceiling)
+        saved.append((tuple(steps), tuple(extra), tuple(probes)))
         if ceiling in stops:
             (folder / "steps.log").write_text('doAnalyses: TRAN:  Timestep too small; trouble with node "ck_t"\n')
             raise ngspice.SimulationError("ngspice printed 'timestep too small'")
@@ -140,3 +144,13 @@ def test_slow_corner_falls_back_after_a_stop(monkeypatch, tmp_path):
 def test_stop_at_the_fallback_ceiling_fails(monkeypatch, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="timestep"):
         stepping(monkeypatch, tmp_path, "ff", (vastdeskew.FALLBACK_STEP_CEILING,))
+
+
+def test_only_the_run_with_the_supply_step_saves_the_bias_nets(monkeypatch, tmp_path):
+    saved.clear()
+    stepping(monkeypatch, tmp_path, "tt", ())
+    extras = {steps: (extra, probes) for steps, extra, probes in saved}
+    stepped, plain = extras[vastdeskew.MODEL_STEP_RUNS[0]], extras[vastdeskew.MODEL_STEP_RUNS[1]]
+    assert sorted(stepped[0]) == ["dac_meter", "idac", "vbn", "vbp"]
+    assert "let dac_meter = i(v.xtop.vm_dac)" in stepped[1]
+    assert plain[0] == () and not any("vbn" in line for line in plain[1])
