@@ -9,7 +9,7 @@ from dac_code import bit_names, bits_of
 import measure
 import ngspice
 import stepped_sweep
-import supply_gains
+import supply_gains as block_gains
 from measure import MeasureError
 
 BIT_EDGE = 20e-12
@@ -206,9 +206,9 @@ def run(pieces, probes, taps, steps, period, vdd, folder, ceiling=2e-12, name="s
         found.append(figures)
 
     # Read each block's gain on the edges just after the supply step
-    index = supply_gains.supply_step(steps)
+    index = block_gains.supply_step(steps)
     if index is not None:
-        gains = supply_gains.step_gains(edge, wave, taps, found[index - 1], found[index], period)
-        print("\n".join(supply_gains.report(gains)), flush=True)
+        gains = block_gains.step_gains(edge, wave, taps, found[index - 1], found[index], period)
+        print("\n".join(block_gains.report(gains)), flush=True)
         found[index]["supply_gains"] = gains
     return found, edge, cpu
