@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import open_loop_steps  # noqa: E402
 import stepped_sweep  # noqa: E402
 import supply_gains  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -196,3 +197,35 @@ def test_a_run_that_ends_before_the_sample_fails():
 def test_the_probes_save_the_bias_nets_and_the_meter():
     assert supply_gains.saved_nodes() == ["vbn", "vbp", "idac", "dac_meter"]
     assert "let vbn = v(xtop.vbn)" in supply_gains.probe_lines()
+
+
+# Through the open-loop run
+
+def stepped_run(monkeypatch, tmp_path, levels, extra):
+    """The open-loop run of the supply step with ngspice and the settled figures stood in for by known ones."""
+    decks = []
+
+    def simulate(text, folder, name, stop_time=None):
+        decks.append(text)
+        return "", 1.0
+
+    monkeypatch.setattr(open_loop_steps.ngspice, "run", simulate)
+    monkeypatch.setattr(open_loop_steps.measure, "read_wrdata", lambda path, names: levels)
+    monkeypatch.setattr(open_loop_steps.stepped_sweep, "edges_of", lambda wave, vdd, taps: edges())
+    monkeypatch.setattr(open_loop_steps, "settled", lambda *arguments: {"loop": 0.0, "output": 0.0, "line_segments": 0.0})
+    found, _, _ = open_loop_steps.run(["* title"], supply_gains.probe_lines(), TAPS, [(0, 0.0), (341, 0.0), (341, STEP)],
+                                      PERIOD, 0.7, tmp_path, extra=extra)
+    return found, decks[0]
+
+
+def test_the_run_saves_the_levels_and_reads_the_step(monkeypatch, tmp_path):
+    found, deck = stepped_run(monkeypatch, tmp_path, wave(), supply_gains.saved_nodes())
+    assert "tap4 vbn vbp idac dac_meter" in deck
+    assert "supply_gains" not in found[1]
+    assert found[2]["supply_gains"]["delays"]["line"]["gain"] * 1e9 == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_a_run_without_the_levels_fails(monkeypatch, tmp_path):
+    levels = {name: values for name, values in wave().items() if name not in supply_gains.PROBES}
+    with pytest.raises(MeasureError, match="vbn"):
+        stepped_run(monkeypatch, tmp_path, levels, ())
