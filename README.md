@@ -114,14 +114,14 @@ The bench script is run by `signoff` at each corner of the specification with th
 The `model` mode does the block measurements at each corner and runs the loop model on them:
 
 - The arbiter's phase sweep over a whole period at 3.2 GHz, on its own bench with the register loading on every edge: wrong decisions, the share of the period judged early, the unsettled bands at zero and at half a period, and the offset.
-- Two open-loop runs of the whole top at 3.2 GHz, side by side with each other and with the arbiter's sweep. The first steps the code through 0 and 341 and the supply by 15 mV at code 341, and the second steps the code through 682 and 1023. They give the line's delay summed over four-cell segments and its range, the replica loop and output delays against code, their supply gains, and the settling after the changes to codes 341 and 1023. The loop and output delays are summed over segments shorter than half a period (the line's segments, then d2s_r, drv_r, the pads, pad_emu, clk_rx_r and d2s_fb, less rx to ref, and the source to rx with d2s, out_drv and the splitters), since a pulse lost at start-up would add a period to a delay paired by edge count; the paired figures are kept only as a check that they differ from the sums by whole periods. Each run starts at a 3 ps ceiling on the time step and runs again at 2 ps if it stops on a time step too small, and at ff, where 3 ps always stops, it starts at 2 ps.
+- Two open-loop runs of the whole top at 3.2 GHz, one after the other and then the arbiter's sweep (side by side where the bench is granted more than one core). The first steps the code through 0 and 341 and the supply by 15 mV at code 341, and the second steps the code through 682 and 1023. They give the line's delay summed over four-cell segments and its range, the replica loop and output delays against code, their supply gains, and the settling after the changes to codes 341 and 1023. The loop and output delays are summed over segments shorter than half a period (the line's segments, then d2s_r, drv_r, the pads, pad_emu, clk_rx_r and d2s_fb, less rx to ref, and the source to rx with d2s, out_drv and the splitters), since a pulse lost at start-up would add a period to a delay paired by edge count; the paired figures are kept only as a check that they differ from the sums by whole periods. Each run starts at a 3 ps ceiling on the time step and runs again at 2 ps if it stops on a time step too small, and at ff, where 3 ps always stops, it starts at 2 ps.
 - The supply gain of each block just after the supply step, from the first open-loop run, in which vbn, vbp, idac and the DAC's supply meter are saved as well. Each block's delay (clk_rx, the line by its segments, d2s, out_drv, and the splitters from drv to `dll_clk`) is averaged over the edges that leave it 2 to 3 ns after the step, and the nets and the meter's current over the three clock periods that end 3 ns after it, against the settled window before, and the path's gain, the sum of its blocks, is printed against the architecture's 0.15 ps/mV as a figure only. At tt the path gives -0.43 ps/mV, as settled (clk_rx +0.010, the line -0.345, d2s -0.032, out_drv -0.031 and the splitters -0.033 ps/mV), with vbn +0.008, vbp +0.95 and idac +0.99 mV/mV and the meter's current, which includes the DAC's dump and bias legs but not its output current, +0.044% per mV (model bench at tt_0p70v_25c, commit 4e3255d, run folder `build/signoff/h1_gains_tt`, schematic).
 - At ss, the DAC alone with five fixed mismatch seeds (threshold shifts of 15 mV over the square root of the fin count). Each seed's current at every code is the sum of the all-off current and what each unit adds when it alone is on, from 27 operating points (every unit off, each unit on alone, and the check codes 63, 64, 511, 512 and 1023, where the bench fails on a miss over 0.02 LSB), and each code's current is turned into a delay step through the line's fitted delay curve. The largest step and the largest DNL are printed. `make dac-steps-check` compares the sum with the full 1024-code sweep at one seed outside CI (`doc/dac_steps_check.rst`).
 - One delay cell's `.noise` at the fitted lock code, giving its noise factor F on its own kT/C and the line's thermal jitter.
 - The arbiter and div4 on transistors with fb walking against ref, which shows when `late` changes against the update edge.
 - The loop model at that corner's parameters (`model/README.md`): cold lock at 2.4 GHz over 16 start phases spread over a period and the phases at the zero crossing at code 1023 and at code 975, each with 2 ps either side; relock after an 8-code drift in standby each way; 20 mV of 10 MHz supply ripple in lock; a standby drift too large to relock; and a line too short for the period. The bit delay (0.1 ns), the wake settling (three updates) and the bias start (60 ns) are assumed and printed as such.
 
-The `loop` mode measures delay against code on a copy of the top whose line has five cells, at codes 0, 341, 682 and 1023 (`bench/line_probe.py`). Each code's bias first settles for 5 ns with the clock stopped at a 20 ps ceiling on the time step, and a run of 1.9 ns of its own, side by side with another code's, then times the replica loop from rx through the line's segments and the replica path to fb, less rx to ref, and the output path from the source to `dll_clk`, each segment shorter than half a period, at a 2 ps ceiling. The other 29 cells are added at the interior cells' measured delay, and a code fails whose loop delay still moves 1 ps from one edge to the next. The loop delay is fitted as a quadratic in 1/(1024 + code), whose largest miss at the probed codes is printed, and the bench picks the lock point that the start-up search would find. A short line costs less than the whole top's stepped runs, and no figure that the bench reports needs the whole line here.
+The `loop` mode measures delay against code on a copy of the top whose line has five cells, at codes 0, 341, 682 and 1023 (`bench/line_probe.py`). Each code's bias first settles for 5 ns with the clock stopped at a 20 ps ceiling on the time step, and a run of 1.9 ns of its own, then times the replica loop from rx through the line's segments and the replica path to fb, less rx to ref, and the output path from the source to `dll_clk`, each segment shorter than half a period, at a 2 ps ceiling. The other 29 cells are added at the interior cells' measured delay, and a code fails whose loop delay still moves 1 ps from one edge to the next. The loop delay is fitted as a quadratic in 1/(1024 + code), whose largest miss at the probed codes is printed, and the bench picks the lock point that the start-up search would find. A short line costs less than the whole top's stepped runs, and no figure that the bench reports needs the whole line here.
 
 At that code it measures the matched pairs of the replica in short decks: the analog top with two delay cells in place of the line, the 50 ohm input clock and the 30 fF load, once without mismatch and once for each of the seeds 1 to 5. In a seeded deck each pair instance, pad_emu and the arbiter is its own copy of its cell, with a threshold offset of 15 mV over the square root of the fin count on every transistor, drawn from numpy's `default_rng(100 * seed + n)`, where n is the instance's place in `bench/replica.py`'s list. Each figure is the delay of the output or reference side less that of the replica side, so a positive figure makes `dll_clk` late, and the five figures add up to the output's error against the replica loop.
 
@@ -135,9 +135,9 @@ At that code it measures the matched pairs of the replica in short decks: the an
 
 The arbiter's offset, the fb-after-ref delay at which its decisions turn, comes from its own sweep deck with the seed's copy, by halving a bracket of 1 ps either side down to 0.1 ps. The pairs and the offset add up to each seed's predicted error. The closed loop then runs with the copies of the seed whose prediction lies farthest from zero, from a preset 60 ps from that seed's own lock point, with the controller in Icarus Verilog through ngspice's d_cosim and `upd_clk` and `late` loaded by the synthesised controller's pins and wire (the clock tree's root buffer on `upd_clk`). The controller is built with `START_WARM` set and `PRESET_RESET` at the preset, so it leaves reset in the warm start at that code, as a part with its preset strapped would, in place of three updates of bus writes before `preset_go`. The whole top starts from its operating point at the preset code, and reset is released 1.7 ns into the run, once the first edges have passed the line. The bench fails unless the loop starts 60 plus or minus 5 ps from lock on the preset's side and its error moved by under 2 ps over the update before the first step. The run stops once the loop has settled as the lock judge reads it, or at its cap of 16 updates past the bench's estimate: a copy of the judge's hold, decision and span parts in the controller's Verilog wrapper reads the code, `lock` and `late` at each falling edge of `upd_clk`, as the bench does, and the run ends half an update after they first pass. A loop that declares lock on mixed decisions can still walk a code or two toward its lock point, and such a run goes on until the walk has ended. Lock is judged over at least 16 updates: lock held, decisions both ways, the code within one code, and the arbiter's phase error within three code steps of its offset. The static phase error and jitter are taken from the input clock's source to `dll_clk`, so the whole replica is inside the figure, and `static_phase_error_ps` is the error's size, printed with the seed, its signed value, the predicted sum and each pair's part. Lock, jitter, power and the model comparison all come from this run. The loop model runs from the same preset with this bench's delays and the seed's offsets, and `model_error_pct` is the RMS difference of the two code trajectories over acquisition over the distance from preset to lock.
 
-Lock power is read by block from the top's supply meters (one 0 V source for each block instance) over the judged window, and the bench fails unless the blocks add up to the supply's power within 1%. The controller's power comes from OpenROAD on the stock flow's netlist, routed to global routing with its clock tree, with every pin's activity from a gate-level replay of the run's decisions over the judged window. The flow runs at tt alone, where the power row is, on one core beside the closed loop, and stops after global routing to stay within the CPU budget. At ss and ff the bench prints that the controller's power is taken at tt. Its wires come from the global routes, which read 2.8% above the detailed route's extracted SPEF at tt.
+Lock power is read by block from the top's supply meters (one 0 V source for each block instance) over the judged window, and the bench fails unless the blocks add up to the supply's power within 1%. The controller's power comes from OpenROAD on the stock flow's netlist, routed to global routing with its clock tree, with every pin's activity from a gate-level replay of the run's decisions over the judged window. The flow runs at tt alone, where the power row is, after the closed loop (beside it where the bench is granted a second core), and stops after global routing to stay within the CPU budget. At ss and ff the bench prints that the controller's power is taken at tt. Its wires come from the global routes, which read 2.8% above the detailed route's extracted SPEF at tt.
 
-The `duty` mode measures `dll_clk`'s duty cycle at 2.4 and 3.2 GHz with d2s, out_drv and the four output splitters mismatched. It first finds each frequency's lock code from the replica loop's delay at codes 0 and 1023, taken on a copy of the top with a five-cell line segment by segment, with the other cells added at the measured cell delay, and fitted as a + b/(1024 + code). The short line carries the same 0.15 fF wire load on each inner node as the whole line. The duty runs use the top without the replica branch after d2s_r, the detector and the update clock, and place a second output path in d2s_r's place, so that the line's outputs carry exactly their load in the top. Each path is d2s, out_drv and four splitters into 30 fF, and every instance is its own mismatched copy (seeds 1 to 5). At each frequency the bias first settles at the lock code with the clock stopped. One run then carries the nominal path and seed 1 through the whole line from the input clock's 50 ohm sources, and two restarts from its last state carry seeds 2 to 5. The two frequencies run side by side, and each keeps its own finer time-step ceiling when a run of it stops on a time step too small, so that neither changes the other's figures. The duty is taken at vdd/2 over three whole cycles, which must agree within 0.25%. `duty_pct` is the figure farthest from 50% over the seeds and both frequencies, and the nominal figures are printed beside it.
+The `duty` mode measures `dll_clk`'s duty cycle at 2.4 and 3.2 GHz with d2s, out_drv and the four output splitters mismatched. It first finds each frequency's lock code from the replica loop's delay at codes 0 and 1023, taken on a copy of the top with a five-cell line segment by segment, with the other cells added at the measured cell delay, and fitted as a + b/(1024 + code). The short line carries the same 0.15 fF wire load on each inner node as the whole line. The duty runs use the top without the replica branch after d2s_r, the detector and the update clock, and place a second output path in d2s_r's place, so that the line's outputs carry exactly their load in the top. Each path is d2s, out_drv and four splitters into 30 fF, and every instance is its own mismatched copy (seeds 1 to 5). At each frequency the bias first settles at the lock code with the clock stopped. One run then carries the nominal path and seed 1 through the whole line from the input clock's 50 ohm sources, and two restarts from its last state carry seeds 2 to 5. The two frequencies run one after the other under the sign-off, which grants each bench one core (side by side where more are granted), and each keeps its own finer time-step ceiling when a run of it stops on a time step too small, so that neither changes the other's figures. The duty is taken at vdd/2 over three whole cycles, which must agree within 0.25%. `duty_pct` is the figure farthest from 50% over the seeds and both frequencies, and the nominal figures are printed beside it.
 
 The `standby` mode runs standby entry and exit on the whole top with the controller in Icarus Verilog. It finds the lock point on the loop bench's short line at codes 0, 341, 682 and 1023, each code settled with the clock stopped and timed in a run of its own, and fits it as the loop bench does. The controller then starts in lock 8 codes above that point, as if the lock point had drifted since lock, and `stby` rises 2.5 ns after reset. The bench checks that en_out falls first, the other enables next and `asleep` last. The part sleeps for 4.8 ns, of which about 4 ns after the wake domain stops, and the run ends once lock has held for one update after wake. The run takes a 3 ps ceiling on the time step, since none of the rows it judges is a jitter or a phase (its relock phase error is printed, not judged), and 2 ps at ff, where a 3 ps run stops on a time step too small, and a run stopped that way at another corner runs again at 2 ps. `runt_pulses` counts, on `dll_clk` and `upd_clk` from the rise of `stby` on, every partial swing (past vdd/4 and back without reaching 3vdd/4, or the reverse) and every pulse narrower than 40% of its own period. `held_code_ok` is 1 when the code half an update after the first update edge after wake equals the code held while asleep. `power_standby_uw` averages the whole top's supply from 2 ns after the wake domain stops until wake, and the bench fails when the two halves of that stretch differ by more than 10%. The controller's own standby power is not counted, since its clock is stopped. `line_wake_error_pct_update1` to 3 compare the line's supply current over the period that ends one to three updates after wake with its value before power-down, and `dac_wake_error_pct_update1` to 3 do the same for bias_ref and the DAC alone at the held code. `relock_updates` and `relock_cycles` count from the fall of `stby` to lock. The wake domain's enable, not (stby and asleep), is a gate in the Verilog wrapper beside the controller, because the d_cosim bridge holds the digital side.
 
