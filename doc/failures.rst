@@ -192,3 +192,6 @@ Operating point with slow devices at 0 C
 Closed loop's floor of CPU time
    The first 2 ns of the tt closed loop of the sign-off run of commit 12507ec, run alone on an idle machine with ``rusage all``, took 1101 time points and 3778 Newton iterations in 60.6 CPU s (30 s per simulated nanosecond), 52.5 s of it in loading the devices, about 11 us per device and iteration over the top's 1260 BSIM-CMG devices, and 3.5 s in the sparse factorization (schematic). The time steps sit at the 2 ps ceiling, so the cost follows the simulated time. From a 60 ps error the warm start takes 16 coarse updates of 8 codes at tt (0.46 ps a code), then the midpoint, a few one-code steps and the second reversal before lock, and the judge needs 16 updates in lock, which puts the closed loop at about 50 ns and 1500 CPU s a corner at the least. The operating points, the short-line probe and the replica stage add about 490 s a corner and the controller's flow 220 s at tt, so the whole loop bench cannot come within 28 CPU minutes a corner while it runs the whole loop on transistors (release run of commit 6a331cb: 38.5 minutes at tt, 35.5 at ff). Each bench of that run kept to the one core that the sign-off grants it, and the tt closed loop took 1591 CPU s (30.5 s/ns, the rate of the idle machine) against 1815 s in the sign-off run of commit 12507ec, where two to three runs of each bench shared its core.
 
+Controller's clock gate against setup slack
+   To bring the controller's lock power toward the architecture's 150 uW, eight groups of registers that hold in lock (the code and its thermometer bits, the older codes, the search tally, the warm-start state, the standby sequence, the relock timer after it saturates, the register file and the read data) were put behind clock gates built on the kit's ICGx1_ASAP7_75t_R, each enabled only where a gated register would otherwise change, on a copy of commit 6a331cb. The logic bench passed every case with no unknown output after reset, a lock-step test against the ungated clocks over 20000 random updates found no mismatch, and the replay of the tt closed loop of the sign-off run of commit 12507ec on its routed netlist gave 214.9 uW against 375.7 uW (sequential 57.8 against 137.7, clock 85.7 against 165.9, routed netlist). The flow bench then routed with no violation, but its setup slack at the slow library was -7.6 ps at one endpoint, the ``asleep`` output from its falling-edge flop, a half-period path: clock tree synthesis balanced the gates as sinks and added two buffers at the root, about 80 ps of clock latency. Its detailed route also took about 1090 CPU s against 651. The gate is not in the design, since a met row may not fail. Taking the gates out of the tree's latency balancing, or launching ``asleep`` nearer its port, is the next step.
+

@@ -204,6 +204,10 @@ $PYTHON_EXE doc/controller_layout.py build/flow
 
 Four faults are planted by the sign-off in a copy of the project. `tests/faults/search_verdict_inverted.patch` reads each coarse code's majority the wrong way round, so the search takes half a period for a lock point, and the logic bench must fail. `tests/faults/dac_fixed_leg_oversized.patch` draws the DAC's fixed leg as twenty 64-LSB units, so the current spans 1.8:1 and the line's range shrinks, and the model bench's line-range row at ff must fail. The same fault moved the model's cold lock at tt from 1500 to 4096 cycles on the first DAC (a phase with no lock point, model bench at tt with the patch while designing), but the sign-off can't use that row to catch it while the row is open at ss. `tests/faults/d2s_threshold_nfin_copied.patch` draws d2s's nn4 with the four fins of np4, which lowers the restoring inverter's threshold, and the duty bench's duty-cycle row must fail (43.5% at ss, 46.4 and 44.9% without mismatch, duty bench at ss with the patch while designing). `tests/faults/timing_repair_skipped.patch` sets the flow to skip its timing repair after clock tree synthesis and after global routing. No hold buffers are then inserted, so rst_n and the other inputs reach their flops ahead of the clock tree's delay, and the flow bench's hold slack row must fail. With the patch the worst hold slack was -0.1489 ns at the slow library (stby into its first synchronizer flop) and -0.0857 ns at the fast one, with 201 and 193 failing hold endpoints, against 0.0228 ns and none without it, while setup stayed met at 0.0614 ns (`bash flow/run.sh` on a copy of commit 8ef35db with the patch applied, 932 CPU s, and the flow bench at commit b923c6a).
 
+## Release run
+
+`signoff run signoff/vastdeskew.toml --release` was run once outside CI, on a clean clone of commit 6a331cb on 8 cores (67 minutes of wall time, 303 CPU minutes by `/usr/bin/time`, schematic and model). Its verdict was SIGNOFF FAIL, since the release bars take no open item. Of the specification's 20 rows, 17 passed and 3 failed: random_jitter (3.41 ps rms against 1.0) and ripple_jitter (19.58 ps at ss against 10), both on the open list with their best figures, and power_lock, for which the loop bench at tt printed no `power_lock_mw`. That commit had moved the controller's flow after the closed loop when a bench is granted one core, and the power step was still keyed to the flow running beside it, so it was skipped. Commit ceb2c14 mends it, and the loop bench at tt on that commit gave 2.90 mW again (`signoff sim signoff/vastdeskew.toml loop --corner tt_0p70v_25c -j 1`, schematic and routed netlist). The four faults were all caught (850 s). Every other row gave the figures of the sign-off run of commit 12507ec.
+
 ## CPU time
 
 One ngspice run of the whole analog top takes 25 to 35 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
