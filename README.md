@@ -212,23 +212,23 @@ Four faults are planted by the sign-off in a copy of the project. `tests/faults/
 
 One ngspice run of the whole analog top takes 25 to 35 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
 
-The table gives the CPU time of each bench in the sign-off run of commit 12507ec on 8 cores, where each bench ran up to two ngspice runs at a time and more runs than cores often shared the machine. The time differs by up to a quarter with the load of the machine: the tt closed loop took 1432 CPU s beside about five other runs while designing, and 1815 s in the sign-off run. The noise bench runs at tt alone, since its row is at tt, and the logic and flow benches once.
+The table gives the CPU time of each bench in the sign-off run of commit 854fc7e on 8 cores, where each bench ran one ngspice run at a time on the one core that the sign-off grants it. The figures of every row in that run equal those of the sign-off run of commit 12507ec.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop`: operating points and short-line probe | 241 s | 200 s | 224 s |
-| `loop`: replica pairs and arbiter offsets | 334 s | 314 s | 333 s |
-| `loop`: closed loop with the worst seed | 1815 s | 2954 s (93 ns, see the design failures) | 1887 s |
-| `loop`: controller flow and its power, beside the closed loop | 293 s | not run | not run |
-| `loop`: whole bench | 44.9 minutes | 58.0 minutes | 40.9 minutes |
-| `model`: whole bench, loop model included | 11.9 minutes | 12.3 minutes (DAC steps 24 s) | 16.0 minutes |
-| `standby`: whole bench | 19.2 minutes | 18.2 minutes | 25.2 minutes (2 ps) |
-| `duty`: whole bench | 7.4 minutes | 6.9 minutes | 9.4 minutes |
-| `noise`: whole bench | 6.3 minutes | not run | not run |
-| `flow` | 19.5 minutes (route stage 14.6) | | |
-| `logic` | 13 s of loop model, with Icarus | | |
-| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 6.9 minutes (duty), 15.3 minutes (flow) | 6.5 minutes (duty) | 8.6 minutes (duty), 15.4 minutes (model) |
+| `loop`: operating points and short-line probe | 207 s | 174 s | 191 s |
+| `loop`: replica pairs and arbiter offsets | 274 s | 265 s | 282 s |
+| `loop`: closed loop with the worst seed | 1382 s | 2402 s (93 ns, see the design failures) | 1456 s |
+| `loop`: controller flow and its power, after the closed loop | 250 s | not run | not run |
+| `loop`: whole bench | 35.3 minutes | 47.4 minutes | 32.3 minutes |
+| `model`: whole bench, loop model included | 9.9 minutes | 10.6 minutes (DAC steps 16 s) | 13.6 minutes |
+| `standby`: whole bench | 15.0 minutes | 13.7 minutes | 18.3 minutes (2 ps) |
+| `duty`: whole bench | 6.8 minutes | 6.3 minutes | 8.2 minutes |
+| `noise`: whole bench | 4.8 minutes | not run | not run |
+| `flow` | 13.6 minutes (route stage 10.1) | | |
+| `logic` | 9 s of loop model, with Icarus | | |
+| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 4.5 minutes (duty), 10.7 minutes (flow) | 4.3 minutes (duty) | 6.1 minutes (duty), 10.4 minutes (model) |
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to 296 CPU minutes and the four faults to 53 more, and the whole `.ci/run`, installation and tests included, took 353 CPU minutes by `/usr/bin/time` over 86 minutes of wall time, against the 200 CPU minutes that a 2-core machine allows. Every bench is over its share: the loop bench over 28 minutes at every corner, the standby bench over 9, the model bench over 8, the duty bench over 4 and the flow bench, whose detailed route needs four passes of 2 to 4 CPU minutes each whatever its density, padding or top layer, over 4 (listed as pending). The warm start out of reset took 3.8 ns off each closed loop, but the heavier load of this run took back more than that (see the design failures). In the sign-off run the specification's rows took 4125 s of wall time and the four faults (the logic bench once, the model bench at ff, the duty bench at every corner and the flow bench once) 948 s more, against 45 minutes in all.
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 232 CPU minutes and the four faults to 36 more, and the whole `.ci/run`, installation and tests included, took 275 CPU minutes by `/usr/bin/time` over 60 minutes of wall time, against the 200 CPU minutes that a 2-core machine allows (listed as pending). In the sign-off run the specification's rows took 2860 s of wall time and the four faults 642 s more, 58 minutes against 45. The loop bench misses 28 minutes a corner because the whole loop on transistors costs about 30 CPU s per simulated nanosecond and needs about 50 ns (design failures, Closed loop's floor of CPU time).
 
 `make crossings` runs the duty, standby and model benches at four crossings of the corners, 12 bench runs outside CI. In its last run (commit 56a7ff5) the three runs that printed their CPU took 4.2 (duty) and 21.2 and 20.9 (standby) CPU minutes, and the other nine stopped early or did not print it; at the figures of the table it costs about 150 CPU minutes. `make wireload` reruns every bench with a row on the schematic at every corner, 13 bench runs outside CI. On commit 20203e9 they took 255 CPU minutes as the benches printed them, four benches at a time beside other runs of the machine (the loop bench 34 to 60 minutes a corner), and their figures are in `doc/wire_load.rst`. `make dac-steps-check` takes about two CPU minutes beside an ss model bench.
