@@ -229,6 +229,6 @@ The table gives the CPU time of each bench in the sign-off run of commit 854fc7e
 | `logic` | 9 s of loop model, with Icarus | | |
 | Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 4.5 minutes (duty), 10.7 minutes (flow) | 4.3 minutes (duty) | 6.1 minutes (duty), 10.4 minutes (model) |
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 232 CPU minutes and the four faults to 36 more, and the whole `.ci/run`, installation and tests included, took 275 CPU minutes by `/usr/bin/time` over 60 minutes of wall time, against the 200 CPU minutes that a 2-core machine allows (listed as pending). In the sign-off run the specification's rows took 2860 s of wall time and the four faults 642 s more, 58 minutes against 45. The loop bench misses 28 minutes a corner because the whole loop on transistors costs about 30 CPU s per simulated nanosecond and needs about 50 ns (design failures, Closed loop's floor of CPU time).
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to 236 CPU minutes and the four faults to 36 more, and the whole `.ci/run`, installation and tests included, took 275 CPU minutes by `/usr/bin/time` over 60 minutes of wall time, against the 200 CPU minutes that a 2-core machine allows (listed as pending). In the sign-off run the specification's rows took 2860 s of wall time and the four faults 642 s more, 58 minutes against 45. The loop bench misses 28 minutes a corner because the whole loop on transistors costs about 30 CPU s per simulated nanosecond and needs about 50 ns (design failures, Closed loop's floor of CPU time).
 
 `make crossings` runs the duty, standby and model benches at four crossings of the corners, 12 bench runs outside CI. In its last run (commit 56a7ff5) the three runs that printed their CPU took 4.2 (duty) and 21.2 and 20.9 (standby) CPU minutes, and the other nine stopped early or did not print it; at the figures of the table it costs about 150 CPU minutes. `make wireload` reruns every bench with a row on the schematic at every corner, 13 bench runs outside CI. On commit 20203e9 they took 255 CPU minutes as the benches printed them, four benches at a time beside other runs of the machine (the loop bench 34 to 60 minutes a corner), and their figures are in `doc/wire_load.rst`. `make dac-steps-check` takes about two CPU minutes beside an ss model bench.
