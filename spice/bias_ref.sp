@@ -19,7 +19,13 @@ nmn1a mid_n1 gate_n vss vss nmos_rvt nfin=8 $ area set by offset against 90 mV a
 nmn1b gate_n gate_n mid_n1 vss nmos_slvt nfin=16 $ twice nmn1a
 nmn2a mid_n2 gate_n source_n vss nmos_rvt nfin=128 $ K = 16
 nmn2b gate_p gate_n mid_n2 vss nmos_slvt nfin=256 $ K = 16 with nmn1b
-rbeta source_n vss {30.9k*rscale} $ 2.5 uA per core leg at tt
+* A triode stack stands in for the core resistor, so that the current follows the device corner
+* and not the ideal passives' spread.
+nmrb1 source_n vdd rb1 vss nmos_rvt nfin=1 $ five in series give about 2.5 uA per core leg at tt
+nmrb2 rb1 vdd rb2 vss nmos_rvt nfin=1 $ stacked with nmrb1
+nmrb3 rb2 vdd rb3 vss nmos_rvt nfin=1 $ stacked with nmrb1
+nmrb4 rb3 vdd rb4 vss nmos_rvt nfin=1 $ stacked with nmrb1
+nmrb5 rb4 vdd vss vss nmos_rvt nfin=1 $ stacked with nmrb1
 
 * Start-up
 * Two diodes from gate_p to gate_n pull the core out of its zero-current state.
@@ -27,26 +33,63 @@ rbeta source_n vss {30.9k*rscale} $ 2.5 uA per core leg at tt
 nms1 mid_s mid_s gate_p vdd pmos_rvt nfin=1 $ smallest device
 nms2 gate_n gate_n mid_s vdd pmos_rvt nfin=1 $ second diode halves the voltage per device
 
+* Drive the output gate line
+* A 20 uA copy of the core current through a diode like the output legs sets the filter's input, so that
+* the core's own gate line carries no filter capacitor. Hung on the core, 0.5 pF held the core near zero
+* current for over 100 ns at power-up.
+nmk1a mid_k gate_n vss vss nmos_rvt nfin=64 $ 8 times nmn1a for 20 uA
+nmk1b gate_x gate_n mid_k vss nmos_slvt nfin=128 $ twice nmk1a
+rsource_k vdd source_k {3k*rscale} $ same 60 mV drop as the output legs at 20 uA
+nmkpa mid_kp gate_x source_k vdd pmos_rvt nfin=128 $ twice an output leg
+nmkpb gate_x gate_x mid_kp vdd pmos_slvt nfin=256 $ twice nmkpa
+
+* Filter the output gate line
+* The output legs' gates sit behind an RC with its corner near 50 kHz, the capacitor on vdd, so that supply
+* steps and the core's noise leave their gate-source voltage unchanged. A transmission gate across the
+* resistor stays closed for about 170 ns after power-up, so the filter does not slow the start.
+rfilt gate_x gate_pf {1meg*rscale} $ corner below 100 kHz at fast passives, under 2 mV of gate leakage drop at ss
+cfilt gate_pf vdd {3p*cscale} $ on vdd, the output legs' source rail
+rhold vdd hold {2.5meg*rscale} $ 250 ns power-up timer
+chold hold vss {100f*cscale} $ 250 ns power-up timer
+nmsp settle hold vdd vdd pmos_lvt nfin=1 $ minimum inverter
+nmsn settle hold vss vss nmos_lvt nfin=1 $ minimum inverter
+nmsbp settle_b settle vdd vdd pmos_lvt nfin=1 $ minimum inverter
+nmsbn settle_b settle vss vss nmos_lvt nfin=1 $ minimum inverter
+nmbyn gate_x settle gate_pf vss nmos_slvt nfin=4 $ transmission gate, settles the 3 pF line in about 50 ns
+nmbyp gate_x settle_b gate_pf vdd pmos_slvt nfin=4 $ transmission gate, settles the 3 pF line in about 50 ns
+
 * Output legs
 rsource_o1 vdd source_o1 {6k*rscale} $ same 60 mV drop as the core at 10 uA
-nmo1a mid_o1 gate_p source_o1 vdd pmos_rvt nfin=64 $ 4 times nmp2a for 10 uA
-nmo1b iref_dac gate_p mid_o1 vdd pmos_slvt nfin=128 $ twice nmo1a
+nmo1a mid_o1 gate_pf source_o1 vdd pmos_rvt nfin=64 $ 4 times nmp2a for 10 uA
+nmo1b iref_dac gate_pf mid_o1 vdd pmos_slvt nfin=128 $ twice nmo1a
 rsource_o2 vdd source_o2 {6k*rscale} $ same as rsource_o1
-nmo2a mid_o2 gate_p source_o2 vdd pmos_rvt nfin=64 $ same as nmo1a
-nmo2b iref_rx gate_p mid_o2 vdd pmos_slvt nfin=128 $ same as nmo1b
+nmo2a mid_o2 gate_pf source_o2 vdd pmos_rvt nfin=64 $ same as nmo1a
+nmo2b iref_rx gate_pf mid_o2 vdd pmos_slvt nfin=128 $ same as nmo1b
 rsource_o3 vdd source_o3 {6k*rscale} $ same as rsource_o1
-nmo3a mid_o3 gate_p source_o3 vdd pmos_rvt nfin=64 $ same as nmo1a
-nmo3b iref_aux gate_p mid_o3 vdd pmos_slvt nfin=128 $ same as nmo1b
+nmo3a mid_o3 gate_pf source_o3 vdd pmos_rvt nfin=64 $ same as nmo1a
+nmo3b iref_aux gate_pf mid_o3 vdd pmos_slvt nfin=128 $ same as nmo1b
 
 * Wire loads
 cw_gate_p gate_p vss {cwire}
 cw_gate_n gate_n vss {cwire}
+cw_gate_pf gate_pf vss {cwire}
+cw_hold hold vss {cwire}
+cw_settle settle vss {cwire}
+cw_settle_b settle_b vss {cwire}
+cw_gate_x gate_x vss {cwire}
+cw_mid_k mid_k vss {cwire}
+cw_source_k source_k vss {cwire}
+cw_mid_kp mid_kp vss {cwire}
 cw_source_p1 source_p1 vss {cwire}
 cw_source_p2 source_p2 vss {cwire}
 cw_mid_p1 mid_p1 vss {cwire}
 cw_mid_p2 mid_p2 vss {cwire}
 cw_mid_n1 mid_n1 vss {cwire}
 cw_mid_n2 mid_n2 vss {cwire}
+cw_rb1 rb1 vss {cwire}
+cw_rb2 rb2 vss {cwire}
+cw_rb3 rb3 vss {cwire}
+cw_rb4 rb4 vss {cwire}
 cw_source_n source_n vss {cwire}
 cw_mid_s mid_s vss {cwire}
 cw_source_o1 source_o1 vss {cwire}

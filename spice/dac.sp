@@ -12,11 +12,28 @@ nrser cas_ref vdd vbn vss nmos_lvt nfin=32 $ same drop as the always-on unit dev
 nrtop vbn vbn mid_ref vss nmos_rvt nfin=14000 $ 500 LSB at 56 fins a LSB, stacked
 nrbot mid_ref vbn vss vss nmos_rvt nfin=14000 $ 500 LSB at 56 fins a LSB, stacked
 cw_vbn vbn vss {cwire}
-* Hold the cascode gates still when the tails swing at a code change, to avoid
-* a slow current tail through every cascode.
-ccas iref vss {2p*cscale}
 cw_cas_ref cas_ref vss {cwire}
 cw_mid_ref mid_ref vss {cwire}
+
+* Filter the cascode gate line
+* The cascode gates do not change with the code, so they sit behind an RC with its corner below 100 kHz, the
+* capacitor on vss. The capacitor also holds the cascode gates still when the tails swing at a code change, to
+* avoid a slow current tail through every cascode.
+rfilt_cas iref cas_f {1.5meg*rscale} $ corner near 50 kHz, 80 kHz at fast passives
+ccas cas_f vss {2p*cscale} $ on vss, the rail of the cascodes' sources
+cw_cas_f cas_f vss {cwire}
+
+* Bypass the filter at power-up and wake
+* en charges a 350 ns timer, and the switch stays closed until it crosses the inverter's threshold, so the
+* reference's 10 uA charges the cascode gates at power-up and after a long standby in about 100 ns instead
+* of microseconds.
+rhold en hold {3.5meg*rscale} $ 350 ns timer
+chold hold vss {100f*cscale} $ 350 ns timer
+nsettle_p settle hold vdd vdd pmos_lvt nfin=1 $ minimum inverter
+nsettle_n settle hold vss vss nmos_lvt nfin=1 $ minimum inverter
+nbyp_cas iref settle cas_f vss nmos_lvt nfin=4 $ settles the cascode gate line within the timer
+cw_hold hold vss {cwire}
+cw_settle settle vss {cwire}
 
 * Standby
 * Steer every unit to its dump while en is low, so that the sources, the cascodes and both gate lines stay
@@ -30,7 +47,7 @@ cw_en_b en_b vss {cwire}
 nftop src_fix vbn mid_fix vss nmos_rvt nfin=28672 $ 1024 LSB at 56 fins a LSB, stacked
 nfbot mid_fix vbn vss vss nmos_rvt nfin=28672 $ 1024 LSB at 56 fins a LSB, stacked
 nfser cas_fix vdd src_fix vss nmos_lvt nfin=64 $ always on, under 2 mV drop at 20 uA like nrser
-nfcas tail_fix iref cas_fix vss nmos_lvt nfin=1024 $ one fin a LSB like the reference cascode
+nfcas tail_fix cas_f cas_fix vss nmos_lvt nfin=1024 $ one fin a LSB like the reference cascode
 nfout iout en tail_fix vss nmos_lvt nfin=32 $ same current a fin as the thermometer switches
 nfdump vdd en_b tail_fix vss nmos_rvt nfin=16 $ same current a fin as the thermometer dumps
 cw_src_fix src_fix vss {cwire}
@@ -43,7 +60,7 @@ cw_iout iout vss {cwire}
 nb0top src_b0 vbn mid_b0 vss nmos_rvt nfin=28 $ 1 LSB at 56 fins a LSB for DNL
 nb0bot mid_b0 vbn vss vss nmos_rvt nfin=28 $ 1 LSB at 56 fins a LSB for DNL
 nb0ser cas_b0 vdd src_b0 vss nmos_lvt nfin=1 $ always on, same drop as nrser
-nb0cas tail_b0 iref cas_b0 vss nmos_lvt nfin=1 $ one fin a LSB like the reference cascode
+nb0cas tail_b0 cas_f cas_b0 vss nmos_lvt nfin=1 $ one fin a LSB like the reference cascode
 nb0on iout en out_b0 vss nmos_lvt nfin=1 $ opens the output in standby, same size as the switch
 nb0out out_b0 bin0 tail_b0 vss nmos_lvt nfin=1 $ smallest switch for the feedthrough
 nb0dump vdd bin0_b tail_b0 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -63,7 +80,7 @@ cw_bin0_b bin0_b vss {cwire}
 nb1top src_b1 vbn mid_b1 vss nmos_rvt nfin=56 $ 2 LSB at 56 fins a LSB for DNL
 nb1bot mid_b1 vbn vss vss nmos_rvt nfin=56 $ 2 LSB at 56 fins a LSB for DNL
 nb1ser cas_b1 vdd src_b1 vss nmos_lvt nfin=1 $ always on, same drop as nrser
-nb1cas tail_b1 iref cas_b1 vss nmos_lvt nfin=2 $ one fin a LSB like the reference cascode
+nb1cas tail_b1 cas_f cas_b1 vss nmos_lvt nfin=2 $ one fin a LSB like the reference cascode
 nb1on iout en out_b1 vss nmos_lvt nfin=1 $ opens the output in standby, same size as the switch
 nb1out out_b1 bin1 tail_b1 vss nmos_lvt nfin=1 $ smallest switch for the feedthrough
 nb1dump vdd bin1_b tail_b1 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -83,7 +100,7 @@ cw_bin1_b bin1_b vss {cwire}
 nb2top src_b2 vbn mid_b2 vss nmos_rvt nfin=112 $ 4 LSB at 56 fins a LSB for DNL
 nb2bot mid_b2 vbn vss vss nmos_rvt nfin=112 $ 4 LSB at 56 fins a LSB for DNL
 nb2ser cas_b2 vdd src_b2 vss nmos_lvt nfin=1 $ always on, same drop as nrser
-nb2cas tail_b2 iref cas_b2 vss nmos_lvt nfin=4 $ one fin a LSB like the reference cascode
+nb2cas tail_b2 cas_f cas_b2 vss nmos_lvt nfin=4 $ one fin a LSB like the reference cascode
 nb2on iout en out_b2 vss nmos_lvt nfin=1 $ opens the output in standby, same size as the switch
 nb2out out_b2 bin2 tail_b2 vss nmos_lvt nfin=1 $ smallest switch for the feedthrough
 nb2dump vdd bin2_b tail_b2 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -103,7 +120,7 @@ cw_bin2_b bin2_b vss {cwire}
 nb3top src_b3 vbn mid_b3 vss nmos_rvt nfin=224 $ 8 LSB at 56 fins a LSB for DNL
 nb3bot mid_b3 vbn vss vss nmos_rvt nfin=224 $ 8 LSB at 56 fins a LSB for DNL
 nb3ser cas_b3 vdd src_b3 vss nmos_lvt nfin=1 $ always on, same drop as nrser
-nb3cas tail_b3 iref cas_b3 vss nmos_lvt nfin=8 $ one fin a LSB like the reference cascode
+nb3cas tail_b3 cas_f cas_b3 vss nmos_lvt nfin=8 $ one fin a LSB like the reference cascode
 nb3on iout en out_b3 vss nmos_lvt nfin=1 $ opens the output in standby, same size as the switch
 nb3out out_b3 bin3 tail_b3 vss nmos_lvt nfin=1 $ smallest switch for the feedthrough
 nb3dump vdd bin3_b tail_b3 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -123,7 +140,7 @@ cw_bin3_b bin3_b vss {cwire}
 nb4top src_b4 vbn mid_b4 vss nmos_rvt nfin=448 $ 16 LSB at 56 fins a LSB for DNL
 nb4bot mid_b4 vbn vss vss nmos_rvt nfin=448 $ 16 LSB at 56 fins a LSB for DNL
 nb4ser cas_b4 vdd src_b4 vss nmos_lvt nfin=1 $ always on, same drop as nrser
-nb4cas tail_b4 iref cas_b4 vss nmos_lvt nfin=16 $ one fin a LSB like the reference cascode
+nb4cas tail_b4 cas_f cas_b4 vss nmos_lvt nfin=16 $ one fin a LSB like the reference cascode
 nb4on iout en out_b4 vss nmos_lvt nfin=1 $ opens the output in standby, same size as the switch
 nb4out out_b4 bin4 tail_b4 vss nmos_lvt nfin=1 $ smallest switch for the feedthrough
 nb4dump vdd bin4_b tail_b4 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -143,7 +160,7 @@ cw_bin4_b bin4_b vss {cwire}
 nb5top src_b5 vbn mid_b5 vss nmos_rvt nfin=896 $ 32 LSB at 56 fins a LSB for DNL
 nb5bot mid_b5 vbn vss vss nmos_rvt nfin=896 $ 32 LSB at 56 fins a LSB for DNL
 nb5ser cas_b5 vdd src_b5 vss nmos_lvt nfin=2 $ always on, same drop as nrser
-nb5cas tail_b5 iref cas_b5 vss nmos_lvt nfin=32 $ one fin a LSB like the reference cascode
+nb5cas tail_b5 cas_f cas_b5 vss nmos_lvt nfin=32 $ one fin a LSB like the reference cascode
 nb5on iout en out_b5 vss nmos_lvt nfin=1 $ opens the output in standby, same size as the switch
 nb5out out_b5 bin5 tail_b5 vss nmos_lvt nfin=1 $ smallest switch for the feedthrough
 nb5dump vdd bin5_b tail_b5 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -163,7 +180,7 @@ cw_bin5_b bin5_b vss {cwire}
 nt0top src_t0 vbn mid_t0 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt0bot mid_t0 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt0ser cas_t0 vdd src_t0 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt0cas tail_t0 iref cas_t0 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt0cas tail_t0 cas_f cas_t0 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt0on iout en out_t0 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt0out out_t0 therm0 tail_t0 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt0dump vdd therm0_b tail_t0 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -183,7 +200,7 @@ cw_therm0_b therm0_b vss {cwire}
 nt1top src_t1 vbn mid_t1 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt1bot mid_t1 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt1ser cas_t1 vdd src_t1 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt1cas tail_t1 iref cas_t1 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt1cas tail_t1 cas_f cas_t1 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt1on iout en out_t1 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt1out out_t1 therm1 tail_t1 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt1dump vdd therm1_b tail_t1 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -203,7 +220,7 @@ cw_therm1_b therm1_b vss {cwire}
 nt2top src_t2 vbn mid_t2 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt2bot mid_t2 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt2ser cas_t2 vdd src_t2 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt2cas tail_t2 iref cas_t2 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt2cas tail_t2 cas_f cas_t2 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt2on iout en out_t2 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt2out out_t2 therm2 tail_t2 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt2dump vdd therm2_b tail_t2 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -223,7 +240,7 @@ cw_therm2_b therm2_b vss {cwire}
 nt3top src_t3 vbn mid_t3 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt3bot mid_t3 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt3ser cas_t3 vdd src_t3 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt3cas tail_t3 iref cas_t3 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt3cas tail_t3 cas_f cas_t3 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt3on iout en out_t3 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt3out out_t3 therm3 tail_t3 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt3dump vdd therm3_b tail_t3 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -243,7 +260,7 @@ cw_therm3_b therm3_b vss {cwire}
 nt4top src_t4 vbn mid_t4 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt4bot mid_t4 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt4ser cas_t4 vdd src_t4 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt4cas tail_t4 iref cas_t4 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt4cas tail_t4 cas_f cas_t4 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt4on iout en out_t4 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt4out out_t4 therm4 tail_t4 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt4dump vdd therm4_b tail_t4 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -263,7 +280,7 @@ cw_therm4_b therm4_b vss {cwire}
 nt5top src_t5 vbn mid_t5 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt5bot mid_t5 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt5ser cas_t5 vdd src_t5 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt5cas tail_t5 iref cas_t5 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt5cas tail_t5 cas_f cas_t5 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt5on iout en out_t5 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt5out out_t5 therm5 tail_t5 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt5dump vdd therm5_b tail_t5 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -283,7 +300,7 @@ cw_therm5_b therm5_b vss {cwire}
 nt6top src_t6 vbn mid_t6 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt6bot mid_t6 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt6ser cas_t6 vdd src_t6 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt6cas tail_t6 iref cas_t6 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt6cas tail_t6 cas_f cas_t6 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt6on iout en out_t6 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt6out out_t6 therm6 tail_t6 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt6dump vdd therm6_b tail_t6 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -303,7 +320,7 @@ cw_therm6_b therm6_b vss {cwire}
 nt7top src_t7 vbn mid_t7 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt7bot mid_t7 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt7ser cas_t7 vdd src_t7 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt7cas tail_t7 iref cas_t7 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt7cas tail_t7 cas_f cas_t7 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt7on iout en out_t7 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt7out out_t7 therm7 tail_t7 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt7dump vdd therm7_b tail_t7 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -323,7 +340,7 @@ cw_therm7_b therm7_b vss {cwire}
 nt8top src_t8 vbn mid_t8 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt8bot mid_t8 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt8ser cas_t8 vdd src_t8 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt8cas tail_t8 iref cas_t8 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt8cas tail_t8 cas_f cas_t8 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt8on iout en out_t8 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt8out out_t8 therm8 tail_t8 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt8dump vdd therm8_b tail_t8 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -343,7 +360,7 @@ cw_therm8_b therm8_b vss {cwire}
 nt9top src_t9 vbn mid_t9 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt9bot mid_t9 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt9ser cas_t9 vdd src_t9 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt9cas tail_t9 iref cas_t9 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt9cas tail_t9 cas_f cas_t9 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt9on iout en out_t9 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt9out out_t9 therm9 tail_t9 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt9dump vdd therm9_b tail_t9 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -363,7 +380,7 @@ cw_therm9_b therm9_b vss {cwire}
 nt10top src_t10 vbn mid_t10 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt10bot mid_t10 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt10ser cas_t10 vdd src_t10 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt10cas tail_t10 iref cas_t10 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt10cas tail_t10 cas_f cas_t10 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt10on iout en out_t10 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt10out out_t10 therm10 tail_t10 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt10dump vdd therm10_b tail_t10 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -383,7 +400,7 @@ cw_therm10_b therm10_b vss {cwire}
 nt11top src_t11 vbn mid_t11 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt11bot mid_t11 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt11ser cas_t11 vdd src_t11 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt11cas tail_t11 iref cas_t11 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt11cas tail_t11 cas_f cas_t11 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt11on iout en out_t11 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt11out out_t11 therm11 tail_t11 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt11dump vdd therm11_b tail_t11 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -403,7 +420,7 @@ cw_therm11_b therm11_b vss {cwire}
 nt12top src_t12 vbn mid_t12 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt12bot mid_t12 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt12ser cas_t12 vdd src_t12 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt12cas tail_t12 iref cas_t12 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt12cas tail_t12 cas_f cas_t12 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt12on iout en out_t12 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt12out out_t12 therm12 tail_t12 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt12dump vdd therm12_b tail_t12 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -423,7 +440,7 @@ cw_therm12_b therm12_b vss {cwire}
 nt13top src_t13 vbn mid_t13 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt13bot mid_t13 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt13ser cas_t13 vdd src_t13 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt13cas tail_t13 iref cas_t13 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt13cas tail_t13 cas_f cas_t13 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt13on iout en out_t13 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt13out out_t13 therm13 tail_t13 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt13dump vdd therm13_b tail_t13 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout
@@ -443,7 +460,7 @@ cw_therm13_b therm13_b vss {cwire}
 nt14top src_t14 vbn mid_t14 vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt14bot mid_t14 vbn vss vss nmos_rvt nfin=1792 $ 64 LSB at 56 fins a LSB for DNL
 nt14ser cas_t14 vdd src_t14 vss nmos_lvt nfin=4 $ always on, same drop as nrser
-nt14cas tail_t14 iref cas_t14 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
+nt14cas tail_t14 cas_f cas_t14 vss nmos_lvt nfin=64 $ one fin a LSB like the reference cascode
 nt14on iout en out_t14 vss nmos_lvt nfin=2 $ opens the output in standby, same size as the switch
 nt14out out_t14 therm14 tail_t14 vss nmos_lvt nfin=2 $ small drop at 1.28 uA, little feedthrough
 nt14dump vdd therm14_b tail_t14 vss nmos_rvt nfin=1 $ high threshold keeps the tail near iout

@@ -24,8 +24,9 @@ npdp5 outp outp dp4 vdd pmos_slvt nfin=20 $ matches npdn5
 npbp outp vbp vdd vdd pmos_slvt nfin=8 $ matches npbn
 
 * Set the delay
-cln outn vss {3.0f*cscale} $ range over 440 ps at ss, full swing at code 0 there
-clp outp vss {3.0f*cscale} $ matches cln
+* The load is gate capacitance, so the delay follows the devices and not the ideal passives' corner.
+nmcn vss outn vss vss nmos_lvt nfin=46 $ about 3 fF, keeps the tt delay and so the lock power
+nmcp vss outp vss vss nmos_lvt nfin=46 $ matches nmcn
 
 * Add wire loads
 cw_outn outn vss {cwire}

@@ -6,7 +6,9 @@ nmen enb en vss vss nmos_lvt nfin=1 $ minimum inverter
 npen enb en vdd vdd pmos_lvt nfin=1 $ minimum inverter
 npsw top enb vdd vdd pmos_lvt nfin=32 $ under 20 mV drop at full scale
 nmdn vbn enb vss vss nmos_lvt nfin=2 $ discharges vbn and the decoupling in a few ns
-npof vbp en vdd vdd pmos_lvt nfin=2 $ lifts vbp and its decoupling in a few ns
+* Hold vbp on its capacitor through standby, so that the wake starts at the old swing
+nmho vbp_servo en vbp vss nmos_lvt nfin=2 $ transmission gate, opens the vbp loop in standby
+npho vbp_servo enb vbp vdd pmos_lvt nfin=2 $ transmission gate, opens the vbp loop in standby
 
 * Mirror the DAC current into the tail replica
 npin iin iin top vdd pmos_slvt nfin=16 $ keeps iin above 0.3 V at full scale, ss
@@ -52,10 +54,10 @@ rvc swref vss {550k*rscale} $ keeps the swing's supply slope at the reference cu
 
 * Hold the replica low level at the reference
 nma1 a1 rout sa vss nmos_slvt nfin=6 $ low density for headroom
-nma2 vbp swref sa vss nmos_slvt nfin=6 $ matches nma1
+nma2 vbp_servo swref sa vss nmos_slvt nfin=6 $ matches nma1
 nmat sa vbn vss vss nmos_lvt nfin=6 $ 1.5 times the DAC current, settles vbp within 1.6 ns at ss
 npa1 a1 a1 vdd vdd pmos_lvt nfin=6 $ mirror load
-npa2 vbp a1 vdd vdd pmos_lvt nfin=6 $ mirror load
+npa2 vbp_servo a1 vdd vdd pmos_lvt nfin=6 $ mirror load
 cbp vbp vdd {75f*cscale} $ narrows the vbp loop to filter the replica noise
 
 * Add wire loads
@@ -64,6 +66,7 @@ cw_top top vss {cwire}
 cw_iin iin vss {cwire}
 cw_vbn vbn vss {cwire}
 cw_vbp vbp vss {cwire}
+cw_vbp_servo vbp_servo vss {cwire}
 cw_xr xr vss {cwire}
 cw_rout rout vss {cwire}
 cw_rtail rtail vss {cwire}
