@@ -168,11 +168,21 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
     stays low, and the arbiter's grant latch then has more than one solution. At ff and 0 C source stepping
     stalled there at every code. The supplies are therefore stepped with en_conv low, which parks fb low,
     and en_conv is then raised in DC steps from that solution.
+
+    Where no code solves (slow devices at 0 C), the top is ramped from 0 V supplies at the first code with en_conv
+    low and then raised, and the steady state at the end of the ramp serves instead.
     """
+    def initial_conditions(state, run_folder):
+        conditions = [f".ic v({name})={value:.6g}" for name, value in state.items()
+                      if "#" not in name and name not in ("vdd", "src_t", "src_c", "v-sweep") and not name.startswith(bit_prefixes())]
+        path = run_folder / "initial.spice"
+        path.write_text("\n".join(conditions) + "\n")
+        return path
+
+    extra, subcircuit = ((top[0],), top[1]) if top else ((), "vastdeskew_top")
     for code in codes:
         run_folder = (folder or corner.folder) / f"operating_point_{code}"
         run_folder.mkdir(parents=True, exist_ok=True)
-        extra, subcircuit = ((top[0],), top[1]) if top else ((), "vastdeskew_top")
         lines = head(corner, f"vastdeskew operating point at code {code}", run_folder, extra, initial=False)
         lines += ["vck_t src_t 0 {vdd-0.3}", "vck_c src_c 0 {vdd}", "rs_t src_t ck_t {50*rscale}", "rs_c src_c ck_c {50*rscale}"]
         lines += top_instance(subcircuit) + fixed_controls(code, en_conv="0")
@@ -191,12 +201,23 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
         state = ngspice.last_values(run_folder / "state.raw")
         if not state:
             raise SimulationError(f"the operating point in {run_folder} holds no node voltage")
-        conditions = [f".ic v({name})={value:.6g}" for name, value in state.items()
-                      if "#" not in name and name not in ("vdd", "src_t", "src_c", "v-sweep") and not name.startswith(bit_prefixes())]
-        path = run_folder / "initial.spice"
-        path.write_text("\n".join(conditions) + "\n")
-        return path
-    raise SimulationError(f"no operating point at any of the codes {codes}")
+        return initial_conditions(state, run_folder)
+
+    # Ramp the supplies instead
+    import power_up
+    code = codes[0]
+    print(f"no DC operating point at any of the codes {codes}: ramping the supplies at code {code}", flush=True)
+    run_folder = (folder or corner.folder) / "operating_point_ramp"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    lines = head(corner, f"vastdeskew power-up at code {code}", run_folder, extra, initial=False)
+    pieces = [line for line in lines if line != "vdd vdd 0 {vdd}"]
+    pieces += ["rs_t src_t ck_t {50*rscale}", "rs_c src_c ck_c {50*rscale}", *top_instance(subcircuit)]
+    controls = dict(zip(bit_names(), bits_of(code))) | {"en_dac": 1, "en_line": 1, "en_out": 1, "wake": 1}
+    try:
+        state = power_up.top_ramp(pieces, controls, run_folder)
+    except SimulationError as error:
+        raise SimulationError(f"no operating point at any of the codes {codes}, and the ramp gave none: {error}") from None
+    return initial_conditions(state, run_folder)
 
 
 def bit_prefixes():
@@ -353,9 +374,9 @@ FALLBACK_STEP_CEILING = 2e-12
 # Start at 2 ps at ff, where both runs stopped at 3 ps on the clock input ck_t (at 2.5 ps and with gear at 3 ps too),
 # so that the stopped run's CPU time is not spent for nothing
 STEP_CEILINGS = {"ff": FALLBACK_STEP_CEILING}
-# The controller's clock to output, standby exit and power-up are not simulated by this bench. These take the
-# budget's figures: bit delay 0.1 ns, three updates at 3.2 GHz to come back from standby, 60 ns for the DAC's
-# gate line to charge at power-up.
+# The controller's clock to output and standby exit are not simulated by this bench. These take the budget's
+# figures: bit delay 0.1 ns and three updates at 3.2 GHz to come back from standby. The bias start comes from
+# the power-up ramp, and BIAS_START is the budget's figure, printed beside it.
 BIT_DELAY = 0.1e-9
 WAKE_SETTLE = 3 * 4 * PERIOD_32
 BIAS_START = 60e-9
@@ -400,7 +421,7 @@ def model_steps(corner):
     return [step for part in parts for step in part[0]], [part[1] for part in parts]
 
 
-def loop_parameters(corner, steps, edges, arbiter):
+def loop_parameters(corner, steps, edges, arbiter, bias_start=BIAS_START):
     """The loop model's parameters from the open-loop steps and the arbiter sweep; edges holds each run's edges."""
     nominal = {step["code"]: step for step in steps if step["offset"] == 0}
     shifted = {step["code"]: step for step in steps if step["offset"] != 0}
@@ -420,7 +441,7 @@ def loop_parameters(corner, steps, edges, arbiter):
                   arbiter_offset=arbiter["arbiter_offset_ps"] * 1e-12,
                   arbiter_band_zero=arbiter["arbiter_band_zero_ps"] * 1e-12,
                   arbiter_band_half=arbiter["arbiter_band_half_ps"] * 1e-12,
-                  settle_tau=slowest[0], bit_delay=BIT_DELAY, wake_settle=WAKE_SETTLE, bias_start=BIAS_START,
+                  settle_tau=slowest[0], bit_delay=BIT_DELAY, wake_settle=WAKE_SETTLE, bias_start=bias_start,
                   seed=MODEL_SEED,
                   after_line=float(np.mean([nominal[code]["loop"] - nominal[code]["line_segments"] for code in codes])))
     figures = {}
@@ -438,6 +459,7 @@ def loop_parameters(corner, steps, edges, arbiter):
 def model(corner):
     sys.path.insert(0, str(ROOT))
     loop_model = importlib.import_module("model")
+    import power_up
     cpu = {}
     spent = children_cpu()
 
@@ -488,8 +510,12 @@ def model(corner):
     figures |= load_timing.load_timing(corner, folder / "load_timing")
     lap("load_timing")
 
+    # Ramp the bias chain from 0 V for the bias start
+    figures |= power_up.power_up(corner, folder / "power_up")
+    lap("power_up")
+
     # Run the loop model on the measured parameters
-    values, measured = loop_parameters(corner, steps, edges, figures)
+    values, measured = loop_parameters(corner, steps, edges, figures, bias_start=figures["bias_start_ns"] * 1e-9)
     figures |= measured
 
     # Give each block's gain just after the supply step, beside the settled ones
@@ -498,8 +524,9 @@ def model(corner):
         raise MeasureError(f"{len(stepped)} supply steps carry gains by block, not one")
     figures |= supply_gains.figures(stepped[0])
     print("loop model parameters: " + ", ".join(f"{name} {value}" for name, value in values.items()), flush=True)
-    print(f"assumed, not measured: bit_delay {BIT_DELAY * 1e9:g} ns, wake_settle {WAKE_SETTLE * 1e9:g} ns, "
-          f"bias_start {BIAS_START * 1e9:g} ns", flush=True)
+    print(f"assumed, not measured: bit_delay {BIT_DELAY * 1e9:g} ns, wake_settle {WAKE_SETTLE * 1e9:g} ns", flush=True)
+    print(f"measured: bias_start {figures['bias_start_ns']:.1f} ns against the budget's {BIAS_START * 1e9:g} ns, "
+          f"bias_ref's start {figures['bias_ref_start_ns']:.2f} ns", flush=True)
     before = resource.getrusage(resource.RUSAGE_SELF)
     rows = loop_model.model_rows(loop_model.LoopParams(**values), folder / "loop_model")
     after = resource.getrusage(resource.RUSAGE_SELF)
