@@ -34,14 +34,14 @@ nms1 mid_s mid_s gate_p vdd pmos_rvt nfin=1 $ smallest device
 nms2 gate_n gate_n mid_s vdd pmos_rvt nfin=1 $ second diode halves the voltage per device
 
 * Drive the output gate line
-* A 20 uA copy of the core current through a diode like the output legs sets the filter's input, so that
+* A 40 uA copy of the core current through a diode like the output legs sets the filter's input, so that
 * the core's own gate line carries no filter capacitor. Hung on the core, 0.5 pF held the core near zero
 * current for over 100 ns at power-up.
-nmk1a mid_k gate_n vss vss nmos_rvt nfin=64 $ 8 times nmn1a for 20 uA
-nmk1b gate_x gate_n mid_k vss nmos_slvt nfin=128 $ twice nmk1a
-rsource_k vdd source_k {3k*rscale} $ same 60 mV drop as the output legs at 20 uA
-nmkpa mid_kp gate_x source_k vdd pmos_rvt nfin=128 $ twice an output leg
-nmkpb gate_x gate_x mid_kp vdd pmos_slvt nfin=256 $ twice nmkpa
+nmk1a mid_k gate_n vss vss nmos_rvt nfin=128 $ 16 times nmn1a for 40 uA, slews the filter capacitor in about 20 ns
+nmk1b gate_x gate_n mid_k vss nmos_slvt nfin=256 $ twice nmk1a
+rsource_k vdd source_k {1.5k*rscale} $ same 60 mV drop as the output legs at 40 uA
+nmkpa mid_kp gate_x source_k vdd pmos_rvt nfin=256 $ four times an output leg
+nmkpb gate_x gate_x mid_kp vdd pmos_slvt nfin=512 $ twice nmkpa
 
 * Filter the output gate line
 * The output legs' gates sit behind an RC with its corner near 50 kHz, the capacitor on vdd, so that supply
@@ -55,8 +55,8 @@ nmsp settle hold vdd vdd pmos_lvt nfin=1 $ minimum inverter
 nmsn settle hold vss vss nmos_lvt nfin=1 $ minimum inverter
 nmsbp settle_b settle vdd vdd pmos_lvt nfin=1 $ minimum inverter
 nmsbn settle_b settle vss vss nmos_lvt nfin=1 $ minimum inverter
-nmbyn gate_x settle gate_pf vss nmos_slvt nfin=4 $ transmission gate, settles the 3 pF line in about 50 ns
-nmbyp gate_x settle_b gate_pf vdd pmos_slvt nfin=4 $ transmission gate, settles the 3 pF line in about 50 ns
+nmbyn gate_x settle gate_pf vss nmos_slvt nfin=16 $ transmission gate, about 2 kohm against the diode's 2.5 kohm
+nmbyp gate_x settle_b gate_pf vdd pmos_slvt nfin=16 $ transmission gate, about 2 kohm against the diode's 2.5 kohm
 
 * Output legs
 rsource_o1 vdd source_o1 {6k*rscale} $ same 60 mV drop as the core at 10 uA

@@ -31,9 +31,19 @@ rhold en hold {3.5meg*rscale} $ 350 ns timer
 chold hold vss {100f*cscale} $ 350 ns timer
 nsettle_p settle hold vdd vdd pmos_lvt nfin=1 $ minimum inverter
 nsettle_n settle hold vss vss nmos_lvt nfin=1 $ minimum inverter
-nbyp_cas iref settle cas_f vss nmos_lvt nfin=4 $ settles the cascode gate line within the timer
+nbyp_cas iref settle cas_f vss nmos_lvt nfin=16 $ settles the cascode gate line well within the timer
 cw_hold hold vss {cwire}
 cw_settle settle vss {cwire}
+
+* Help the reference charge its gate lines at power-up
+* The reference's 10 uA alone takes over 100 ns to charge the cascode capacitor and the units' gates. A PMOS
+* adds its current for the first few tens of ns after power-up, fading as its gate follows vdd, and is off
+* long before the bypass opens, so the lines are back at the reference's level by then. It is timed from vdd
+* and not from en, so that a wake never pushes the held lines.
+rboost vdd boost_g {0.5meg*rscale} $ 50 ns power-up timer
+cboost boost_g vss {100f*cscale} $ 50 ns power-up timer
+npboost iref boost_g vdd vdd pmos_lvt nfin=1 $ about 20 uA at first; two fins overshoot at ss
+cw_boost_g boost_g vss {cwire}
 
 * Standby
 * Steer every unit to its dump while en is low, so that the sources, the cascodes and both gate lines stay
