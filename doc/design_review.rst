@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and were given only the specification and the plan. Each case below was worked by hand from the plan, and the plan was changed where the case held. Cases R3.1 to R3.19 came later, from a reading of the first closed loop (every netlist, bench, the controller and the sign-off figures) and of the revised plan, each worked on a copy or from the netlists. Cases R4.8 and R4.9 come from a review of the corners closed, which read the loop with mismatch, noise, duty and standby benches and the CPU of its sign-off; that review's other cases (R4.1 to R4.7 and R4.10 to R4.13) concern the bias chain and are not in this table yet. Cases W1 and W2 were opened by the runs at doubled wire load, and F1 to F4 give the planted faults and their catches. Severity is serious where a row of the specification or the loop's function would fail, and moderate where a margin is lost. The last column names the test or run that covers the case now, or says that none exists yet.
+The plan was read by reviewers who had no part in it and were given only the specification and the plan. Each case below was worked by hand from the plan, and the plan was changed where the case held. Cases R3.1 to R3.19 came later, from a reading of the first closed loop (every netlist, bench, the controller and the sign-off figures) and of the revised plan, each worked on a copy or from the netlists. Cases R4.1 to R4.13 come from a review of the corners closed, which read the loop with mismatch, noise, duty and standby benches, the CPU of its sign-off and the revised plan's bias chain. Cases W1 and W2 were opened by the runs at doubled wire load, and F1 to F4 give the planted faults and their catches. Severity is serious where a row of the specification or the loop's function would fail, and moderate where a margin is lost. The last column names the test or run that covers the case now, or says that none exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,41 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - moderate
      - d2s is two mirrored halves, so both line outputs carry the same load, and its first inverter's threshold and a 5-fin pull-down at its output take up its own skew and the output splitters' slower fall.
      - The duty bench prints the nominal duty beside each of five seeds at 2.4 and 3.2 GHz at every corner: nominal 49.99 to 50.29%, worst seed 48.48 to 51.42% (the sign-off run of commit e71d27e, schematic).
+   * - R4.1
+     - The bias nets vbn and vbp carry 3.19 of the 3.41 ps rms of random jitter at tt, through line_bias, the DAC and bias_ref, with a delay gain of 6.2 ps/mV on vbp.
+     - serious
+     - In part. bias_ref's output gate line sits behind 1 Mohm with 3 pF to vdd and the DAC's cascode gate line behind 1 Mohm with 3 pF to vss, each below 100 kHz, so bias_ref's resistors and core no longer reach the line above the corner. The DAC's source gate line is not filtered, because the units' gate leakage through a filter resistor changes with the code (see the design failures). A lower gm/I on the devices that turn vbn and vbp into current, a vbp loop narrow only in lock, and the controller's clock gate are not built.
+     - The noise bench at tt prints each source's share and the total. The random-jitter row stays open (listed as pending).
+   * - R4.2
+     - The line's delay scales with the ideal passives (an ideal 3 fF load and a beta multiplier through an ideal resistor), so the range falls to 264 ps with slow devices and fast passives and to 303 ps with fast devices hot at 0.665 V.
+     - serious
+     - Each cell output is loaded by a 46-fin NMOS gate in place of 3 fF, and bias_ref's core resistor is a stack of five triode rvt devices, so the current and the load follow the device corner. The swing reference keeps its ideal resistor, which sets the swing and not the current. Range bands are not built.
+     - ``make crossings`` (the report Corner crossings) and the model bench's line range at every corner. Hot at low supply the range is still under 440 ps (listed as pending).
+   * - R4.3
+     - The whole top finds no DC operating point with slow devices at 0 C, so a reference that does not start cannot be told from a solver that fails.
+     - serious
+     - A power-up ramp of the bias chain from 0 V supplies at every corner gives the bias start, and the operating point falls back to a ramp of the whole top where every DC attempt fails.
+     - The model bench's power-up ramp (``bias_start_ns`` and bias_ref's own start at every corner) and ``make crossings`` at slow devices and 0 C.
+   * - R4.4
+     - The supply reaches the delay through the DAC's bias, so the path moves 0.37 to 0.46 ps/mV within 3 ns of a supply step and 20 mV of 10 MHz ripple gives 15.9 to 18.5 ps.
+     - serious
+     - bias_ref's output gate line is filtered with its capacitor on vdd, so the DAC's reference current holds through a supply step, and the DAC's cascode line with its capacitor on vss.
+     - The model bench's supply-step gains by block at every corner and its ripple row.
+   * - R4.5
+     - With vbp lifted to vdd in standby and a narrow vbp loop, the wake takes about 10 updates and relock about 84 cycles.
+     - serious
+     - vbp is held on its capacitor through standby by a transmission gate that opens the vbp loop, and is no longer lifted. The vbp loop is not narrowed, so it is wide in every state.
+     - The standby bench's relock on transistors and the line's current error one to three updates after wake, at every corner.
+   * - R4.6
+     - The plan's search text accepted a lock point after one early coarse code and set search_fail only when code 0 read late.
+     - serious
+     - Already built in the controller: three clear early coarse codes before a late one, a tie counted as neither, and search_fail whenever code 0 is judged without an accepted lock point.
+     - The logic bench's half-period and short-line cases.
+   * - R4.7
+     - A band change costs a whole failed search, 2904 cycles at 2.4 GHz against 2048.
+     - serious
+     - No band is built, and none is needed at the sign-off corners.
+     - The model bench's cold lock at 2.4 GHz at the three corners, with no band. No logic bench case needs a band, since no band exists.
    * - R4.8
      - The latency was taken as 3 everywhere, so the lock-time budgets were short.
      - moderate
@@ -187,6 +222,26 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - moderate
      - The loop and standby benches find their lock point on a five-cell copy of the line, the controller's flow runs in the loop bench at tt alone, the DAC's code steps come from each unit's current at 27 operating points per seed, the warm start's midpoint lands where L of 2 puts it, the closed loop's controller leaves reset in the warm start at the preset, the standby run takes a 3 ps ceiling outside ff, and the runs at ff start at 2 ps. The budget is not met.
      - The README's CPU table from the sign-off run of commit 12507ec: the rows took 296 CPU minutes and the four faults 53 more, and the whole `.ci/run` 353 by `/usr/bin/time`, against 200 in all, with the loop bench at 40.9 to 58.0 CPU minutes a corner (listed as pending, see the design failures).
+   * - R4.10
+     - About a quarter of each code step's delay waits for the vbp loop, so a slow vbp loop leaves the warm start about three codes behind at its reversal.
+     - moderate
+     - The vbp loop is not narrowed in any state, so the lag stays as in the first loop.
+     - The loop bench's warm start and the model's agreement with the transistors at every corner.
+   * - R4.11
+     - The random-jitter split did not add up, and the plan quoted two figures for the line.
+     - moderate
+     - One split in the plan (line 0.75, bias 0.45, converters 0.15, clk_rx 0.1 ps).
+     - The noise bench at tt.
+   * - R4.12
+     - The routed controller draws 395 uW at tt against 100 uW planned, which leaves no power for a quieter bias.
+     - moderate
+     - None yet. A clock gate on the registers that hold in lock reached 215 uW but failed setup at the slow library (see the design failures).
+     - The loop bench's routed controller power at tt.
+   * - R4.13
+     - With ``asleep`` set on the rising edge of upd_clk, the wake domain's enable falls inside a high phase and cuts the pulse.
+     - moderate
+     - Already built: ``asleep`` comes from a flop on the falling edge.
+     - The standby bench's runt count on upd_clk at every corner.
    * - W1
      - At doubled wire load (0.3 fF on every local net) the replica branch, at a quarter of the main path's width and current, slows about four times as much as the main path, and the static phase error with the worst seed exceeds 8 ps at every corner.
      - serious

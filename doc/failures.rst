@@ -195,3 +195,18 @@ Closed loop's floor of CPU time
 Controller's clock gate against setup slack
    To bring the controller's lock power toward the architecture's 150 uW, eight groups of registers that hold in lock (the code and its thermometer bits, the older codes, the search tally, the warm-start state, the standby sequence, the relock timer after it saturates, the register file and the read data) were put behind clock gates built on the kit's ICGx1_ASAP7_75t_R, each enabled only where a gated register would otherwise change, on a copy of commit 6a331cb. The logic bench passed every case with no unknown output after reset, a lock-step test against the ungated clocks over 20000 random updates found no mismatch, and the replay of the tt closed loop of the sign-off run of commit 12507ec on its routed netlist gave 214.9 uW against 375.7 uW (sequential 57.8 against 137.7, clock 85.7 against 165.9, routed netlist). The flow bench then routed with no violation, but its setup slack at the slow library was -7.6 ps at one endpoint, the ``asleep`` output from its falling-edge flop, a half-period path: clock tree synthesis balanced the gates as sinks and added two buffers at the root, about 80 ps of clock latency. Its detailed route also took about 1090 CPU s against 651. The gate is not in the design, since a met row may not fail. Taking the gates out of the tree's latency balancing, or launching ``asleep`` nearer its port, is the next step.
 
+
+Gate leakage through a filter resistor
+   With the DAC's source gate line behind 2 Mohm, the gate leakage of the units' 115,000 fins (about 1.1 nA at tt) held the units' gates 2.25 mV under the reference's, and the line's delay at code 0 rose 7% (short bias-chain deck at tt while designing, schematic). At 1 Mohm the drop was 1.1 mV, but the leakage also changes with the code, because each unit steered between iout and its dump moves its cascode and source drains. The model bench at ss then summed the units' currents 0.089 LSB away from the solved current at code 1023 (seed 2), against the 0.02 LSB that the code-step method allows, and failed. Solved in full, the error grew smoothly with the code (0.025 LSB at 511, 0.089 LSB at 1023), so the code step itself moved by under 0.004 LSB. The source line reached 0.02 LSB only near 0.2 Mohm with the cascode line at 1 Mohm, which needs 10 pF for a corner below 100 kHz, and 10 pF on a line that the reference's 10 uA charges and settles (time constant C n kT/q over I, 42 ns) would put the bias start near 300 ns. The source gate line is therefore left unfiltered, and the cascode line sits behind 1 Mohm and 3 pF (0.008 LSB). The filtered output gate line of bias_ref alone keeps the line within 0.03 ps/mV of a supply step, because the DAC's reference current no longer follows the supply (short bias-chain deck at tt, ss and ff while designing, schematic). The source line can be filtered once each dump sits at the output's level, which makes the leakage independent of the code.
+
+Load by diode stacks
+   To make the cell's load device capacitance without more devices, the five-high diode stacks were widened from 20 to 30 and 38 fins, in the cells and in line_bias's replica alike. The line's delay at code 0 rose only from 25.4 to 28.5 ps a cell at tt against 37.6 ps with the 3 fF load capacitors, so matching it would have needed stacks near 80 fins, which change the load's curve (short bias-chain deck while designing, schematic). Each output instead carries an NMOS gate of 46 fins to vss, which gives the tt delay of the 3 fF capacitors within 1% (1271 against 1278 ps over 34 cells at code 0), so the lock power is kept.
+
+Device in place of the swing resistor
+   A single slvt NMOS with its gate at vdd in place of line_bias's 3.75 kohm swing resistor gave swings of 0.10 to 0.18 V in place of 0.3 V, and two in parallel a swing that fell from 0.30 to 0.22 V between 0 and 100 C at tt (short bias-chain deck while designing, schematic). The swing reference keeps its ideal resistor, scaled by rscale. Because the core current no longer follows rscale, the swing now moves with the passives (0.285 V at slow devices with fast passives against 0.268 V at ss, at code 0), about 6% of the delay, where the ratio of two ideal resistors had cancelled it.
+
+Range hot at low supply
+   With the triode core resistor and the gate-capacitance load the line's range with slow devices and fast passives rose from 269 to 518 ps and with fast devices hot at 0.665 V from 306 to 430 ps, both at 34 cells (short bias-chain deck, one interior cell's delay times 34, which read 3 to 6% above the model bench at tt, ss and ff). Hot at low supply the range is still short of 440 ps, because the tail current still rises with heat and the swing falls 16% between 0 and 100 C at tt (0.320 to 0.270 V), since the swing reference's weak-inversion diode loses about 0.5 mV/K. At fast devices hot at 0.735 V, a point between the corners, the range reads 405 ps. A swing and current that hold over temperature, or range bands, are needed, and neither is built.
+
+Filter capacitor on the reference's core
+   With the filter's bypass across from the core's own gate line to the output legs' gates, the power-up ramp of the bias chain found bias_ref's output at 3 to 8 nA after 500 ns at every corner (power-up ramp, schematic). The core's NMOS side discharges its gate line with its own 2.5 uA, and the start-up diodes pass well under 1 uA, so 3 pF (and 0.5 pF as well) held the core near zero current for over 100 ns, and the bypass opened before the output gates had come down. A weak bypass made it worse, since an NMOS switch at 0.38 V has little gate drive. The filter now takes its input from a 20 uA diode-connected copy of an output leg, mirrored from the core's NMOS side, through a transmission gate, so the core carries no filter capacitor and starts within 10 ns. The bias start then reads 154 ns (ff), 218 ns (tt), 261 ns (ss) and 334 ns with slow devices at 0 C (power-up ramp on the bias chain of commit 98dc231, schematic).

@@ -4,6 +4,8 @@ vastdeskew is the read-path delay-locked loop of a DRAM device, designed on the 
 
 The delay line is a chain of differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units above a fixed leg of 1024 LSBs) sets the cells' tail current over a 2:1 span, so delay falls as the code rises. A replica of receiver and output path closes the loop, an arbiter compares the reference and feedback edges, and a SystemVerilog controller on a divide-by-4 update clock moves the code.
 
+The line's delay follows the devices, not the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer holds both filters bypassed for about 170 and 240 ns after power-up (the DAC's also after a long standby), so they do not slow the start. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
+
 ```
  CK_t/CK_c --Rs,Cpad--> clk_rx ==> delay_line ==> d2s --> out_drv --> 4 x splitter --> dll_clk (30 fF)
                           |            ^ vbn,vbp   |
@@ -109,7 +111,7 @@ In lock the code moves only after `win` agreeing decisions, and the L decisions 
 
 ## Benches
 
-The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top with the clock stopped, and every transient starts from it.
+The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top with the clock stopped, and every transient starts from it. Where no code solves, as with slow devices at 0 C, the supplies of the whole top are ramped from 0 V with the clock held still and en_conv raised once the bias has started, and the run's last point serves as the operating point once every supply current above 1 uA has held within 0.01% over its last 40 ns.
 
 The `model` mode does the block measurements at each corner and runs the loop model on them:
 
@@ -119,7 +121,8 @@ The `model` mode does the block measurements at each corner and runs the loop mo
 - At ss, the DAC alone with five fixed mismatch seeds (threshold shifts of 15 mV over the square root of the fin count). Each seed's current at every code is the sum of the all-off current and what each unit adds when it alone is on, from 27 operating points (every unit off, each unit on alone, and the check codes 63, 64, 511, 512 and 1023, where the bench fails on a miss over 0.02 LSB), and each code's current is turned into a delay step through the line's fitted delay curve. The largest step and the largest DNL are printed. `make dac-steps-check` compares the sum with the full 1024-code sweep at one seed outside CI (`doc/dac_steps_check.rst`).
 - One delay cell's `.noise` at the fitted lock code, giving its noise factor F on its own kT/C and the line's thermal jitter.
 - The arbiter and div4 on transistors with fb walking against ref, which shows when `late` changes against the update edge.
-- The loop model at that corner's parameters (`model/README.md`): cold lock at 2.4 GHz over 16 start phases spread over a period and the phases at the zero crossing at code 1023 and at code 975, each with 2 ps either side; relock after an 8-code drift in standby each way; 20 mV of 10 MHz supply ripple in lock; a standby drift too large to relock; and a line too short for the period. The bit delay (0.1 ns), the wake settling (three updates) and the bias start (60 ns) are assumed and printed as such.
+- The loop model at that corner's parameters (`model/README.md`): cold lock at 2.4 GHz over 16 start phases spread over a period and the phases at the zero crossing at code 1023 and at code 975, each with 2 ps either side; relock after an 8-code drift in standby each way; 20 mV of 10 MHz supply ripple in lock; a standby drift too large to relock; and a line too short for the period. The bit delay (0.1 ns) and the wake settling (three updates) are assumed and printed as such, and the bias start comes from the power-up ramp below.
+- A power-up ramp of the bias chain at code 0 (bias_ref, the DAC, line_bias, the whole line and both receivers, the clock held still), with the supply ramped from 0 V over 10 ns and 500 ns after it at a 100 ps ceiling. `bias_start_ns` is the time after the ramp at which the line's supply current and its output swing have both come within 1% of their final values for good, and `bias_ref_start_ns` the same for bias_ref's output to the DAC. The bench fails when a value has not held still over the run's last fifth, or has settled below a tenth of its design value, as a reference that never starts would.
 
 The `loop` mode measures delay against code on a copy of the top whose line has five cells, at codes 0, 341, 682 and 1023 (`bench/line_probe.py`). Each code's bias first settles for 5 ns with the clock stopped at a 20 ps ceiling on the time step, and a run of 1.9 ns of its own, then times the replica loop from rx through the line's segments and the replica path to fb, less rx to ref, and the output path from the source to `dll_clk`, each segment shorter than half a period, at a 2 ps ceiling. The other 29 cells are added at the interior cells' measured delay, and a code fails whose loop delay still moves 1 ps from one edge to the next. The loop delay is fitted as a quadratic in 1/(1024 + code), whose largest miss at the probed codes is printed, and the bench picks the lock point that the start-up search would find. A short line costs less than the whole top's stepped runs, and no figure that the bench reports needs the whole line here.
 
