@@ -209,4 +209,7 @@ Range hot at low supply
    With the triode core resistor and the gate-capacitance load the line's range with slow devices and fast passives rose from 269 to 518 ps and with fast devices hot at 0.665 V from 306 to 430 ps, both at 34 cells (short bias-chain deck, one interior cell's delay times 34, which read 3 to 6% above the model bench at tt, ss and ff). Hot at low supply the range is still short of 440 ps, because the tail current still rises with heat and the swing falls 16% between 0 and 100 C at tt (0.320 to 0.270 V), since the swing reference's weak-inversion diode loses about 0.5 mV/K. At fast devices hot at 0.735 V, a point between the corners, the range reads 405 ps. A swing and current that hold over temperature, or range bands, are needed, and neither is built.
 
 Filter capacitor on the reference's core
-   With the filter's bypass across from the core's own gate line to the output legs' gates, the power-up ramp of the bias chain found bias_ref's output at 3 to 8 nA after 500 ns at every corner (power-up ramp, schematic). The core's NMOS side discharges its gate line with its own 2.5 uA, and the start-up diodes pass well under 1 uA, so 3 pF (and 0.5 pF as well) held the core near zero current for over 100 ns, and the bypass opened before the output gates had come down. A weak bypass made it worse, since an NMOS switch at 0.38 V has little gate drive. The filter now takes its input from a 20 uA diode-connected copy of an output leg, mirrored from the core's NMOS side, through a transmission gate, so the core carries no filter capacitor and starts within 10 ns. The bias start then reads 154 ns (ff), 218 ns (tt), 261 ns (ss) and 334 ns with slow devices at 0 C (power-up ramp on the bias chain of commit 98dc231, schematic).
+   With the filter's bypass across from the core's own gate line to the output legs' gates, the power-up ramp of the bias chain found bias_ref's output at 3 to 8 nA after 500 ns at every corner (power-up ramp, schematic). The core's NMOS side discharges its gate line with its own 2.5 uA, and the start-up diodes pass well under 1 uA, so 3 pF (and 0.5 pF as well) held the core near zero current for over 100 ns, and the bypass opened before the output gates had come down. An NMOS switch at 0.38 V, with little gate drive, made it worse. The filter now takes its input from a diode-connected copy of an output leg, mirrored from the core's NMOS side, through a transmission gate, so the core carries no filter capacitor and starts within 10 ns. With a 20 uA copy the output gates still slewed for about 40 ns and then settled with a 15 ns time constant, and the bias start read 218 ns at tt and 261 ns at ss.
+
+Cold lock behind a long bias start
+   With a bias start of 261 ns at ss the model's cold lock at 2.4 GHz took 2044 cycles against 2048 (model bench at ss while designing on commit 98dc231). The search sweeps down from code 1023 while the line is still starting, every decision then reads late, and by 261 ns it has passed about 25 coarse codes, so a start phase whose lock point lies in the top 400 codes waits for the second sweep. The copy in bias_ref now carries 40 uA, and a PMOS whose gate follows vdd through a 50 ns RC adds its current to the DAC's reference for the first tens of nanoseconds after power-up, so the reference's 10 uA no longer charges the cascode capacitor and the units' gates alone. The bias start reads 97 ns (ff), 126 ns (tt) and 146 ns (ss), and cold lock 1220, 1240 and 1664 cycles (model bench at each corner while designing on commit 6dbbe6e, schematic and model). With slow devices at 0 C the bias start reads 228 ns (power-up ramp alone, schematic). Two fins in the helping PMOS gave 180 ns at ss, since the lines then overshoot and relax.
