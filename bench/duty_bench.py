@@ -26,6 +26,9 @@ NOMINAL_SETTLE = 2.0e-9
 BIAS_SETTLE = 3.0e-9
 BIAS_CEILING = "20p"
 MEASURED_CYCLES = 3
+# Save a cycle and a half more than the measured ones, so that a rise on the saved window's first point can't
+# drop a cycle from the count (with one more, the d2s fault's run at ss and 2.4 GHz kept only two)
+SAVED_CYCLES = MEASURED_CYCLES + 1.5
 # Settle a restart's output paths for two cycles. With one, seeds 4 and 5 at ss and 3.2 GHz read 49.98, 49.67 and
 # 49.67% (sign-off run of commit 8ae8641, schematic), so the first cycle had not settled.
 RESTART_SETTLE_CYCLES = 2
@@ -200,11 +203,11 @@ def pair_run(pieces, corner, code, period, seeds, initial, folder, start_clock, 
     lines = deck_head(pieces, corner, f"duty bench at code {code}, paths with seeds {seeds}", folder, top, initial)
     lines += pieces.input_clock(period, start=start_clock) + top_instance(pieces, name) + pieces.fixed_controls(code)
     saved = ["v(dll_clk)", "v(xtop.dll_clk_b)", "line"]
-    _, cpu = run_deck(lambda ceiling: "\n".join(lines + control(stop, ceiling, saved, start=stop - (MEASURED_CYCLES + 1) * period,
+    _, cpu = run_deck(lambda ceiling: "\n".join(lines + control(stop, ceiling, saved, start=stop - SAVED_CYCLES * period,
                                                               state=True)) + "\n", DUTY_CEILING, folder, "pair", stop,
                       fallen=fallen)
     wave = measure.read_wrdata(folder / "wave.txt", saved)
-    start = stop - (MEASURED_CYCLES + 1) * period
+    start = stop - SAVED_CYCLES * period
     duties = [settled_duty(wave["time"], wave[node], corner.vdd / 2, start, period) for node in ("v(dll_clk)", "v(xtop.dll_clk_b)")]
     line = settled_duty(wave["time"], wave["line"], 0.0, start, period)
     state = restart_conditions(binary_last_values(folder / "state.raw"), folder / "restart.spice")

@@ -213,3 +213,6 @@ Filter capacitor on the reference's core
 
 Cold lock behind a long bias start
    With a bias start of 261 ns at ss the model's cold lock at 2.4 GHz took 2044 cycles against 2048 (model bench at ss while designing on commit 98dc231). The search sweeps down from code 1023 while the line is still starting, every decision then reads late, and by 261 ns it has passed about 25 coarse codes, so a start phase whose lock point lies in the top 400 codes waits for the second sweep. The copy in bias_ref now carries 40 uA, and a PMOS whose gate follows vdd through a 50 ns RC adds its current to the DAC's reference for the first tens of nanoseconds after power-up, so the reference's 10 uA no longer charges the cascode capacitor and the units' gates alone. The bias start reads 97 ns (ff), 126 ns (tt) and 146 ns (ss), and cold lock 1220, 1240 and 1664 cycles (model bench at each corner while designing on commit 6dbbe6e, schematic and model). With slow devices at 0 C the bias start reads 228 ns (power-up ramp alone, schematic). Two fins in the helping PMOS gave 180 ns at ss, since the lines then overshoot and relax.
+
+Duty window one rise short
+   With the d2s fault planted at ss, the duty bench's run at 2.4 GHz found only two whole cycles in its saved window and stopped, so the sign-off could not read the fault as caught, although the 3.2 GHz runs read 43.6 to 46.5% (sign-off run of commit 9c9927d). The window held exactly four periods, and a rise on its first saved point cannot be found as a crossing. The bench now saves a cycle and a half more than the three it measures, and the same run reads 43.56% while the run without the fault still reads 48.5582% (duty bench at ss while designing, schematic).
