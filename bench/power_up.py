@@ -153,8 +153,9 @@ def power_up(corner, folder, ramp=RAMP, run=RUN, ceiling=STEP_CEILING):
 # Hold the time step to 20 ps, since at 50 and 100 ps the ramp stopped on a time step too small within 7 ns
 # (bias_ref's core and the clock's pad node)
 TOP_CEILING = 20e-12
-# Raise en_conv well after the bias start at slow devices and 0 C (250 ns)
-TOP_BIAS = 430e-9
+# Raise en_conv well after the bias start at slow devices and 0 C (230 ns), and after the bias timers' inverters
+# have passed their threshold, since each draws a few uA while its RC input crosses it (about 700 ns there)
+TOP_BIAS = 850e-9
 TOP_RISE = 10e-9
 TOP_HOLD = 80e-9
 TOP_KEEP = 40e-9

@@ -216,3 +216,6 @@ Cold lock behind a long bias start
 
 Duty window one rise short
    With the d2s fault planted at ss, the duty bench's run at 2.4 GHz found only two whole cycles in its saved window and stopped, so the sign-off could not read the fault as caught, although the 3.2 GHz runs read 43.6 to 46.5% (sign-off run of commit 9c9927d). The window held exactly four periods, and a rise on its first saved point cannot be found as a crossing. The bench now saves a cycle and a half more than the three it measures, and the same run reads 43.56% while the run without the fault still reads 48.5582% (duty bench at ss while designing, schematic).
+
+Bias timers' inverters at slow devices and 0 C
+   The whole top's power-up ramp at slow devices and 0 C found no steady state, because the DAC's supply current still moved 1.1% over the last 30 ns at 520 ns (make crossings on commit 9c9927d, schematic). The reference lines had settled by 300 ns. The current was the timers' inverters, whose RC inputs cross their threshold slowly and draw a few uA until about 700 ns (the same ramp run on to 900 ns). A PMOS that snaps each timer's input to the rail once its inverter switches stopped the tt power-up ramp on a time step too small at bias_ref's core and left bias_ref's output creeping 0.12% over 100 ns at ff, so it was not kept. The ramp now raises en_conv at 850 ns, after the inverters have switched.
