@@ -139,7 +139,7 @@ Mismatched top at ff
    Source stepping found no operating point for the top with every pair instance mismatched at ff and 0 C. The closed loop now starts from the operating point without mismatch, and the start check still fails a preset that has not settled by the first step.
 
 Crossings of the corners
-   The duty, standby and model benches ran once at each crossing (doc/crossings.rst, commit 56a7ff5, schematic). With slow devices at 0 C the top found no DC operating point at any of codes 0, 1023 and 512. With fast devices hot at 0.665 V the line's range fell to 303 ps, the model's cold lock read its 4096-cycle cap and the duty bench found no lock code. With slow devices and fast passives the range fell to 264 ps and cold lock read its cap. With fast devices and slow passives the line passed no settled edge at code 0 and the duty cycle did not settle. The standby bench passed hot at low supply and with fast passives, and duty passed with fast passives (51.61%). None of these is mended yet, and all are listed as pending. On commit 830ea51 the duty bench had found no operating point at slow devices and 0 C, and no lock code hot at low supply and with fast passives. The architecture's Budgets ask for 440 ps of range at every corner and crossing.
+   The duty, standby and model benches ran once at each crossing (doc/crossings.rst, commit 56a7ff5, schematic). With slow devices at 0 C the top found no DC operating point at any of codes 0, 1023 and 512. With fast devices hot at 0.665 V the line's range fell to 303 ps, the model's cold lock read its 4096-cycle cap and the duty bench found no lock code. With slow devices and fast passives the range fell to 264 ps and cold lock read its cap. With fast devices and slow passives the line passed no settled edge at code 0 and the duty cycle did not settle. The standby bench passed hot at low supply and with fast passives, and duty passed with fast passives (51.61%). None of these is mended yet, and all are listed as pending. On commit 830ea51 the duty bench had found no operating point at slow devices and 0 C, and no lock code hot at low supply and with fast passives. The architecture's Budgets ask for 440 ps of range at every corner and crossing. On the rebuilt bias chain (make crossings, the report Corner crossings, schematic) the passives' crossings pass every row, with ranges of 480 and 562 ps, and duty and standby pass at every crossing where they ran. Hot at low supply the range is 412 ps and cold lock still reads its cap.
 
 Three-code dither in lock
    In the sign-off run of commit 20486e4 the closed loop at tt with the worst mismatch seed held lock with decisions both ways and a phase error of -0.27 ps, but the code stepped 434, 435, 434, 433 in the judged window, so the lock judge's one-code span failed and the lock rows with it (schematic). Its decisions were mixed at the lock code, since the deterministic jitter (1.21 ps pp) exceeds the code step (0.51 ps). In lock the controller reset its count of agreeing decisions after each step but still took the L decisions in flight, which were made before the step and agree with it, so two fresh decisions were enough for a second step the same way. The controller now discards those L decisions after each step in lock, as the search does after a code change. The logic bench passes all 29 cases with the change.
@@ -187,7 +187,7 @@ Power replay behind the warm start
    With the closed loop's controller leaving reset in the warm start, the loop bench at tt locked (static phase error -5.36 ps), but its power step stopped: the routed netlist, built without START_WARM, still took PRESET over three bus writes on its first updates, so its code read 555 where the run's read 587 (loop bench at tt while designing, schematic and routed netlist). The replay now writes PRESET and preset_go over four updates ahead of the run's first decision, and the netlist then follows the run's code over the judged window (373 uW from that run's trajectory).
 
 Operating point with slow devices at 0 C
-   With slow devices at 0 C and 0.665 V the whole top finds no DC solution at any of codes 0, 1023 and 512: source stepping fails, and the transient operating point stops on a time step too small at bias_ref's source_p1 (the model bench's own operating-point deck). Gmin stepping, which the benches skip, fails on the line's load nodes (7.6 CPU minutes), and seeding the deck with every node voltage of the ss operating point as ``.nodeset`` changed nothing (9.4 CPU minutes). The reference itself starts there: bias_ref alone, its outputs held at 0.3 V, starts 67.7 ns into a 100 ns supply ramp at 0 C and 89.8 ns in at -40 C, and bias_ref, the DAC at code 0 or 1023 and line_bias together start 66.8 ns in and settle at vbn 0.353 V and vbp 0.396 V at code 0 (short decks of these blocks alone at ss and 0 C, schematic). A power-up ramp of the whole top over 20 ns with the clock held still starts bias_ref 16.7 ns in, but stops on a time step too small at 24.6 ns, as the converters' outputs flip with the output path enabled, and at 12.0 ns with the converters, the output and the wake domain held off (20 and 50 ps ceilings, schematic). The failure therefore lies in the solver, not in the reference's start-up, and is not mended: the benches still take no operating point there (listed).
+   With slow devices at 0 C and 0.665 V the whole top finds no DC solution at any of codes 0, 1023 and 512: source stepping fails, and the transient operating point stops on a time step too small at bias_ref's source_p1 (the model bench's own operating-point deck). Gmin stepping, which the benches skip, fails on the line's load nodes (7.6 CPU minutes), and seeding the deck with every node voltage of the ss operating point as ``.nodeset`` changed nothing (9.4 CPU minutes). The reference itself starts there: bias_ref alone, its outputs held at 0.3 V, starts 67.7 ns into a 100 ns supply ramp at 0 C and 89.8 ns in at -40 C, and bias_ref, the DAC at code 0 or 1023 and line_bias together start 66.8 ns in and settle at vbn 0.353 V and vbp 0.396 V at code 0 (short decks of these blocks alone at ss and 0 C, schematic). A power-up ramp of the whole top over 20 ns with the clock held still starts bias_ref 16.7 ns in, but stops on a time step too small at 24.6 ns, as the converters' outputs flip with the output path enabled, and at 12.0 ns with the converters, the output and the wake domain held off (20 and 50 ps ceilings, schematic). The failure therefore lies in the solver, not in the reference's start-up, and is not mended: the benches still take no operating point there (listed). A ramp of the whole top at a 20 ps ceiling, with the clock held still and en_conv raised once the bias has started, does reach a steady state there, so the benches now fall back to it where every DC attempt fails (about 15 CPU minutes with the failed attempts). The model bench then runs on until its segment timing, which needs the receiver and four cells within half a 3.2 GHz period and reads 174 ps at code 0, and the standby bench passes (make crossings on commit a108172, schematic).
 
 Closed loop's floor of CPU time
    The first 2 ns of the tt closed loop of the sign-off run of commit 12507ec, run alone on an idle machine with ``rusage all``, took 1101 time points and 3778 Newton iterations in 60.6 CPU s (30 s per simulated nanosecond), 52.5 s of it in loading the devices, about 11 us per device and iteration over the top's 1260 BSIM-CMG devices, and 3.5 s in the sparse factorization (schematic). The time steps sit at the 2 ps ceiling, so the cost follows the simulated time. From a 60 ps error the warm start takes 16 coarse updates of 8 codes at tt (0.46 ps a code), then the midpoint, a few one-code steps and the second reversal before lock, and the judge needs 16 updates in lock, which puts the closed loop at about 50 ns and 1500 CPU s a corner at the least. The operating points, the short-line probe and the replica stage add about 490 s a corner and the controller's flow 220 s at tt, so the whole loop bench cannot come within 28 CPU minutes a corner while it runs the whole loop on transistors (release run of commit 6a331cb: 38.5 minutes at tt, 35.5 at ff). Each bench of that run kept to the one core that the sign-off grants it, and the tt closed loop took 1591 CPU s (30.5 s/ns, the rate of the idle machine) against 1815 s in the sign-off run of commit 12507ec, where two to three runs of each bench shared its core.

@@ -20,46 +20,48 @@ The line's delay follows the devices, not the ideal passives. Each cell output i
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit 12507ec, which ended SIGNOFF OPEN: every failure was on the pending list. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit a108172, which ended SIGNOFF OPEN: every failure was on the pending list. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at every corner, judged over 16 updates in lock with two reversals, decisions both ways (56% late at each corner), a code span of 1 and the arbiter's phase error within three code steps of its offset | tt, ss, ff | `loop` bench in the sign-off run | schematic |
-| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.36 ps early (tt, seed 4, 5.93 predicted), 6.73 ps (ss, seed 5, 6.08 predicted), 5.80 ps early (ff, seed 4, 6.32 predicted) | tt, ss, ff | same | schematic |
-| Deterministic jitter | 10 ps pp | 0.73 ps pp (tt), 0.61 ps pp (ss), 0.99 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
-| Power in lock | 3 mW | 2.90 mW: 2.52 mW analog and 376 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
-| Model against transistors, code trajectory after the preset | 20% | 5.18% (tt), 1.71% (ss), 5.98% (ff) | tt, ss, ff | same | model and schematic |
-| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.45% (tt), 48.54% (ss), 51.10% (ff); without mismatch 50.25 and 50.32% (tt), 49.99 and 50.08% (ss), 50.12 and 50.13% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
-| Power in standby | 150 uW | 55.6 uW (tt); 57.5 uW (ss), 66.4 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
+| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at every corner, judged over 16 updates in lock with decisions both ways (50% late at tt, 38% at ss, 56% at ff), a code span of 1 and the arbiter's phase error within three code steps of its offset | tt, ss, ff | `loop` bench in the sign-off run | schematic |
+| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.53 ps early (tt, seed 4, 5.85 predicted), 6.69 ps early (ss, seed 4, 7.32 predicted), 5.49 ps early (ff, seed 4, 5.78 predicted) | tt, ss, ff | same | schematic |
+| Deterministic jitter | 10 ps pp | 1.35 ps pp (tt), 0.65 ps pp (ss), 0.82 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
+| Power in lock | 3 mW | 2.93 mW: 2.55 mW analog and 383 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
+| Model against transistors, code trajectory after the preset | 20% | 7.96% (tt), 4.08% (ss), 5.60% (ff) | tt, ss, ff | same | model and schematic |
+| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.32% (tt), 48.56% (ss), 51.09% (ff); without mismatch 50.19 and 50.28% (tt), 50.03 and 50.09% (ss), 50.08 and 50.12% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
+| Power in standby | 150 uW | 83.8 uW (tt); 71.0 uW (ss), 105.4 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
 | Runt pulses through standby entry and exit | 0 | 0 on `dll_clk` and `upd_clk` at every corner, held code kept | tt, ss, ff | same | schematic, controller in Icarus |
-| Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 3.41 ps rms estimated, of which vbn and vbp through line_bias, the DAC and bias_ref 3.19 ps, the line's own devices 1.16 ps, d2s and out_drv 0.29 ps, clk_rx 0.22 ps, the source resistors 0.05 ps and the splitters 0.03 ps, at lock code 594 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
-| Line range | 460 ps at ff | 517 ps (ff); 566 ps (tt) and 456 ps (ss) | ff | `model` bench in the sign-off run | schematic |
-| Code step, five DAC mismatch seeds | 6 ps at ss | 1.59 ps (seed 3, code 127) | ss | same | schematic |
-| Cold lock at 2.4 GHz, worst of 22 start phases | 2048 cycles | 1220 (tt), 1316 (ss), 1268 (ff), every phase locked | tt, ss, ff | same | model |
-| Relock after an 8-code drift in standby, worst way | 64 cycles | 50 (tt), 50 (ss), 46 (ff) (model); 49.5 cycles from wake on transistors at tt, 53.6 at ss and 49.4 at ff (`standby` bench) | tt, ss, ff | same | model, and schematic |
-| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | not met: 17.8 ps (tt), 19.6 ps (ss), 16.4 ps (ff), with lock held through the ripple | tt, ss, ff | `model` bench in the sign-off run | model |
+| Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 3.12 ps rms estimated, of which vbn and vbp through line_bias and the DAC 2.87 ps, the line's own devices 1.16 ps, d2s and out_drv 0.29 ps, clk_rx 0.21 ps, the source resistors 0.04 ps and the splitters 0.03 ps, at lock code 574 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
+| Line range | 460 ps at ff | 577 ps (ff); 562 ps (tt) and 473 ps (ss) | ff | `model` bench in the sign-off run | schematic |
+| Code step, five DAC mismatch seeds | 6 ps at ss | 2.15 ps (seed 2, code 191 to 192, DNL +2.35 LSB) | ss | same | schematic |
+| Cold lock at 2.4 GHz, worst of 22 start phases, from power-up with the measured bias start | 2048 cycles | 1240 (tt), 1664 (ss), 1220 (ff), every phase locked; bias start 126, 146 and 97 ns | tt, ss, ff | same | model, bias start on the schematic |
+| Relock after an 8-code drift in standby, worst way | 64 cycles | 50 (tt), 50 (ss), 50 (ff) (model); 49.5 cycles from wake on transistors at tt, 53.6 at ss and 53.4 at ff (`standby` bench) | tt, ss, ff | same | model, and schematic |
+| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | 1.62 ps (tt), 7.62 ps (ss), 0.59 ps (ff), with lock held through the ripple | tt, ss, ff | `model` bench in the sign-off run | model |
 | Controller cases around the loop model | 0 failures | 0 of 44 cases failed | none | `logic` bench in the sign-off run | RTL and model |
 | Controller outputs unknown after reset | 0 | 0 | none | same | RTL |
 | Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.016 ns (the `late` path at the slow library), hold 0.023 ns (fast library) | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
 | Routing violations | 0 | 0 | none | same | the controller's routed layout |
 
-Beside the rows, the model bench prints the loop latency L (2 at every corner at 3.2 and 2.4 GHz, with the lock point at three periods of 3.2 GHz and two of 2.4 GHz, model), the fall-back to full start-up after a standby drift too large to relock, and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner. The tt closed loop's warm start takes its first step two updates after reset, sets its midpoint at 589 after the 8-code steps reach 601, and locks at 587 (23 updates from the preset's load), where it holds 586 to 587. At ss the worst seed declared lock at 605 after 32 updates and then moved between 603 and 605 for 40 updates before a 16-update window held within one code, so that run went on to 93 ns (sign-off run, schematic). The standby bench gives the DAC's current 0.44, 0.30 and 0.29% high one, two and three updates after wake at tt (0.29 to 0.17% at ss, 0.54 to 0.40% at ff), while the line's current is 58% low one update after wake at tt and still 12% low three updates after wake at ss, because line_bias recharges vbn and vbp from the DAC's current (see the design failures). Without mismatch the replica pairs give -0.11 ps (ff) and +0.12 ps (ss) for the splitters, since each pad_emu input carries 8 fF, the share of `dll_clk` that one output splitter drives, and the receivers +1.02 ps (ss) and -0.67 ps (ff), with pad_emu's capacitors trimmed to 6.6 fF (sign-off run, schematic, and doc/attempts/static_phase_error-1.md and -2.md).
+Beside the rows, the model bench prints the loop latency L (2 at every corner at 3.2 and 2.4 GHz, model), the fall-back to full start-up after a standby drift too large to relock, and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner. Within 2 to 3 ns of a 15 mV supply step the path from the input to `dll_clk` moves -0.097 ps/mV at tt, -0.147 ps/mV at ss and -0.045 ps/mV at ff, against -0.43 ps/mV at tt before the bias chain was filtered, and the line with its bias moves at most 0.013 ps/mV, so d2s, out_drv and the splitters now carry most of it (model bench in the sign-off run, schematic). The standby bench gives the DAC's current 0.61, 0.42 and 0.37% high one, two and three updates after wake at tt (0.48 to 0.25% at ss, 0.67 to 0.43% at ff), while the line's current is 59% low one update after wake at tt and still 19% low three updates after wake at ss, because line_bias recharges vbn from the DAC's current (see the design failures). vbp is held through standby, so the relock's phase error reads 0.76 ps (tt), 0.92 ps (ss) and -0.04 ps (ff), printed and not judged.
 
 Lock power by block at tt, from the supply meters over the judged window of the sign-off run's tt loop (the blocks add up to the supply's power within 1%):
 
 | Block | Power, tt (uW) | Plan (uW) |
 |---|---|---|
-| Delay line | 1653 | 1300 |
-| clk_rx | 90 | 150 |
+| Delay line | 1651 | 1300 |
+| clk_rx | 91 | 150 |
 | Replica branch: drv_r, replica splitter, pad_emu, clk_rx_r | 243 | 350 |
 | Converters: d2s, d2s_r, d2s_ref, d2s_fb | 151 | 200 |
 | Output: out_drv and four splitters into 30 fF | 177 | 120 |
-| Bias: bias_ref, dac, line_bias | 186 | 180 |
-| Detector: arbiter_pd, ref buffer and fb dummy, div4 | 21 | 60 |
-| Controller, routed with its clock tree | 376 | 100 |
-| Total | 2897 | 3000 |
+| Bias: bias_ref, dac, line_bias | 214 | 180 |
+| Detector: arbiter_pd, ref buffer and fb dummy, div4 | 20 | 60 |
+| Controller, routed with its clock tree | 383 | 100 |
+| Total | 2931 | 3000 |
 
-`doc/lock_transient.png` shows the code and the phase error of the sign-off run's tt loop, `doc/tuning_curves.png` the line's delay against code at the three corners from its model bench, both drawn by `doc/plots.py`, and `doc/noise_by_source.png` the random jitter by source from the noise bench of the sign-off run of commit e71d27e, whose figures (3.41 ps rms and each source's share) the present sign-off run repeats, drawn by `doc/noise_by_source.py`. The five attempts at the random-jitter row and the two at the static phase error are recorded in `doc/attempts/`, and the crossings of the corners in `doc/crossings.rst`.
+The bias blocks draw 28 uW more than before, most of it the 40 uA copy that drives bias_ref's filtered output gate line.
+
+`doc/lock_transient.png` shows the code and the phase error of the sign-off run's tt loop, `doc/tuning_curves.png` the line's delay against code at the three corners from its model bench, both drawn by `doc/plots.py`, and `doc/noise_by_source.png` the random jitter by source from the noise bench of the sign-off run, drawn by `doc/noise_by_source.py`. The attempts at the random-jitter, static-phase-error and ripple rows are recorded in `doc/attempts/`, and the crossings of the corners in `doc/crossings.rst`.
 
 ## Getting started
 
@@ -213,25 +215,34 @@ Four faults are planted by the sign-off in a copy of the project. `tests/faults/
 
 ## CPU time
 
-One ngspice run of the whole analog top takes 25 to 35 CPU seconds per simulated nanosecond on this machine while other runs share it. Every corner runs the whole loop on transistors, and the two-run form that the specification allows past 30 minutes is not built (listed as pending).
+The table gives the CPU time of each bench in the sign-off run of commit a108172 on this machine (8 cores of an AMD EPYC, as `lscpu` names it), where each bench ran one ngspice run at a time on the one core that the sign-off grants it, against the architecture's budget for the slower machines that CI also runs on. One ngspice run of the whole analog top took about 20 CPU seconds per simulated nanosecond here. The same sign-off has taken about twice as long on the slower machines, so the figures below must be doubled to compare them with the budgets.
 
-The table gives the CPU time of each bench in the sign-off run of commit 854fc7e on 8 cores, where each bench ran one ngspice run at a time on the one core that the sign-off grants it. The figures of every row in that run equal those of the sign-off run of commit 12507ec.
+| Bench | tt | ss | ff | Budget at the slowest corner |
+|---|---|---|---|---|
+| `loop`: operating point, short-line probe and replica pairs | 212 s | 192 s | 203 s | |
+| `loop`: closed loop with the worst seed | 804 s | 1011 s | 899 s | |
+| `loop`: controller flow and its power, after the closed loop | 114 s | not run | not run | |
+| `loop`: whole bench | 19.0 minutes | 20.1 minutes | 18.4 minutes | 24 minutes |
+| `model`: whole bench, power-up ramp (about 50 s) and loop model included | 5.7 minutes | 6.5 minutes (DAC steps 54 s) | 7.1 minutes | 8 minutes |
+| `standby`: whole bench | 7.8 minutes | 7.4 minutes | 10.3 minutes (2 ps) | 10 minutes |
+| `duty`: whole bench | 3.0 minutes | 2.6 minutes | 3.8 minutes | 4 minutes |
+| `noise`: whole bench | 2.5 minutes | not run | not run | 4 minutes |
+| `flow` | 6.8 minutes (route stage 5.0) | | | 10 minutes |
+| `logic` | 5 s of loop model, with Icarus | | | 1 minute |
+| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 3.0 minutes (duty), 5.9 minutes (flow) | 2.6 minutes (duty) | 3.4 minutes (duty), 7.3 minutes (model) | 30 minutes in all |
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `loop`: operating points and short-line probe | 207 s | 174 s | 191 s |
-| `loop`: replica pairs and arbiter offsets | 274 s | 265 s | 282 s |
-| `loop`: closed loop with the worst seed | 1382 s | 2402 s (93 ns, see the design failures) | 1456 s |
-| `loop`: controller flow and its power, after the closed loop | 250 s | not run | not run |
-| `loop`: whole bench | 35.3 minutes | 47.4 minutes | 32.3 minutes |
-| `model`: whole bench, loop model included | 9.9 minutes | 10.6 minutes (DAC steps 16 s) | 13.6 minutes |
-| `standby`: whole bench | 15.0 minutes | 13.7 minutes | 18.3 minutes (2 ps) |
-| `duty`: whole bench | 6.8 minutes | 6.3 minutes | 8.2 minutes |
-| `noise`: whole bench | 4.8 minutes | not run | not run |
-| `flow` | 13.6 minutes (route stage 10.1) | | |
-| `logic` | 9 s of loop model, with Icarus | | |
-| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 4.5 minutes (duty), 10.7 minutes (flow) | 4.3 minutes (duty) | 6.1 minutes (duty), 10.4 minutes (model) |
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 121 CPU minutes and the four faults to 22 more, and the whole `.ci/run`, installation and tests included, took 144.5 CPU minutes by `/usr/bin/time` over 31 minutes of wall time. On a machine half as fast that is about 290 CPU minutes against 200, and the standby bench at ff is over its budget even here, so the sign-off time stays on the pending list. For comparison, the sign-off of commit 4c3ea37 took 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to 236 CPU minutes and the four faults to 36 more, and the whole `.ci/run`, installation and tests included, took 275 CPU minutes by `/usr/bin/time` over 60 minutes of wall time, against the 200 CPU minutes that a 2-core machine allows (listed as pending). In the sign-off run the specification's rows took 2860 s of wall time and the four faults 642 s more, 58 minutes against 45. The loop bench misses 28 minutes a corner because the whole loop on transistors costs about 30 CPU s per simulated nanosecond and needs about 50 ns (design failures, Closed loop's floor of CPU time).
+| Block | Devices | Budget |
+|---|---|---|
+| line, 34 cells of 19 (17 and the two load gates) | 646 | 340 |
+| dac | 247 | 200 |
+| out_drv and out_drv_quarter | 86 | 60 |
+| four output splitters | 48 | 32 |
+| clk_rx and clk_rx_quarter | 48 | 40 |
+| the rest: bias_ref 31, line_bias 34, four d2s, the replica splitter, pad_emu, arbiter_pd, div4 and the top's buffers | 291 | 250 |
+| analog top | 1366 | 920 |
 
-`make crossings` runs the duty, standby and model benches at four crossings of the corners, 12 bench runs outside CI. In its last run (commit 56a7ff5) the three runs that printed their CPU took 4.2 (duty) and 21.2 and 20.9 (standby) CPU minutes, and the other nine stopped early or did not print it; at the figures of the table it costs about 150 CPU minutes. `make wireload` reruns every bench with a row on the schematic at every corner, 13 bench runs outside CI. On commit 20203e9 they took 255 CPU minutes as the benches printed them, four benches at a time beside other runs of the machine (the loop bench 34 to 60 minutes a corner), and their figures are in `doc/wire_load.rst`. `make dac-steps-check` takes about two CPU minutes beside an ss model bench.
+The counts are of BSIM-CMG instances in the netlists of commit a108172. The device budget is not met (listed as pending): the line's load gates and the bias chain's filters added 88 devices to the 1278 of the first loop.
+
+`make crossings` runs the duty, standby and model benches at four crossings of the corners, 12 bench runs outside CI. Each ran once on the present bias chain (the report Corner crossings gives the commits), about 7 to 11 CPU minutes a run, and with slow devices at 0 C each bench first spends about 15 CPU minutes on failed DC attempts and the whole top's power-up ramp. `make wireload` reruns every bench with a row on the schematic at every corner, 13 bench runs outside CI. On commit 20203e9 they took 255 CPU minutes as the benches printed them, four benches at a time beside other runs of the machine (the loop bench 34 to 60 minutes a corner), and their figures are in `doc/wire_load.rst`. `make dac-steps-check` takes about two CPU minutes beside an ss model bench.
