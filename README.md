@@ -4,7 +4,7 @@ vastdeskew is the read-path delay-locked loop of a DRAM device, designed on the 
 
 The delay line is a chain of differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units above a fixed leg of 1024 LSBs) sets the cells' tail current over a 2:1 span, so delay falls as the code rises. A replica of receiver and output path closes the loop, an arbiter compares the reference and feedback edges, and a SystemVerilog controller on a divide-by-4 update clock moves the code.
 
-The line's delay follows the devices, not the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer holds both filters bypassed for about 170 and 240 ns after power-up (the DAC's also after a long standby), so they do not slow the start. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
+The line's current and load follow the devices rather than the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer holds both filters bypassed for about 170 and 240 ns after power-up (the DAC's also after a long standby), so they do not slow the start. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
 
 ```
  CK_t/CK_c --Rs,Cpad--> clk_rx ==> delay_line ==> d2s --> out_drv --> 4 x splitter --> dll_clk (30 fF)
