@@ -148,7 +148,7 @@ def test_deck_runs_one_thread_to_a_fixed_stop(tmp_path):
 # Whole top
 
 def test_steady_top_gives_its_last_voltages():
-    state = power_up.steady_state(CASES / "power_up_top_steady.raw")
+    state = power_up.steady_state(CASES / "power_up_top_steady_rawfile.txt")
     assert state["xtop.vbn"] == pytest.approx(0.3530)
     assert state["xtop.xdrv_r.b1_n"] == pytest.approx(0.2661 - 4 * 0.034)
     assert not any("#" in name or name.startswith("i(") for name in state)
@@ -156,30 +156,30 @@ def test_steady_top_gives_its_last_voltages():
 
 def test_top_with_a_current_still_moving_fails():
     with pytest.raises(power_up.ngspice.SimulationError, match=r"no steady state: i\(v.xtop.vm_line\) moved 0.99\d*% over the last 40.0 ns"):
-        power_up.steady_state(CASES / "power_up_top_moving.raw")
+        power_up.steady_state(CASES / "power_up_top_moving_rawfile.txt")
 
 
 def test_steady_limit_is_relative():
-    power_up.steady_state(CASES / "power_up_top_steady.raw", limit=1e-4)
+    power_up.steady_state(CASES / "power_up_top_steady_rawfile.txt", limit=1e-4)
     with pytest.raises(power_up.ngspice.SimulationError, match=r"vm_line\) moved 0.005%"):
-        power_up.steady_state(CASES / "power_up_top_steady.raw", limit=2e-5)
+        power_up.steady_state(CASES / "power_up_top_steady_rawfile.txt", limit=2e-5)
 
 
 def test_current_below_the_floor_is_not_judged():
     with pytest.raises(power_up.ngspice.SimulationError, match=r"vm_div\) moved 0.40\d*%"):
-        power_up.steady_state(CASES / "power_up_top_steady.raw", floor=1e-8)
+        power_up.steady_state(CASES / "power_up_top_steady_rawfile.txt", floor=1e-8)
     with pytest.raises(power_up.ngspice.SimulationError, match="no source current above"):
-        power_up.steady_state(CASES / "power_up_top_steady.raw", floor=1e-2)
+        power_up.steady_state(CASES / "power_up_top_steady_rawfile.txt", floor=1e-2)
 
 
 def test_missing_or_garbled_top_state_fails(tmp_path):
     with pytest.raises(power_up.ngspice.SimulationError, match="missing"):
         power_up.steady_state(tmp_path / "state.raw")
     path = tmp_path / "state.raw"
-    path.write_text("\n".join((CASES / "power_up_top_steady.raw").read_text().splitlines()[:-3]) + "\n")
+    path.write_text("\n".join((CASES / "power_up_top_steady_rawfile.txt").read_text().splitlines()[:-3]) + "\n")
     with pytest.raises(power_up.ngspice.SimulationError, match="not two or more points"):
         power_up.steady_state(path)
-    path.write_text((CASES / "power_up_top_steady.raw").read_text().replace("Values:", "Points:"))
+    path.write_text((CASES / "power_up_top_steady_rawfile.txt").read_text().replace("Values:", "Points:"))
     with pytest.raises(power_up.ngspice.SimulationError, match="not an ASCII rawfile"):
         power_up.steady_state(path)
 
@@ -203,7 +203,7 @@ def operating_point(monkeypatch, tmp_path, solves):
         code = int(Path(folder).name.split("_")[-1])
         if code not in solves:
             raise vastdeskew.SimulationError("ngspice printed 'timestep too small'")
-        (Path(folder) / "state.raw").write_text((CASES / "power_up_top_steady.raw").read_text())
+        (Path(folder) / "state.raw").write_text((CASES / "power_up_top_steady_rawfile.txt").read_text())
         return "", 1.0
 
     def top_ramp(pieces, controls, folder):
