@@ -94,8 +94,8 @@ def reached_line():
     return ["let reached_time = time[length(time) - 1]", "echo reached = $&reached_time"]
 
 
-def last_values(path):
-    """Node voltages at the last point of an ASCII rawfile."""
+def read_rawfile(path, least_points=1):
+    """Variables of an ASCII rawfile as (index, name, kind) and its points as rows of numbers, time first."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} is missing")
@@ -104,18 +104,25 @@ def last_values(path):
         count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
         start = lines.index("Variables:") + 1
         values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
+        variables = [lines[start + index].split() for index in range(count)]
+        numbers = [float(number) for number in " ".join(lines[values_at:]).split()]
+    except (StopIteration, ValueError, IndexError):
         raise SimulationError(f"{path} is not an ASCII rawfile") from None
-    variables = [lines[start + index].split() for index in range(count)]
-    numbers = " ".join(lines[values_at:]).split()
     points = len(numbers) // (count + 1)
-    if points < 1 or len(numbers) != points * (count + 1):
-        raise SimulationError(f"{path} holds {len(numbers)} numbers, not whole points of {count} variables")
-    last = numbers[(points - 1) * (count + 1) + 1:]
+    if points < least_points or len(numbers) != points * (count + 1):
+        raise SimulationError(f"{path} holds {len(numbers)} numbers, not {'two or more' if least_points > 1 else 'whole'} "
+                              f"points of {count} variables")
+    rows = [numbers[point * (count + 1) + 1:(point + 1) * (count + 1)] for point in range(points)]
+    return variables, rows
+
+
+def last_values(path):
+    """Node voltages at the last point of an ASCII rawfile."""
+    variables, rows = read_rawfile(path)
     found = {}
-    for (_, name, kind, *_), value in zip(variables, last):
+    for (_, name, kind, *_), value in zip(variables, rows[-1]):
         if kind == "voltage":
-            found[name.removeprefix("v(").removesuffix(")")] = float(value)
+            found[name.removeprefix("v(").removesuffix(")")] = value
     return found
 
 

@@ -188,22 +188,8 @@ def top_deck(pieces, controls, ramp=RAMP, ceiling=TOP_CEILING):
 
 def window_ends(path):
     """Node voltages and source currents at the first and the last point of an ASCII rawfile, and its span."""
-    path = Path(path)
-    if not path.is_file():
-        raise ngspice.SimulationError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables")))
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-        variables = [lines[start + index].split() for index in range(count)]
-        numbers = np.array(" ".join(lines[values_at:]).split(), float)
-    except (StopIteration, ValueError, IndexError):
-        raise ngspice.SimulationError(f"{path} is not an ASCII rawfile") from None
-    points = len(numbers) // (count + 1)
-    if points < 2 or len(numbers) != points * (count + 1):
-        raise ngspice.SimulationError(f"{path} holds {len(numbers)} numbers, not two or more points of {count} variables")
-    table = numbers.reshape(points, count + 1)[:, 1:]
+    variables, rows = ngspice.read_rawfile(path, least_points=2)
+    table = np.array(rows)
     ends = {}
     for kind in ("voltage", "current"):
         found = [(index, words[1].removeprefix("v(").removesuffix(")") if kind == "voltage" else words[1])
