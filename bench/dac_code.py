@@ -2,6 +2,9 @@
 
 import numpy as np
 
+# The DAC's fixed leg in LSBs (spice/dac.sp): the line current is FIXED_LSB + code LSBs.
+FIXED_LSB = 896
+
 
 def bits_of(code):
     """DAC inputs for a code: six binary bits and a thermometer of the upper four bits."""
@@ -17,6 +20,6 @@ def bit_names():
 
 
 def delay_fit(codes, delays):
-    """Delay at a real-valued code, fitted in 1/(1024 + code) since the line's delay goes as one over its current."""
-    fit = np.polyfit([1 / (1024 + code) for code in codes], delays, 2)
-    return lambda code: float(np.polyval(fit, 1 / (1024 + code)))
+    """Delay at a real-valued code, fitted in 1/(FIXED_LSB + code) since the line's delay goes as one over its current."""
+    fit = np.polyfit([1 / (FIXED_LSB + code) for code in codes], delays, 2)
+    return lambda code: float(np.polyval(fit, 1 / (FIXED_LSB + code)))

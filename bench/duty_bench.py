@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dac_code import FIXED_LSB
 import line_probe
 from line_probe import binary_last_values, control, deck_head, probe_delays, renamed_top, restart_conditions, run_deck
 from line_probe import top_instance, top_lines
@@ -169,7 +170,7 @@ def pair_top(pieces, netlist_text, seeds, folder, name):
 def lock_code(results, period, rejected):
     """Code and period count of the lock point that the search would find, from the loop delay at two codes.
 
-    The delay is fitted as a + b / (1024 + code), since the line's delay goes as one over its current. The search
+    The delay is fitted as a + b / (FIXED_LSB + code), since the line's delay goes as one over its current. The search
     takes the fewest whole periods whose crossing lies below the rejected top band.
     """
     codes = sorted(results)
@@ -178,8 +179,8 @@ def lock_code(results, period, rejected):
     delays = [results[code]["loop"] for code in codes]
     if not delays[0] > delays[1]:
         raise MeasureError("the replica loop's delay does not fall as the code rises")
-    slope, offset = np.polyfit([1 / (1024 + code) for code in codes], delays, 1)
-    curve = offset + slope / (1024 + np.arange(1024))
+    slope, offset = np.polyfit([1 / (FIXED_LSB + code) for code in codes], delays, 1)
+    curve = offset + slope / (FIXED_LSB + np.arange(1024))
     for periods in range(1, 12):
         below = np.nonzero(curve <= periods * period)[0]
         if len(below) and below[0] <= 1023 - rejected and curve[0] >= periods * period:

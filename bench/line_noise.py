@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dac_code import FIXED_LSB
 import measure
 import ngspice
 from measure import MeasureError
@@ -40,7 +41,7 @@ def dac_current(code):
     """The DAC's output current into line_bias at a code."""
     if not 0 <= code <= 1023:
         raise ValueError(f"code {code} is outside 0 to 1023")
-    return (1024 + code) * UNIT_CURRENT
+    return (FIXED_LSB + code) * UNIT_CURRENT
 
 
 # Decks

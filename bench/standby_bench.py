@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dac_code import bit_names, bits_of
+from dac_code import FIXED_LSB, bit_names, bits_of
 import line_probe
 import logic_power
 import measure
@@ -432,7 +432,7 @@ def bench(corner, pieces):
                "code_step_at_lock_ps": point["step"] * 1e12, "lock_fit_residual_ps": point["residual"] * 1e12,
                "held_code_start": held}
     print(f"lock point near code {point['lock_code']} at {point['periods']} periods, {point['step'] * 1e12:.2f} ps a code, "
-          f"from a quadratic in 1 / (1024 + code) that misses the probed codes by at most {point['residual'] * 1e12:.2f} ps; "
+          f"from a quadratic in 1 / ({FIXED_LSB} + code) that misses the probed codes by at most {point['residual'] * 1e12:.2f} ps; "
           f"the controller starts in lock at {held}, {DRIFT_CODES} codes above it", flush=True)
 
     # Load the controller's inputs as the synthesised netlist does

@@ -15,7 +15,7 @@ import numpy as np
 
 import arbiter_sweep
 import dac_steps
-from dac_code import bit_names, bits_of, delay_fit
+from dac_code import FIXED_LSB, bit_names, bits_of, delay_fit
 import line_noise
 import load_timing
 import lock_judge
@@ -63,7 +63,9 @@ POWER_CORNER = "tt_0p70v_25c"
 INITIAL = []
 OPERATING_CODES = (0, 1023, 512)
 CLOCK_START = 0.2e-9
-TAPS = (0, 4, 8, 12, 16, 20, 24, 28, 32, 34)
+# Taps every two cells: with slow devices at 0 C four cells at code 0 took 174 ps, over half a 3.2 GHz period,
+# so a segment's delay could not be paired edge to edge
+TAPS = tuple(range(0, 34, 2)) + (34,)
 OWN_MODULES = {"noise": "noise_bench", "duty": "duty_bench", "standby": "standby_bench"}
 SIGNALS = ("src", "rx", "line", "ref", "fb", "dll_clk")
 LOGIC_NODES = ("v(upd_clk)", "v(lock)", "v(late)", "v(released)")
@@ -324,7 +326,7 @@ def cycles_for(corner, period):
 def lock_fit(results, period, shift=0.0):
     """Code, period count and fitted delay curve of the lock point that the search would find.
 
-    The delay is fitted as a quadratic in 1 / (1024 + code), and residual is the fit's largest miss at the codes
+    The delay is fitted as a quadratic in 1 / (FIXED_LSB + code), and residual is the fit's largest miss at the codes
     given.
 
     shift moves the point at which the loop locks from a whole number of periods of replica loop delay, as an
@@ -334,10 +336,10 @@ def lock_fit(results, period, shift=0.0):
     delays = np.array([results[code]["loop"] for code in codes])
     if np.any(np.diff(delays) >= 0):
         raise MeasureError("the replica loop's delay does not fall as the code rises")
-    inverse = np.array([1 / (1024 + code) for code in codes])
+    inverse = np.array([1 / (FIXED_LSB + code) for code in codes])
     fit = np.polyfit(inverse, delays, 2)
     residual = float(np.max(np.abs(np.polyval(fit, inverse) - delays)))
-    curve = np.polyval(fit, 1 / (1024 + np.arange(0, 1024)))
+    curve = np.polyval(fit, 1 / (FIXED_LSB + np.arange(0, 1024)))
     for periods in range(1, 12):
         below = np.nonzero(curve <= periods * period + shift)[0]
         if len(below) and below[0] <= 1023 - REJECTED_CODES and curve[0] >= periods * period + shift:
@@ -965,7 +967,7 @@ def loop(corner):
     # Measure the replica pairs and the arbiter over fixed seeds at the lock code, and take the worst seed
     spent = children_cpu()
     nominal = lock_point(results, PERIOD_32)
-    print(f"loop delay fitted as a quadratic in 1 / (1024 + code), missing the probed codes by at most "
+    print(f"loop delay fitted as a quadratic in 1 / ({FIXED_LSB} + code), missing the probed codes by at most "
           f"{nominal['residual'] * 1e12:.2f} ps", flush=True)
     pairs, seed = replica.pair_offsets(corner, sys.modules[__name__], nominal["lock_code"], corner.folder / "replica")
     figures |= replica.figures_of(pairs, seed)

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+# The DAC's fixed leg in LSBs (spice/dac.sp): the line current is FIXED_LSB + code LSBs.
+FIXED_LSB = 896
+
 
 @dataclass
 class LoopParams:
@@ -100,9 +103,9 @@ def fold(value, period):
 
 
 def delay_fit(codes, delays):
-    """Delay against a real code, fitted in 1/(1024 + code), since the line's delay goes as one over its current."""
-    fit = np.polyfit([1 / (1024 + code) for code in codes], delays, 2)
-    return lambda code: float(np.polyval(fit, 1 / (1024 + code)))
+    """Delay against a real code, fitted in 1/(FIXED_LSB + code), since the line's delay goes as one over its current."""
+    fit = np.polyfit([1 / (FIXED_LSB + code) for code in codes], delays, 2)
+    return lambda code: float(np.polyval(fit, 1 / (FIXED_LSB + code)))
 
 
 def gain_fit(codes, gain):
@@ -165,7 +168,7 @@ class Curve:
 
 
 class Current:
-    """Line current in LSBs (1024 + code) against time: piecewise settling after code changes, standby and wake."""
+    """Line current in LSBs (FIXED_LSB + code) against time: piecewise settling after code changes, standby and wake."""
 
     def __init__(self, params):
         self.params = params
@@ -174,7 +177,7 @@ class Current:
         self.wake_tau = params.settle_tau
 
     def start(self, time, code):
-        self.segments = [(time, 1024 + code, 1024 + code, self.params.settle_tau)]
+        self.segments = [(time, FIXED_LSB + code, FIXED_LSB + code, self.params.settle_tau)]
 
     def at(self, time):
         for start, initial, target, tau in reversed(self.segments):
@@ -185,7 +188,7 @@ class Current:
     def set_code(self, time, code):
         # A code change during wake keeps the wake's slower approach
         tau = self.wake_tau if time < self.wake_until else self.params.settle_tau
-        self.segments.append((time, self.at(time), 1024 + code, tau))
+        self.segments.append((time, self.at(time), FIXED_LSB + code, tau))
         self.trim(time)
 
     def off(self, time):
@@ -194,7 +197,7 @@ class Current:
 
     def wake(self, time, code):
         # The current rises from zero and is within one LSB of its target after wake_settle
-        target = 1024 + code
+        target = FIXED_LSB + code
         self.wake_tau = self.params.wake_settle / math.log(target)
         self.wake_until = time + self.params.wake_settle
         self.segments.append((time, 0.0, target, self.wake_tau))
@@ -257,7 +260,7 @@ class Plant:
         """Effective code from the line current, or None when the line passes no clock."""
         if time < self.bias_ready:
             return None
-        code = self.current.at(time) - 1024
+        code = self.current.at(time) - FIXED_LSB
         return None if code < 0 else min(code, 1023.0)
 
     def loop_delay(self, ref_time):

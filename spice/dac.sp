@@ -53,13 +53,15 @@ nenb_p en_b en vdd vdd pmos_lvt nfin=2 $ drives the fixed leg's dump
 nenb_n en_b en vss vss nmos_lvt nfin=2 $ drives the fixed leg's dump
 cw_en_b en_b vss {cwire}
 
-* Fixed leg of 1024 LSB
-nftop src_fix vbn mid_fix vss nmos_rvt nfin=28672 $ 1024 LSB at 56 fins a LSB, stacked
-nfbot mid_fix vbn vss vss nmos_rvt nfin=28672 $ 1024 LSB at 56 fins a LSB, stacked
-nfser cas_fix vdd src_fix vss nmos_lvt nfin=64 $ always on, under 2 mV drop at 20 uA like nrser
-nfcas tail_fix cas_f cas_fix vss nmos_lvt nfin=1024 $ one fin a LSB like the reference cascode
-nfout iout en tail_fix vss nmos_lvt nfin=32 $ same current a fin as the thermometer switches
-nfdump vdd en_b tail_fix vss nmos_rvt nfin=16 $ same current a fin as the thermometer dumps
+* Fixed leg of 896 LSB
+* Fourteen 64-LSB units, so the current spans 896 to 1919 LSB (2.14:1). With sixteen (2:1) the line's range
+* with fast devices hot at 0.665 V was 412 ps, short of the 440 ps that a 2.4 GHz period needs.
+nftop src_fix vbn mid_fix vss nmos_rvt nfin=25088 $ 896 LSB at 56 fins a LSB, stacked
+nfbot mid_fix vbn vss vss nmos_rvt nfin=25088 $ 896 LSB at 56 fins a LSB, stacked
+nfser cas_fix vdd src_fix vss nmos_lvt nfin=56 $ always on, under 2 mV drop at 18 uA like nrser
+nfcas tail_fix cas_f cas_fix vss nmos_lvt nfin=896 $ one fin a LSB like the reference cascode
+nfout iout en tail_fix vss nmos_lvt nfin=28 $ same current a fin as the thermometer switches
+nfdump vdd en_b tail_fix vss nmos_rvt nfin=14 $ same current a fin as the thermometer dumps
 cw_src_fix src_fix vss {cwire}
 cw_mid_fix mid_fix vss {cwire}
 cw_cas_fix cas_fix vss {cwire}

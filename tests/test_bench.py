@@ -10,6 +10,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import vastdeskew  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from dac_code import FIXED_LSB  # noqa: E402
+
+TOP = FIXED_LSB + 1023
 
 PERIOD = vastdeskew.PERIOD_32
 
@@ -52,9 +55,9 @@ def sweep_of(delay):
 
 
 def test_lock_point_of_a_known_curve():
-    # Loop delay 600 ps at code 1023 rising to 1200 ps at code 0, in 1/(1024 + code)
+    # Loop delay 600 ps at code 1023 rising to 1200 ps at code 0, in 1/(FIXED_LSB + code)
     def delay(code):
-        return 1e-12 * (600 + 600 * (2047 / (1024 + code) - 1) / (2047 / 1024 - 1))
+        return 1e-12 * (600 + 600 * (TOP / (FIXED_LSB + code) - 1) / (TOP / FIXED_LSB - 1))
     point = vastdeskew.lock_point(sweep_of(delay), PERIOD)
     codes = np.arange(1024)
     curve = np.array([delay(code) for code in codes])
@@ -67,14 +70,14 @@ def test_lock_point_of_a_known_curve():
 
 def test_lock_fit_gives_its_largest_miss():
     def delay(code):
-        return 1e-12 * (600 + 600 * (2047 / (1024 + code) - 1) / (2047 / 1024 - 1))
+        return 1e-12 * (600 + 600 * (TOP / (FIXED_LSB + code) - 1) / (TOP / FIXED_LSB - 1))
     assert vastdeskew.lock_fit(sweep_of(delay), PERIOD)["residual"] < 1e-15
 
-    # Move one point by 2 ps: a least-squares quadratic in 1 / (1024 + code) misses by the projection off its span
+    # Move one point by 2 ps: a least-squares quadratic in 1 / (FIXED_LSB + code) misses by the projection off its span
     bumped = sweep_of(delay)
     bumped[341]["loop"] += 2e-12
     codes = sorted(bumped)
-    inverse = np.array([1 / (1024 + code) for code in codes])
+    inverse = np.array([1 / (FIXED_LSB + code) for code in codes])
     design = np.column_stack([inverse ** 2, inverse, np.ones(len(codes))])
     values = np.array([bumped[code]["loop"] for code in codes])
     misses = values - design @ np.linalg.lstsq(design, values, rcond=None)[0]
@@ -89,7 +92,7 @@ def test_lock_point_follows_a_shift_of_the_lock_condition(shift):
     # A loop that locks where the replica delay is 2 periods plus shift: the lock code moves by shift over the
     # slope, the later one for a positive shift since delay falls as the code rises, and the preset with it
     def delay(code):
-        return 1e-12 * (600 + 600 * (2047 / (1024 + code) - 1) / (2047 / 1024 - 1))
+        return 1e-12 * (600 + 600 * (TOP / (FIXED_LSB + code) - 1) / (TOP / FIXED_LSB - 1))
     plain = vastdeskew.lock_point(sweep_of(delay), PERIOD)
     moved = vastdeskew.lock_point(sweep_of(delay), PERIOD, shift)
     assert moved["periods"] == 2
@@ -502,7 +505,7 @@ def test_run_without_a_planned_end_fails(tmp_path):
 
 def test_delay_fit_returns_a_curve_in_one_over_current():
     from dac_code import delay_fit
-    exact = lambda code: 300e-12 + 1.2e-6 / (1024 + code)  # noqa: E731
+    exact = lambda code: 300e-12 + 1.2e-6 / (FIXED_LSB + code)  # noqa: E731
     line_delay = delay_fit((0, 341, 682, 1023), [exact(code) for code in (0, 341, 682, 1023)])
     for code in (0, 100.5, 512, 1023):
         assert line_delay(code) == pytest.approx(exact(code), rel=1e-9)
@@ -580,3 +583,16 @@ def test_granted_cores_follow_signoff_and_fail_on_garbage():
     for text in ("two", "0", "-1", "1.5"):
         with pytest.raises(SystemExit):
             vastdeskew.granted_cores({"OMP_NUM_THREADS": text})
+
+
+def test_fixed_leg_constant_matches_the_dac():
+    # The fits and the model take the line current as FIXED_LSB + code LSBs; the DAC draws 28 fins a LSB in each
+    # of the fixed leg's two stacked devices
+    import re
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from model.plant import FIXED_LSB as MODEL_FIXED_LSB
+    text = (Path(__file__).resolve().parents[1] / "spice" / "dac.sp").read_text()
+    fins = [int(value) for value in re.findall(r"^nf(?:top|bot) .* nfin=(\d+)", text, re.M)]
+    assert len(fins) == 2
+    assert fins == [28 * FIXED_LSB] * 2
+    assert MODEL_FIXED_LSB == FIXED_LSB

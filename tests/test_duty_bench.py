@@ -1,5 +1,6 @@
 """Duty bench measurements"""
 
+import math
 import struct
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import duty_bench
+from dac_code import FIXED_LSB
 import measure
 from measure import MeasureError
 from mismatch import MismatchError
@@ -174,14 +176,16 @@ def test_missing_cell_fails(tmp_path):
 
 
 def loop_delays(offset, slope, codes=(0, 1023)):
-    return {code: {"loop": offset + slope / (1024 + code)} for code in codes}
+    return {code: {"loop": offset + slope / (FIXED_LSB + code)} for code in codes}
 
 
 def test_lock_code_of_a_known_curve():
+    # 1.25 ns, four periods at 3.2 GHz and three at 2.4 GHz, is reached where 1 us / (FIXED_LSB + code) is 0.65 ns
     results = loop_delays(600e-12, 1e-6)
-    assert duty_bench.lock_code(results, 1 / 3.2e9, 48) == (515, 4)
-    assert duty_bench.lock_code(results, 1 / 2.4e9, 48) == (515, 3)
-    assert duty_bench.lock_code(dict(reversed(list(results.items()))), 1 / 3.2e9, 48) == (515, 4)
+    lock = math.ceil(1e-6 / 0.65e-9 - FIXED_LSB)
+    assert duty_bench.lock_code(results, 1 / 3.2e9, 48) == (lock, 4)
+    assert duty_bench.lock_code(results, 1 / 2.4e9, 48) == (lock, 3)
+    assert duty_bench.lock_code(dict(reversed(list(results.items()))), 1 / 3.2e9, 48) == (lock, 4)
 
 
 def test_lock_code_skips_the_rejected_band():

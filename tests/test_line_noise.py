@@ -232,7 +232,7 @@ def test_decks_bias_the_cell_from_the_dac_current_at_the_code():
     noise = line_noise.noise_deck(corner(), 336, 0.549)
     slew, stop = line_noise.slew_deck(corner(), 336)
     for text in (noise, slew):
-        assert "iin_dac iin 0 2.72e-05" in text
+        assert "iin_dac iin 0 2.464e-05" in text  # (896 + 336) LSB of 20 nA
         assert "set num_threads=1" in text
         assert "xcell inp inn outp outn vbn vbp vdd 0 delay_cell" in text
         assert "xnext outp outn lp ln vbn vbp vdd 0 delay_cell" in text

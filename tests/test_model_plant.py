@@ -11,18 +11,18 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import LoopParams, fold, latency, load_params  # noqa: E402
-from model.plant import Arbiter, Curve, Current, Plant  # noqa: E402
+from model.plant import FIXED_LSB, Arbiter, Curve, Current, Plant  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 312.5e-12
-K = 526e-12 * 1024 * 2047 / 1023
-FIXED = 4 * PERIOD - K / (1024 + 434)
+K = 526e-12 * FIXED_LSB * (FIXED_LSB + 1023) / 1023
+FIXED = 4 * PERIOD - K / (FIXED_LSB + 434)
 
 
 def known_params(**changes):
-    """A line whose delay is exactly FIXED + K / (1024 + code), with its lock point at code 434."""
+    """A line whose delay is exactly FIXED + K / (FIXED_LSB + code), with its lock point at code 434."""
     codes = [0, 341, 682, 1023]
-    delays = [FIXED + K / (1024 + code) for code in codes]
+    delays = [FIXED + K / (FIXED_LSB + code) for code in codes]
     values = dict(period=PERIOD, codes=codes, loop_delay=delays, output_delay=[d + 2e-12 for d in delays],
                   settle_tau=0.6e-9 / math.log(2), bit_delay=0.15e-9)
     return LoopParams(**(values | changes))
@@ -39,9 +39,9 @@ def test_fold_keeps_sign_and_wraps():
 def test_delay_fit_and_lock_point():
     print("fitting a known line and finding its lock point")
     curve = Curve(known_params())
-    assert curve.loop(777, 0.70) == pytest.approx(FIXED + K / 1801, abs=1e-15)
+    assert curve.loop(777, 0.70) == pytest.approx(FIXED + K / (FIXED_LSB + 777), abs=1e-15)
     assert curve.range() == pytest.approx(526e-12, rel=1e-6)
-    assert curve.step(434) == pytest.approx(K / 1458 ** 2, rel=0.01)
+    assert curve.step(434) == pytest.approx(K / (FIXED_LSB + 434) ** 2, rel=0.01)
     assert curve.crossings(PERIOD)[0] == 434
     # An arbiter offset of one code's delay moves the lock point down by one code
     assert curve.crossings(PERIOD, curve.step(434))[0] == 433
@@ -79,13 +79,13 @@ def test_current_settles_with_its_time_constant():
     current = Current(params)
     current.start(0.0, 400)
     current.set_code(1e-9, 416)
-    assert current.at(1e-9 + 0.2e-9) - 1024 == pytest.approx(416 - 16 / math.e, abs=1e-9)
-    assert current.at(0.5e-9) - 1024 == pytest.approx(400)
+    assert current.at(1e-9 + 0.2e-9) - FIXED_LSB == pytest.approx(416 - 16 / math.e, abs=1e-9)
+    assert current.at(0.5e-9) - FIXED_LSB == pytest.approx(400)
     current.off(5e-9)
     assert current.at(6e-9) == 0
     current.wake(10e-9, 416)
-    assert abs(current.at(10e-9 + 3.75e-9) - 1440) == pytest.approx(1.0, abs=1e-6)
-    assert current.at(10e-9 + 1e-9) < 1440 - 100
+    assert abs(current.at(10e-9 + 3.75e-9) - (FIXED_LSB + 416)) == pytest.approx(1.0, abs=1e-6)
+    assert current.at(10e-9 + 1e-9) < FIXED_LSB + 416 - 100
 
 
 def test_edge_sees_the_code_halfway_through_the_line():
@@ -96,7 +96,7 @@ def test_edge_sees_the_code_halfway_through_the_line():
     plant.current.set_code(0.0, 1023)
     # The edge arriving at 0.5 ns was halfway through the line at 0.5 - (1.25 + 0.4) / 2 ns, before the change
     assert plant.loop_delay(0.5e-9) == pytest.approx(4 * PERIOD, abs=0.05e-12)
-    assert plant.loop_delay(3e-9) == pytest.approx(FIXED + K / 2047, abs=0.05e-12)
+    assert plant.loop_delay(3e-9) == pytest.approx(FIXED + K / (FIXED_LSB + 1023), abs=0.05e-12)
     plant.bias_ready = 5e-9
     assert plant.loop_delay(4e-9) is None and plant.decision(4e-9) == 1
 

@@ -62,7 +62,7 @@ def test_cold_phases_cover_the_crossings():
     curve = Curve(params)
     band = -(curve.loop_at(975) - curve.loop_at(1023))
     assert phases[19:22] == pytest.approx([band - 2e-12, band, band + 2e-12])
-    assert band == pytest.approx(-14.53e-12, abs=0.05e-12)
+    assert band == pytest.approx(-14.45e-12, abs=0.05e-12)  # the case's curve fitted in 1 / (FIXED_LSB + code)
 
 
 def test_results_that_fail():

@@ -7,11 +7,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
 import tracking_range  # noqa: E402
+from dac_code import FIXED_LSB  # noqa: E402
 
 
 def figures(lock=500, lock_2g4=800, scale=1.0):
-    # Delay as 1e6 / (1024 + code) ps, which the fit holds exactly
-    found = {f"loop_delay_code{code}_ps": scale * 1e6 / (1024 + code) for code in tracking_range.CODES}
+    # Delay as 1e6 / (FIXED_LSB + code) ps, which the fit holds exactly
+    found = {f"loop_delay_code{code}_ps": scale * 1e6 / (FIXED_LSB + code) for code in tracking_range.CODES}
     return found | {"model_lock_code": lock, "model_lock_code_2g4": lock_2g4}
 
 
@@ -19,8 +20,8 @@ def test_each_side_of_the_lock_code():
     rows = tracking_range.tracking(figures())
     label, code, down, more, up, less = rows[0]
     assert (label, code, down, up) == ("3.2 GHz", 500, 500, 523)
-    assert more == pytest.approx(1e6 / 1024 - 1e6 / 1524)
-    assert less == pytest.approx(1e6 / 1524 - 1e6 / 2047)
+    assert more == pytest.approx(1e6 / FIXED_LSB - 1e6 / (FIXED_LSB + 500))
+    assert less == pytest.approx(1e6 / (FIXED_LSB + 500) - 1e6 / (FIXED_LSB + 1023))
     assert rows[1][1] == 800
     assert rows[1][3] > more
 
