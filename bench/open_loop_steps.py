@@ -18,13 +18,21 @@ ENABLES = ("en_dac", "en_line", "en_conv", "en_out", "wake")
 TAU_RANGE = (1e-12, 5e-9)
 TAU_POINTS = 400
 RESOLVED = 1.5
+# The first window runs this much longer, from the operating point, while the line fills: at code 0 a long line
+# loses its first pulses, and edges paired by count then need the time of the lost periods too
+FILL = 1.5e-9
 
 
 # Schedule
 
+def change_time(step, hold):
+    """Time at which step (counted from 0) begins: the first window holds FILL more."""
+    return 0.0 if step == 0 else FILL + step * hold
+
+
 def windows(steps, hold):
     """Start and end of each step's window, in order."""
-    return [(index * hold, (index + 1) * hold) for index in range(len(steps))]
+    return [(change_time(index, hold), change_time(index + 1, hold)) for index in range(len(steps))]
 
 
 def bit_sources(codes, hold):
@@ -36,7 +44,7 @@ def bit_sources(codes, hold):
         points = [f"0 {drops[0]}"]
         for step in range(1, len(codes)):
             if drops[step] != drops[step - 1]:
-                change = step * hold
+                change = change_time(step, hold)
                 points += [f"{change:.6g} {drops[step - 1]}", f"{change + BIT_EDGE:.6g} {drops[step]}"]
         lines.append(f"v{name} vdd {name} pwl({' '.join(points)})")
     return lines
@@ -47,7 +55,7 @@ def supply_source(offsets, hold):
     points = [f"0 {{vdd+{offsets[0]:.6g}}}"]
     for step in range(1, len(offsets)):
         if offsets[step] != offsets[step - 1]:
-            change = step * hold
+            change = change_time(step, hold)
             points += [f"{change:.6g} {{vdd+{offsets[step - 1]:.6g}}}", f"{change + SUPPLY_EDGE:.6g} {{vdd+{offsets[step]:.6g}}}"]
     return f"vdd vdd 0 pwl({' '.join(points)})"
 
@@ -62,7 +70,7 @@ def deck(pieces, probes, saved, steps, hold, ceiling=2e-12):
         raise MeasureError("the deck pieces already hold a supply source")
     codes = [code for code, _ in steps]
     offsets = [offset for _, offset in steps]
-    stop = len(steps) * hold
+    stop = change_time(len(steps), hold)
     lines = [*pieces, supply_source(offsets, hold), *bit_sources(codes, hold)]
     lines += [f"v{name} vdd {name} 0" for name in ENABLES]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",

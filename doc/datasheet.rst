@@ -3,7 +3,7 @@ vastdeskew datasheet
 
 vastdeskew is the read-path delay-locked loop of a DRAM device. You feed it the controller's differential clock (CK_t, CK_c) at 2.4 to 3.2 GHz, and it delivers ``dll_clk``, which clocks your read-data output path, so that data leaves the pin aligned with the controller's clock edge. The loop holds the receiver, the delay line and the output path at a whole number of clock periods, keeps its code through standby, and relocks within 64 cycles after it. It is designed on the ASAP7 predictive FinFET models for one supply of 0.7 V plus or minus 5% over 0 to 100 C.
 
-The delay line is a chain of 34 differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units of 64 LSBs above a fixed leg of 1024 LSBs) sets the cells' tail current over a 2:1 span, so the delay falls as the code rises. A replica of the receiver and the output path closes the loop, an arbiter compares the reference and feedback edges, and the controller (``rtl/dll_ctrl.sv``), clocked at a quarter of the input clock, moves the code.
+The delay line is a chain of 34 differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units of 64 LSBs above a fixed leg of 896 LSBs) sets the cells' tail current over a 2.14:1 span, so the delay falls as the code rises. A replica of the receiver and the output path closes the loop, an arbiter compares the reference and feedback edges, and the controller (``rtl/dll_ctrl.sv``), clocked at a quarter of the input clock, moves the code.
 
 The line's current and load follow the devices rather than the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer holds both filters bypassed for about 170 and 240 ns after power-up (the DAC's also after a long standby), so they do not slow the start. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
 

@@ -258,7 +258,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - A planted fault, not a design change.
      - Caught by the logic bench in the sign-off run of commit 12507ec: 8 failed cases against 0.
    * - F2
-     - The DAC's fixed leg drawn as twenty 64-LSB units, so the current spans 1.8:1 (planted: ``tests/faults/dac_fixed_leg_oversized.patch``).
+     - The DAC's fixed leg drawn as twenty 64-LSB units in place of fourteen, so the current spans 1.8:1 (planted: ``tests/faults/dac_fixed_leg_oversized.patch``).
      - serious
      - A planted fault, not a design change.
      - Caught by the model bench's line-range row at ff in the sign-off run of commit 12507ec: 379 ps against 460 (schematic).

@@ -2,7 +2,7 @@
 
 vastdeskew is the read-path delay-locked loop of a DRAM device, designed on the ASAP7 predictive FinFET models for one supply of 0.7 V plus or minus 5% over 0 to 100 C. It takes the controller's differential clock (CK_t, CK_c) at 2.4 to 3.2 GHz and delivers `dll_clk`, which clocks the read-data output path, so that data leaves the pin aligned with the controller's clock edge. The loop holds receiver, delay line and output path at a whole number of clock periods and keeps its code through standby for a fast relock.
 
-The delay line is a chain of differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units above a fixed leg of 1024 LSBs) sets the cells' tail current over a 2:1 span, so delay falls as the code rises. A replica of receiver and output path closes the loop, an arbiter compares the reference and feedback edges, and a SystemVerilog controller on a divide-by-4 update clock moves the code.
+The delay line is a chain of differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units above a fixed leg of 896 LSBs) sets the cells' tail current over a 2.14:1 span, so delay falls as the code rises. A replica of receiver and output path closes the loop, an arbiter compares the reference and feedback edges, and a SystemVerilog controller on a divide-by-4 update clock moves the code.
 
 The line's current and load follow the devices rather than the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer holds both filters bypassed for about 170 and 240 ns after power-up (the DAC's also after a long standby), so they do not slow the start. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
 
@@ -207,7 +207,7 @@ $PYTHON_EXE doc/controller_layout.py build/flow
 
 ![Routed controller](doc/controller_layout.png)
 
-Four faults are planted by the sign-off in a copy of the project. `tests/faults/search_verdict_inverted.patch` reads each coarse code's majority the wrong way round, so the search takes half a period for a lock point, and the logic bench must fail. `tests/faults/dac_fixed_leg_oversized.patch` draws the DAC's fixed leg as twenty 64-LSB units, so the current spans 1.8:1 and the line's range shrinks, and the model bench's line-range row at ff must fail. The same fault moved the model's cold lock at tt from 1500 to 4096 cycles on the first DAC (a phase with no lock point, model bench at tt with the patch while designing), but the sign-off can't use that row to catch it while the row is open at ss. `tests/faults/d2s_threshold_nfin_copied.patch` draws d2s's nn4 with the four fins of np4, which lowers the restoring inverter's threshold, and the duty bench's duty-cycle row must fail (43.5% at ss, 46.4 and 44.9% without mismatch, duty bench at ss with the patch while designing). `tests/faults/timing_repair_skipped.patch` sets the flow to skip its timing repair after clock tree synthesis and after global routing. No hold buffers are then inserted, so rst_n and the other inputs reach their flops ahead of the clock tree's delay, and the flow bench's hold slack row must fail. With the patch the worst hold slack was -0.1489 ns at the slow library (stby into its first synchronizer flop) and -0.0857 ns at the fast one, with 201 and 193 failing hold endpoints, against 0.0228 ns and none without it, while setup stayed met at 0.0614 ns (`bash flow/run.sh` on a copy of commit 8ef35db with the patch applied, 932 CPU s, and the flow bench at commit b923c6a).
+Four faults are planted by the sign-off in a copy of the project. `tests/faults/search_verdict_inverted.patch` reads each coarse code's majority the wrong way round, so the search takes half a period for a lock point, and the logic bench must fail. `tests/faults/dac_fixed_leg_oversized.patch` draws the DAC's fixed leg as twenty 64-LSB units in place of fourteen, so the current spans 1.8:1 and the line's range shrinks, and the model bench's line-range row at ff must fail. The same fault moved the model's cold lock at tt from 1500 to 4096 cycles on the first DAC (a phase with no lock point, model bench at tt with the patch while designing), but the sign-off can't use that row to catch it while the row is open at ss. `tests/faults/d2s_threshold_nfin_copied.patch` draws d2s's nn4 with the four fins of np4, which lowers the restoring inverter's threshold, and the duty bench's duty-cycle row must fail (43.5% at ss, 46.4 and 44.9% without mismatch, duty bench at ss with the patch while designing). `tests/faults/timing_repair_skipped.patch` sets the flow to skip its timing repair after clock tree synthesis and after global routing. No hold buffers are then inserted, so rst_n and the other inputs reach their flops ahead of the clock tree's delay, and the flow bench's hold slack row must fail. With the patch the worst hold slack was -0.1489 ns at the slow library (stby into its first synchronizer flop) and -0.0857 ns at the fast one, with 201 and 193 failing hold endpoints, against 0.0228 ns and none without it, while setup stayed met at 0.0614 ns (`bash flow/run.sh` on a copy of commit 8ef35db with the patch applied, 932 CPU s, and the flow bench at commit b923c6a).
 
 ## Release run
 
