@@ -23,11 +23,29 @@ def hold_for(period):
     return SETTLE + LONGEST_PATH + (SETTLED_EDGES + 0.5) * period
 
 
-def settled_pairs(start_edges, end_edges, window, period, what):
-    """Delay of the last edges inside a window, pairing edges by count from the start of the run."""
+def lost_time(start_edges, end_edges, window, summed, period, what):
+    """Whole periods by which the last end edge inside the window, paired by count, trails its own launch.
+
+    Pulses lost at start-up make the edge of the same count leave that many periods before the edge that
+    produced the end edge; summed is the path's delay by segments.
+    """
+    count = min(len(start_edges), len(end_edges))
+    inside = np.nonzero(end_edges[:count] <= window[1])[0]
+    if not len(inside):
+        raise MeasureError(f"{what}: no edge came through by {window[1] * 1e9:.2f} ns")
+    last = inside[-1]
+    return round((end_edges[last] - start_edges[last] - summed) / period) * period
+
+
+def settled_pairs(start_edges, end_edges, window, period, what, lost=0.0):
+    """Delay of the last edges inside a window, pairing edges by count from the start of the run.
+
+    lost is the time of the pulses lost before the window, so an edge counts as settled when the edge that
+    produced it, lost later than its partner by count, leaves after the settling time.
+    """
     count = min(len(start_edges), len(end_edges))
     starts, ends = start_edges[:count], end_edges[:count]
-    kept = (starts >= window[0] + SETTLE) & (ends <= window[1])
+    kept = (starts + lost >= window[0] + SETTLE) & (ends <= window[1])
     if kept.sum() < SETTLED_EDGES:
         raise MeasureError(f"{what}: only {kept.sum()} settled edges came through between "
                            f"{window[0] * 1e9:.2f} and {window[1] * 1e9:.2f} ns")
@@ -97,9 +115,12 @@ def settled(edge, window, period, vdd, taps, wave, what):
               + path_delay(edge, OUTPUT_AFTER_LINE, window, period, what))
 
     # Check the sums against the edges paired by count
-    paired = {"line": settled_pairs(edge["rx"], edge["line"], window, period, f"line {what}"),
-              "loop": settled_pairs(edge["ref"], edge["fb"], window, period, f"replica loop {what}"),
-              "output": settled_pairs(edge["src"], edge["dll_clk"], window, period, f"output path {what}")}
+    ends = {"line": ("rx", "line", line, "line"), "loop": ("ref", "fb", loop, "replica loop"),
+            "output": ("src", "dll_clk", output, "output path")}
+    paired = {}
+    for name, (first, last, summed, label) in ends.items():
+        lost = lost_time(edge[first], edge[last], window, summed, period, f"{label} {what}")
+        paired[name] = settled_pairs(edge[first], edge[last], window, period, f"{label} {what}", lost)
     shifts = {name: whole_periods(paired[name], summed, period, f"{name} {what}")
               for name, summed in (("line", line), ("loop", loop), ("output", output))}
 

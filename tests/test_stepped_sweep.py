@@ -156,3 +156,18 @@ def test_a_dead_line_fails():
     wave["line"] = np.full_like(wave["time"], -0.3)
     with pytest.raises(MeasureError):
         analyse(wave, codes)
+
+
+def test_pulses_lost_before_the_window_leave_its_settled_edges():
+    # A line that loses three pulses at start-up: edges paired by count trail by three periods, yet the edges
+    # launched after the settling time still count
+    starts = 0.2e-9 + np.arange(40) * PERIOD
+    ends = starts[3:] + 1.2e-9
+    window = (4e-9, 8e-9)
+    lost = stepped_sweep.lost_time(starts, ends, window, 1.2e-9, PERIOD, "line")
+    assert lost == pytest.approx(3 * PERIOD)
+    assert stepped_sweep.settled_pairs(starts, ends, window, PERIOD, "line", lost) == pytest.approx(1.2e-9 + 3 * PERIOD)
+    with pytest.raises(MeasureError, match="settled edges"):
+        stepped_sweep.settled_pairs(starts, ends, (4e-9, 5.5e-9), PERIOD, "line", 0.0)
+    with pytest.raises(MeasureError, match="no edge"):
+        stepped_sweep.lost_time(starts, ends, (0.0, 1e-9), 1.2e-9, PERIOD, "line")
