@@ -21,22 +21,36 @@ RESOLVED = 1.5
 # The first window runs this much longer, from the operating point, while the line fills: at code 0 a long line
 # loses its first pulses, and edges paired by count then need the time of the lost periods too
 FILL = 1.5e-9
+# A window after a code change of more than BIG_STEP codes runs BIG_SETTLE longer: at ss the step from code 0 to
+# 341 left vbp's narrow loop moving the replica loop's delay by 1 to 2 ps a period 4 ns after the change
+BIG_STEP = 64
+BIG_SETTLE = 2.5e-9
 
 
 # Schedule
 
-def change_time(step, hold):
-    """Time at which step (counted from 0) begins: the first window holds FILL more."""
-    return 0.0 if step == 0 else FILL + step * hold
+def change_times(codes, hold):
+    """Start of each window and the end of the last, for windows at codes in order.
+
+    Each window holds hold, the first FILL more and one after a change of over BIG_STEP codes BIG_SETTLE more.
+    """
+    times = [0.0]
+    for index, code in enumerate(codes):
+        extra = FILL if index == 0 else (BIG_SETTLE if abs(code - codes[index - 1]) > BIG_STEP else 0.0)
+        times.append(times[-1] + hold + extra)
+    return times
 
 
 def windows(steps, hold):
     """Start and end of each step's window, in order."""
-    return [(change_time(index, hold), change_time(index + 1, hold)) for index in range(len(steps))]
+    times = change_times([code for code, _ in steps], hold)
+    return list(zip(times[:-1], times[1:]))
 
 
-def bit_sources(codes, hold):
-    """DAC bits that follow the supply: each bit is vdd less a PWL that is 0 for a one and vdd for a zero."""
+def bit_sources(codes, times):
+    """DAC bits that follow the supply: each bit is vdd less a PWL that is 0 for a one and vdd for a zero.
+
+    times: the start of each code's window, as change_times gives them."""
     levels = np.array([bits_of(code) for code in codes])
     lines = []
     for index, name in enumerate(bit_names()):
@@ -44,18 +58,18 @@ def bit_sources(codes, hold):
         points = [f"0 {drops[0]}"]
         for step in range(1, len(codes)):
             if drops[step] != drops[step - 1]:
-                change = change_time(step, hold)
+                change = times[step]
                 points += [f"{change:.6g} {drops[step - 1]}", f"{change + BIT_EDGE:.6g} {drops[step]}"]
         lines.append(f"v{name} vdd {name} pwl({' '.join(points)})")
     return lines
 
 
-def supply_source(offsets, hold):
+def supply_source(offsets, times):
     """The supply as a PWL that takes each step's offset from vdd at the start of its window."""
     points = [f"0 {{vdd+{offsets[0]:.6g}}}"]
     for step in range(1, len(offsets)):
         if offsets[step] != offsets[step - 1]:
-            change = change_time(step, hold)
+            change = times[step]
             points += [f"{change:.6g} {{vdd+{offsets[step - 1]:.6g}}}", f"{change + SUPPLY_EDGE:.6g} {{vdd+{offsets[step]:.6g}}}"]
     return f"vdd vdd 0 pwl({' '.join(points)})"
 
@@ -70,8 +84,9 @@ def deck(pieces, probes, saved, steps, hold, ceiling=2e-12):
         raise MeasureError("the deck pieces already hold a supply source")
     codes = [code for code, _ in steps]
     offsets = [offset for _, offset in steps]
-    stop = change_time(len(steps), hold)
-    lines = [*pieces, supply_source(offsets, hold), *bit_sources(codes, hold)]
+    times = change_times(codes, hold)
+    stop = times[-1]
+    lines = [*pieces, supply_source(offsets, times), *bit_sources(codes, times)]
     lines += [f"v{name} vdd {name} 0" for name in ENABLES]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran 1p {stop:.6g} 0 {ceiling:.3g}", *probes, "let supply = i(vdd)",

@@ -24,7 +24,7 @@ def pwl_points(line):
 
 
 def test_bits_follow_the_codes_of_each_window():
-    lines = open_loop_steps.bit_sources([1, 0, 1], HOLD)
+    lines = open_loop_steps.bit_sources([1, 0, 1], open_loop_steps.change_times([1, 0, 1], HOLD))
     bin0 = next(line for line in lines if line.startswith("vbin0 "))
     # The source sits between vdd and the bit, so a one drops nothing and a zero drops the whole supply
     assert bin0.split()[1:3] == ["vdd", "bin0"]
@@ -35,7 +35,8 @@ def test_bits_follow_the_codes_of_each_window():
 
 
 def test_thermometer_bits_of_a_high_code():
-    lines = open_loop_steps.bit_sources([1023, 64], HOLD)
+    # A step of 959 codes adds the long settling to the second window, which starts after the first's fill
+    lines = open_loop_steps.bit_sources([1023, 64], open_loop_steps.change_times([1023, 64], HOLD))
     therm = {line.split()[0]: pwl_points(line) for line in lines}
     assert therm["vtherm0"] == [("0", "0")]
     assert therm["vtherm1"][-1] == ("5.52e-09", "{vdd}")
@@ -43,7 +44,7 @@ def test_thermometer_bits_of_a_high_code():
 
 
 def test_supply_steps_at_the_window_edges():
-    line = open_loop_steps.supply_source([0.015, 0.0, 0.0, -0.01], HOLD)
+    line = open_loop_steps.supply_source([0.015, 0.0, 0.0, -0.01], open_loop_steps.change_times([5, 5, 5, 5], HOLD))
     assert pwl_points(line) == [("0", "{vdd+0.015}"), ("5.5e-09", "{vdd+0.015}"), ("5.52e-09", "{vdd+0}"),
                                 ("1.35e-08", "{vdd+0}"), ("1.352e-08", "{vdd+-0.01}")]
 
@@ -52,6 +53,13 @@ def test_first_window_holds_the_fill():
     assert open_loop_steps.FILL == pytest.approx(1.5e-9)
     found = open_loop_steps.windows([(0, 0.0), (16, 0.0), (32, 0.0)], HOLD)
     assert np.array(found) == pytest.approx(np.array([(0.0, 5.5e-9), (5.5e-9, 9.5e-9), (9.5e-9, 13.5e-9)]))
+
+
+@pytest.mark.parametrize("codes", [[0, 341, 341], [341, 0, 0]])
+def test_a_window_after_a_large_step_settles_longer(codes):
+    # 341 codes either way adds 2.5 ns to the second window, and the held code adds nothing to the third
+    assert open_loop_steps.change_times(codes, HOLD) == pytest.approx([0.0, 5.5e-9, 12e-9, 16e-9])
+    assert open_loop_steps.change_times([0, 64, 128], HOLD) == pytest.approx([0.0, 5.5e-9, 9.5e-9, 13.5e-9])
 
 
 def test_deck_refuses_a_second_supply():
