@@ -210,8 +210,9 @@ def stepped_run(monkeypatch, tmp_path, levels, extra):
         return "", 1.0
 
     monkeypatch.setattr(open_loop_steps.ngspice, "run", simulate)
-    # The known edges and levels hold equal windows, with no fill in the first
+    # The known edges and levels hold equal windows, with no fill in the first and no longer settling after a step
     monkeypatch.setattr(open_loop_steps, "FILL", 0.0)
+    monkeypatch.setattr(open_loop_steps, "BIG_SETTLE", 0.0)
     monkeypatch.setattr(open_loop_steps.measure, "read_wrdata", lambda path, names: levels)
     monkeypatch.setattr(open_loop_steps.stepped_sweep, "edges_of", lambda wave, vdd, taps: edges())
     monkeypatch.setattr(open_loop_steps, "settled", lambda *arguments: {"loop": 0.0, "output": 0.0, "line_segments": 0.0})
