@@ -206,7 +206,7 @@ Device in place of the swing resistor
    A single slvt NMOS with its gate at vdd in place of line_bias's 3.75 kohm swing resistor gave swings of 0.10 to 0.18 V in place of 0.3 V, and two in parallel a swing that fell from 0.30 to 0.22 V between 0 and 100 C at tt (short bias-chain deck while designing, schematic). The swing reference keeps its ideal resistor, scaled by rscale. Because the core current no longer follows rscale, the swing now moves with the passives (0.285 V at slow devices with fast passives against 0.268 V at ss, at code 0), about 6% of the delay, where the ratio of two ideal resistors had cancelled it.
 
 Range hot at low supply
-   With the triode core resistor and the gate-capacitance load the line's range with slow devices and fast passives rose from 269 to 518 ps and with fast devices hot at 0.665 V from 306 to 430 ps, both at 34 cells (short bias-chain deck, one interior cell's delay times 34, which read 3 to 6% above the model bench at tt, ss and ff). Hot at low supply the range is still short of 440 ps, because the tail current still rises with heat and the swing falls 16% between 0 and 100 C at tt (0.320 to 0.270 V), since the swing reference's weak-inversion diode loses about 0.5 mV/K. At fast devices hot at 0.735 V, a point between the corners, the range reads 405 ps. A swing and current that hold over temperature, or range bands, are needed, and neither is built.
+   With the triode core resistor and the gate-capacitance load the line's range with slow devices and fast passives rose from 269 to 518 ps and with fast devices hot at 0.665 V from 306 to 430 ps, both at 34 cells (short bias-chain deck, one interior cell's delay times 34, which read 3 to 6% above the model bench at tt, ss and ff). Hot at low supply the range is still short of 440 ps, because the tail current still rises with heat and the swing falls 16% between 0 and 100 C at tt (0.320 to 0.270 V), since the swing reference's weak-inversion diode loses about 0.5 mV/K. At fast devices hot at 0.735 V, a point between the corners, the range reads 405 ps. The DAC's fixed leg is now fourteen 64-LSB units in place of sixteen, so the current spans 896 to 1919 LSB (2.14:1) and the range grows about 20% at every point: 493 ps with fast devices hot at 0.665 V (model bench at that crossing while designing on commit f2fc329, schematic), and 482 ps at fast devices hot at 0.735 V (short bias-chain deck). The delay at code 0 grows about 11% with it (short bias-chain deck at ss), and the code step at ss from 2.15 to 2.59 ps (model bench at ss while designing on commit be3ac1b, schematic, worst of the DAC's seeds). A swing and current that hold over temperature are still not built, so the delay still falls with heat, and no range band is built.
 
 Filter capacitor on the reference's core
    With the filter's bypass across from the core's own gate line to the output legs' gates, the power-up ramp of the bias chain found bias_ref's output at 3 to 8 nA after 500 ns at every corner (power-up ramp, schematic). The core's NMOS side discharges its gate line with its own 2.5 uA, and the start-up diodes pass well under 1 uA, so 3 pF (and 0.5 pF as well) held the core near zero current for over 100 ns, and the bypass opened before the output gates had come down. An NMOS switch at 0.38 V, with little gate drive, made it worse. The filter now takes its input from a diode-connected copy of an output leg, mirrored from the core's NMOS side, through a transmission gate, so the core carries no filter capacitor and starts within 10 ns. With a 20 uA copy the output gates still slewed for about 40 ns and then settled with a 15 ns time constant, and the bias start read 218 ns at tt and 261 ns at ss.
@@ -219,3 +219,15 @@ Duty window one rise short
 
 Bias timers' inverters at slow devices and 0 C
    The whole top's power-up ramp at slow devices and 0 C found no steady state, because the DAC's supply current still moved 1.1% over the last 30 ns at 520 ns (make crossings on commit 9c9927d, schematic). The reference lines had settled by 300 ns. The current was the timers' inverters, whose RC inputs cross their threshold slowly and draw a few uA until about 700 ns (the same ramp run on to 900 ns). A PMOS that snaps each timer's input to the rail once its inverter switches stopped the tt power-up ramp on a time step too small at bias_ref's core and left bias_ref's output creeping 0.12% over 100 ns at ff, so it was not kept. The ramp now raises en_conv at 850 ns, after the inverters have switched.
+
+Line segments over half a period
+   The model bench summed the line over four-cell segments, each paired edge to edge, and with slow devices at 0 C the receiver and four cells took 174 ps at code 0, over half a 3.2 GHz period, so the bench stopped (make crossings on commit a108172, schematic). With the fixed leg of 896 LSB four cells at ss would take about 156 ps, at the limit. The line is now tapped every two cells.
+
+Long line filling in the model bench's first window
+   With the fixed leg of 896 LSB the line at code 0 lost its first two or three pulses while it filled from the operating point, and the replica path one more. Edges paired by count then trail by those periods, so fewer than three settled pairs fitted in the first 4.29 ns window at tt, and in the window after it at tt and ff (model bench while designing on commits f2fc329 and f52baac, schematic). The first window now holds 1.5 ns more, and a pair counts as settled from the launch of the edge that made its end edge, found from the path's delay summed by segments.
+
+Slow tail of vbp after a large code step
+   After the model bench's step from code 0 to 341 at ss, the replica loop's last three delays still differed by 3.1 ps at the end of the 4.29 ns window, rising 1 to 2 ps a period (model bench at ss while designing on commit 8d68862, schematic). vbp fell about 43 mV and then recovered by 0.9 mV over the last 2 ns, since its narrow loop slows at the lower current of code 0. A window after a step of over 64 codes now holds 2.5 ns more. The loop itself steps 16 codes at most in the search and one in lock, and the widened vbp loop of the Bias chain's rule 2 is not built.
+
+Cascode filter's leakage drop
+   At ss the DAC's summed unit currents missed the solved current at code 1023 by 0.0208 LSB against the method's 0.02 LSB (nominal DAC, model bench at ss on commit 19d12f7, schematic), because the cascodes' gate leakage through the 1.5 Mohm filter resistor moves with the code. The same deck gave 0.0136 LSB at 1.2 Mohm and 0.0026 LSB at 1 Mohm. The filter is now 1 Mohm with 3 pF, the same corner of about 50 kHz.
