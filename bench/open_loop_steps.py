@@ -19,8 +19,9 @@ TAU_RANGE = (1e-12, 5e-9)
 TAU_POINTS = 400
 RESOLVED = 1.5
 # The first window runs this much longer, from the operating point, while the line fills: at code 0 a long line
-# loses its first pulses, and edges paired by count then need the time of the lost periods too
-FILL = 1.5e-9
+# loses its first pulses, and edges paired by count then need the time of the lost periods too. With slow devices
+# at 0 C and 1.5 ns a two-cell segment still moved 2.2 ps over its last three edges.
+FILL = 3e-9
 # A window after a code change of more than BIG_STEP codes runs BIG_SETTLE longer: at ss the step from code 0 to
 # 341 left vbp's narrow loop moving the replica loop's delay by 1 to 2 ps a period 4 ns after the change
 BIG_STEP = 64

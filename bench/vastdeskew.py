@@ -160,7 +160,8 @@ def probes():
 def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
     """Node voltages with the clock stopped, as initial conditions for every later run of the corner.
 
-    The first of the codes that solves is kept. top gives another analog top as (file, subcircuit name), and
+    The first of the codes is solved (the others are not tried). top gives another analog top as (file, subcircuit
+    name), and
     folder the place for the runs (the corner's folder by default).
 
     The whole deck reaches its DC solution only through source stepping, so each corner solves it once
@@ -171,8 +172,9 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
     stalled there at every code. The supplies are therefore stepped with en_conv low, which parks fb low,
     and en_conv is then raised in DC steps from that solution.
 
-    Where no code solves (slow devices at 0 C), the top is ramped from 0 V supplies at the first code with en_conv
-    low and then raised, and the steady state at the end of the ramp serves instead.
+    Where the first code does not solve (slow devices at 0 C, where codes 0, 1023 and 512 all failed), the top is
+    ramped from 0 V supplies at that code with en_conv low and then raised, and the steady state at the end of the
+    ramp serves instead.
     """
     def initial_conditions(state, run_folder):
         conditions = [f".ic v({name})={value:.6g}" for name, value in state.items()
@@ -182,24 +184,26 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
         return path
 
     extra, subcircuit = ((top[0],), top[1]) if top else ((), "vastdeskew_top")
-    for code in codes:
-        run_folder = (folder or corner.folder) / f"operating_point_{code}"
-        run_folder.mkdir(parents=True, exist_ok=True)
-        lines = head(corner, f"vastdeskew operating point at code {code}", run_folder, extra, initial=False)
-        lines += ["vck_t src_t 0 {vdd-0.3}", "vck_c src_c 0 {vdd}", "rs_t src_t ck_t {50*rscale}", "rs_c src_c ck_c {50*rscale}"]
-        lines += top_instance(subcircuit) + fixed_controls(code, en_conv="0")
+    code = codes[0]
+    run_folder = (folder or corner.folder) / f"operating_point_{code}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    lines = head(corner, f"vastdeskew operating point at code {code}", run_folder, extra, initial=False)
+    lines += ["vck_t src_t 0 {vdd-0.3}", "vck_c src_c 0 {vdd}", "rs_t src_t ck_t {50*rscale}", "rs_c src_c ck_c {50*rscale}"]
+    lines += top_instance(subcircuit) + fixed_controls(code, en_conv="0")
 
-        # Skip gmin stepping, which fails at every corner on this deck and only adds CPU time
-        lines += [".option gminsteps=0"]
+    # Skip gmin stepping, which fails at every corner on this deck and only adds CPU time
+    lines += [".option gminsteps=0"]
 
-        # Raise en_conv in 50 steps; 20 steps needed a fresh source stepping near 0.3 V
-        lines += [".control", "set filetype=ascii", f"dc ven_conv 0 {corner.vdd:g} {corner.vdd / 50:.6g}",
-                  "write state.raw", ".endc", ".end"]
-        try:
-            ngspice.run("\n".join(lines) + "\n", run_folder, "operating_point")
-        except SimulationError as error:
-            print(f"no operating point at code {code}: {error}", flush=True)
-            continue
+    # Raise en_conv in 50 steps; 20 steps needed a fresh source stepping near 0.3 V
+    lines += [".control", "set filetype=ascii", f"dc ven_conv 0 {corner.vdd:g} {corner.vdd / 50:.6g}",
+              "write state.raw", ".endc", ".end"]
+    try:
+        ngspice.run("\n".join(lines) + "\n", run_folder, "operating_point")
+    except SimulationError as error:
+        # Where the first code found none (slow devices at 0 C), codes 1023 and 512 found none either, after about
+        # four CPU minutes each, so the ramp follows at once
+        print(f"no operating point at code {code}: {error}", flush=True)
+    else:
         state = ngspice.last_values(run_folder / "state.raw")
         if not state:
             raise SimulationError(f"the operating point in {run_folder} holds no node voltage")
@@ -207,8 +211,7 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
 
     # Ramp the supplies instead
     import power_up
-    code = codes[0]
-    print(f"no DC operating point at any of the codes {codes}: ramping the supplies at code {code}", flush=True)
+    print(f"no DC operating point at code {code}: ramping the supplies at that code", flush=True)
     run_folder = (folder or corner.folder) / "operating_point_ramp"
     run_folder.mkdir(parents=True, exist_ok=True)
     lines = head(corner, f"vastdeskew power-up at code {code}", run_folder, extra, initial=False)
@@ -218,7 +221,7 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
     try:
         state = power_up.top_ramp(pieces, controls, run_folder)
     except SimulationError as error:
-        raise SimulationError(f"no operating point at any of the codes {codes}, and the ramp gave none: {error}") from None
+        raise SimulationError(f"no operating point at code {code}, and the ramp gave none: {error}") from None
     return initial_conditions(state, run_folder)
 
 

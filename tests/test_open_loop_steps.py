@@ -28,8 +28,8 @@ def test_bits_follow_the_codes_of_each_window():
     bin0 = next(line for line in lines if line.startswith("vbin0 "))
     # The source sits between vdd and the bit, so a one drops nothing and a zero drops the whole supply
     assert bin0.split()[1:3] == ["vdd", "bin0"]
-    # The first window holds the 1.5 ns fill as well, so the changes fall at 5.5 and 9.5 ns
-    assert pwl_points(bin0) == [("0", "0"), ("5.5e-09", "0"), ("5.52e-09", "{vdd}"), ("9.5e-09", "{vdd}"), ("9.52e-09", "0")]
+    # The first window holds the 3 ns fill as well, so the changes fall at 7 and 11 ns
+    assert pwl_points(bin0) == [("0", "0"), ("7e-09", "0"), ("7.02e-09", "{vdd}"), ("1.1e-08", "{vdd}"), ("1.102e-08", "0")]
     therm0 = next(line for line in lines if line.startswith("vtherm0 "))
     assert pwl_points(therm0) == [("0", "{vdd}")]
 
@@ -39,27 +39,27 @@ def test_thermometer_bits_of_a_high_code():
     lines = open_loop_steps.bit_sources([1023, 64], open_loop_steps.change_times([1023, 64], HOLD))
     therm = {line.split()[0]: pwl_points(line) for line in lines}
     assert therm["vtherm0"] == [("0", "0")]
-    assert therm["vtherm1"][-1] == ("5.52e-09", "{vdd}")
-    assert therm["vbin5"][-1] == ("5.52e-09", "{vdd}")
+    assert therm["vtherm1"][-1] == ("7.02e-09", "{vdd}")
+    assert therm["vbin5"][-1] == ("7.02e-09", "{vdd}")
 
 
 def test_supply_steps_at_the_window_edges():
     line = open_loop_steps.supply_source([0.015, 0.0, 0.0, -0.01], open_loop_steps.change_times([5, 5, 5, 5], HOLD))
-    assert pwl_points(line) == [("0", "{vdd+0.015}"), ("5.5e-09", "{vdd+0.015}"), ("5.52e-09", "{vdd+0}"),
-                                ("1.35e-08", "{vdd+0}"), ("1.352e-08", "{vdd+-0.01}")]
+    assert pwl_points(line) == [("0", "{vdd+0.015}"), ("7e-09", "{vdd+0.015}"), ("7.02e-09", "{vdd+0}"),
+                                ("1.5e-08", "{vdd+0}"), ("1.502e-08", "{vdd+-0.01}")]
 
 
 def test_first_window_holds_the_fill():
-    assert open_loop_steps.FILL == pytest.approx(1.5e-9)
+    assert open_loop_steps.FILL == pytest.approx(3e-9)
     found = open_loop_steps.windows([(0, 0.0), (16, 0.0), (32, 0.0)], HOLD)
-    assert np.array(found) == pytest.approx(np.array([(0.0, 5.5e-9), (5.5e-9, 9.5e-9), (9.5e-9, 13.5e-9)]))
+    assert np.array(found) == pytest.approx(np.array([(0.0, 7e-9), (7e-9, 11e-9), (11e-9, 15e-9)]))
 
 
 @pytest.mark.parametrize("codes", [[0, 341, 341], [341, 0, 0]])
 def test_a_window_after_a_large_step_settles_longer(codes):
     # 341 codes either way adds 2.5 ns to the second window, and the held code adds nothing to the third
-    assert open_loop_steps.change_times(codes, HOLD) == pytest.approx([0.0, 5.5e-9, 12e-9, 16e-9])
-    assert open_loop_steps.change_times([0, 64, 128], HOLD) == pytest.approx([0.0, 5.5e-9, 9.5e-9, 13.5e-9])
+    assert open_loop_steps.change_times(codes, HOLD) == pytest.approx([0.0, 7e-9, 13.5e-9, 17.5e-9])
+    assert open_loop_steps.change_times([0, 64, 128], HOLD) == pytest.approx([0.0, 7e-9, 11e-9, 15e-9])
 
 
 def test_deck_refuses_a_second_supply():
@@ -69,8 +69,8 @@ def test_deck_refuses_a_second_supply():
 
 def test_deck_runs_to_the_end_of_the_last_window():
     text, stop = open_loop_steps.deck(["* title"], ["let src = v(a)"], ["src"], [(0, 0.015), (0, 0.0), (16, 0.0)], HOLD, 5e-12)
-    assert stop == pytest.approx(3 * HOLD + 1.5e-9)
-    assert "tran 1p 1.35e-08 0 5e-12" in text
+    assert stop == pytest.approx(3 * HOLD + 3e-9)
+    assert "tran 1p 1.5e-08 0 5e-12" in text
     assert "ven_dac vdd en_dac 0" in text
 
 

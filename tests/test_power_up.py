@@ -217,8 +217,11 @@ def operating_point(monkeypatch, tmp_path, solves):
     return vastdeskew.operating_point(corner), ramps
 
 
-def test_operating_point_takes_the_ramp_only_when_every_code_fails(monkeypatch, tmp_path):
-    path, ramps = operating_point(monkeypatch, tmp_path, solves=())
+@pytest.mark.parametrize("solves", [(), (1023, 512)])
+def test_operating_point_takes_the_ramp_when_the_first_code_fails(monkeypatch, tmp_path, solves):
+    # Codes after the first are not tried, even where they would solve
+    path, ramps = operating_point(monkeypatch, tmp_path, solves=solves)
+    assert not (tmp_path / "operating_point_1023").exists()
     assert path == tmp_path / "operating_point_ramp" / "initial.spice"
     assert path.read_text() == ".ic v(xtop.vbn)=0.3531\n"
     pieces, controls = ramps[0]
@@ -227,7 +230,7 @@ def test_operating_point_takes_the_ramp_only_when_every_code_fails(monkeypatch, 
 
 
 def test_operating_point_keeps_a_dc_solution(monkeypatch, tmp_path):
-    path, ramps = operating_point(monkeypatch, tmp_path, solves=(1023,))
-    assert path == tmp_path / "operating_point_1023" / "initial.spice"
+    path, ramps = operating_point(monkeypatch, tmp_path, solves=(0,))
+    assert path == tmp_path / "operating_point_0" / "initial.spice"
     assert ramps == []
     assert ".ic v(xtop.vbn)=0.353\n" in path.read_text()

@@ -118,7 +118,7 @@ The bench script is run by `signoff` at each corner of the specification with th
 The `model` mode does the block measurements at each corner and runs the loop model on them:
 
 - The arbiter's phase sweep over a whole period at 3.2 GHz, on its own bench with the register loading on every edge: wrong decisions, the share of the period judged early, the unsettled bands at zero and at half a period, and the offset.
-- Two open-loop runs of the whole top at 3.2 GHz, one after the other and then the arbiter's sweep (side by side where the bench is granted more than one core). The first steps the code through 0 and 341 and the supply by 15 mV at code 341, and the second steps the code through 682 and 1023. They give the line's delay summed over two-cell segments and its range, the replica loop and output delays against code, their supply gains, and the settling after the changes to codes 341 and 1023. The loop and output delays are summed over segments shorter than half a period (the line's segments, then d2s_r, drv_r, the pads, pad_emu, clk_rx_r and d2s_fb, less rx to ref, and the source to rx with d2s, out_drv and the splitters), since a pulse lost at start-up would add a period to a delay paired by edge count; the paired figures are kept only as a check that they differ from the sums by whole periods. The first window of each run holds 1.5 ns more while the line fills from the operating point, a window after a step of over 64 codes holds 2.5 ns more while vbp's narrow loop settles, and edges paired by count are counted settled from the launch of the edge that made them, past the pulses lost at start-up. Each run starts at a 3 ps ceiling on the time step and runs again at 2 ps if it stops on a time step too small, and at ff, where 3 ps always stops, it starts at 2 ps.
+- Two open-loop runs of the whole top at 3.2 GHz, one after the other and then the arbiter's sweep (side by side where the bench is granted more than one core). The first steps the code through 0 and 341 and the supply by 15 mV at code 341, and the second steps the code through 682 and 1023. They give the line's delay summed over two-cell segments and its range, the replica loop and output delays against code, their supply gains, and the settling after the changes to codes 341 and 1023. The loop and output delays are summed over segments shorter than half a period (the line's segments, then d2s_r, drv_r, the pads, pad_emu, clk_rx_r and d2s_fb, less rx to ref, and the source to rx with d2s, out_drv and the splitters), since a pulse lost at start-up would add a period to a delay paired by edge count; the paired figures are kept only as a check that they differ from the sums by whole periods. The first window of each run holds 3 ns more while the line fills from the operating point, a window after a step of over 64 codes holds 2.5 ns more while vbp's narrow loop settles, and edges paired by count are counted settled from the launch of the edge that made them, past the pulses lost at start-up. Each run starts at a 3 ps ceiling on the time step and runs again at 2 ps if it stops on a time step too small, and at ff, where 3 ps always stops, it starts at 2 ps.
 - The supply gain of each block just after the supply step, from the first open-loop run, in which vbn, vbp, idac and the DAC's supply meter are saved as well. Each block's delay (clk_rx, the line by its segments, d2s, out_drv, and the splitters from drv to `dll_clk`) is averaged over the edges that leave it 2 to 3 ns after the step, and the nets and the meter's current over the three clock periods that end 3 ns after it, against the settled window before, and the path's gain, the sum of its blocks, is printed against the architecture's 0.15 ps/mV as a figure only. At tt the path gives -0.43 ps/mV, as settled (clk_rx +0.010, the line -0.345, d2s -0.032, out_drv -0.031 and the splitters -0.033 ps/mV), with vbn +0.008, vbp +0.95 and idac +0.99 mV/mV and the meter's current, which includes the DAC's dump and bias legs but not its output current, +0.044% per mV (model bench at tt_0p70v_25c, commit 4e3255d, run folder `build/signoff/h1_gains_tt`, schematic).
 - At ss, the DAC alone with five fixed mismatch seeds (threshold shifts of 15 mV over the square root of the fin count). Each seed's current at every code is the sum of the all-off current and what each unit adds when it alone is on, from 27 operating points (every unit off, each unit on alone, and the check codes 63, 64, 511, 512 and 1023, where the bench fails on a miss over 0.02 LSB), and each code's current is turned into a delay step through the line's fitted delay curve. The largest step and the largest DNL are printed. `make dac-steps-check` compares the sum with the full 1024-code sweep at one seed outside CI (`doc/dac_steps_check.rst`).
 - One delay cell's `.noise` at the fitted lock code, giving its noise factor F on its own kT/C and the line's thermal jitter.
