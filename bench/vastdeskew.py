@@ -258,7 +258,7 @@ def segment_delay(start_edges, end_edges, period, what):
 
 
 def line_by_segments(wave, period):
-    """Line delay as the sum of its four-cell segments, which a pulse lost at the start can't shift by a period."""
+    """Line delay as the sum of its two-cell segments, which a pulse lost at the start can't shift by a period."""
     time = wave["time"]
     nodes = ["rx", *tap_names(), "line"]
     edges = [measure.crossings(time, wave[name], 0.0, "rise") for name in nodes]
