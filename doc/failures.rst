@@ -230,7 +230,7 @@ Slow tail of vbp after a large code step
    After the model bench's step from code 0 to 341 at ss, the replica loop's last three delays still differed by 3.1 ps at the end of the 4.29 ns window, rising 1 to 2 ps a period (model bench at ss while designing on commit 8d68862, schematic). vbp fell about 43 mV and then recovered by 0.9 mV over the last 2 ns, since its narrow loop slows at the lower current of code 0. A window after a step of over 64 codes now holds 2.5 ns more. The loop itself steps 16 codes at most in the search and one in lock, and the widened vbp loop of the Bias chain's rule 2 is not built.
 
 Cascode filter's leakage drop
-   At ss the DAC's summed unit currents missed the solved current at code 1023 by 0.0208 LSB against the method's 0.02 LSB (nominal DAC, model bench at ss on commit 19d12f7, schematic), because the cascodes' gate leakage through the 1.5 Mohm filter resistor moves with the code. The same deck gave 0.0136 LSB at 1.2 Mohm and 0.0026 LSB at 1 Mohm, but with slow devices and fast passives (0.8 Mohm) seed 2 still missed by 0.0319 LSB (make crossings on commit be3ac1b), so the miss does not fall steadily with the resistor and shifts with mismatch. At 0.5 Mohm every seed came within 0.0067 LSB at ss and 0.0046 LSB with fast passives (the same decks with the resistor changed), but the 6 pF that keeps the corner there doubled the bias start at ss to 344 ns, and the model's cold lock at ss read 2228 cycles against 2048 (model bench at ss on commit 7d053cc). The filter is now 0.7 Mohm with 3.8 pF, a corner of 60 kHz and 94 kHz at fast passives, where every seed came within 0.0101 LSB at ss and 0.0070 LSB with fast passives (the same decks). Dumps at the output's level would take the cause away; they are not built.
+   At ss the DAC's summed unit currents missed the solved current at code 1023 by 0.0208 LSB against the method's 0.02 LSB (nominal DAC, model bench at ss on commit 19d12f7, schematic), because the cascodes' gate leakage through the 1.5 Mohm filter resistor moves with the code. The same deck gave 0.0136 LSB at 1.2 Mohm and 0.0026 LSB at 1 Mohm, but with slow devices and fast passives (0.8 Mohm) seed 2 still missed by 0.0319 LSB (make crossings on commit be3ac1b), so the miss does not fall steadily with the resistor and shifts with mismatch. At 0.5 Mohm every seed came within 0.0067 LSB at ss and 0.0046 LSB with fast passives (the same decks with the resistor changed), but the 6 pF that keeps the corner there doubled the bias start at ss to 344 ns, and the model's cold lock at ss read 2228 cycles against 2048 (model bench at ss on commit 7d053cc). At 0.7 Mohm with 3.8 pF the bias start at ss still read 240 ns against 170 ns with 3 pF, and cold lock 1996 cycles (model bench at ss on commit edd15d2). The filter is now 0.85 Mohm with 3 pF, a corner of 62 kHz and 98 kHz at fast passives, where every seed came within 0.0087 LSB at ss and 0.0068 LSB with fast passives (the same decks). Why seed 2 missed at 0.8 Mohm alone was not found. Dumps at the output's level would take the cause away; they are not built.
 
 Operating points tried at every code
    With slow devices at 0 C the whole top finds no DC solution at code 0, 1023 or 512, and each attempt took about four CPU minutes before it failed, so with the whole top's ramp after them the standby bench did not finish within its 30 minutes and the duty bench not within its 20 (make crossings on commit be3ac1b). No point run so far has solved at a later code where code 0 failed, so only the first code is tried now, and the ramp follows at once where it fails.

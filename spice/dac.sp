@@ -19,8 +19,8 @@ cw_mid_ref mid_ref vss {cwire}
 * The cascode gates do not change with the code, so they sit behind an RC with its corner below 100 kHz, the
 * capacitor on vss. The capacitor also holds the cascode gates still when the tails swing at a code change, to
 * avoid a slow current tail through every cascode.
-rfilt_cas iref cas_f {0.7meg*rscale} $ corner near 60 kHz, 94 kHz at fast passives; low enough that the cascodes' gate leakage drop hardly moves with the code
-ccas cas_f vss {3.8p*cscale} $ on vss, the rail of the cascodes' sources; 6 pF doubled the bias start at ss
+rfilt_cas iref cas_f {0.85meg*rscale} $ corner near 62 kHz, 98 kHz at fast passives; low enough that the cascodes' gate leakage drop hardly moves with the code
+ccas cas_f vss {3p*cscale} $ on vss, the rail of the cascodes' sources; 3.8 pF lengthened the bias start at ss by 70 ns
 cw_cas_f cas_f vss {cwire}
 
 * Bypass the filter at power-up and wake
