@@ -197,7 +197,7 @@ Controller's clock gate against setup slack
 
 
 Gate leakage through a filter resistor
-   With the DAC's source gate line behind 2 Mohm, the gate leakage of the units' 115,000 fins (about 1.1 nA at tt) held the units' gates 2.25 mV under the reference's, and the line's delay at code 0 rose 7% (short bias-chain deck at tt while designing, schematic). At 1 Mohm the drop was 1.1 mV, but the leakage also changes with the code, because each unit steered between iout and its dump moves its cascode and source drains. The model bench at ss then summed the units' currents 0.089 LSB away from the solved current at code 1023 (seed 2), against the 0.02 LSB that the code-step method allows, and failed. Solved in full, the error grew smoothly with the code (0.025 LSB at 511, 0.089 LSB at 1023), so the code step itself moved by under 0.004 LSB. The source line reached 0.02 LSB only near 0.2 Mohm with the cascode line at 1 Mohm, which needs 10 pF for a corner below 100 kHz, and 10 pF on a line that the reference's 10 uA charges and settles (time constant C n kT/q over I, 42 ns) would put the bias start near 300 ns. The source gate line is therefore left unfiltered, and the cascode line sits behind 1 Mohm and 3 pF (0.008 LSB). The filtered output gate line of bias_ref alone keeps the line within 0.03 ps/mV of a supply step, because the DAC's reference current no longer follows the supply (short bias-chain deck at tt, ss and ff while designing, schematic). The source line can be filtered once each dump sits at the output's level, which makes the leakage independent of the code.
+   With the DAC's source gate line behind 2 Mohm, the gate leakage of the units' 115,000 fins (about 1.1 nA at tt) held the units' gates 2.25 mV under the reference's, and the line's delay at code 0 rose 7% (short bias-chain deck at tt while designing, schematic). At 1 Mohm the drop was 1.1 mV, but the leakage also changes with the code, because each unit steered between iout and its dump moves its cascode and source drains. The model bench at ss then summed the units' currents 0.089 LSB away from the solved current at code 1023 (seed 2), against the 0.02 LSB that the code-step method allows, and failed. Solved in full, the error grew smoothly with the code (0.025 LSB at 511, 0.089 LSB at 1023), so the code step itself moved by under 0.004 LSB. The source line reached 0.02 LSB only near 0.2 Mohm with the cascode line at 1 Mohm, which needs 10 pF for a corner below 100 kHz, and 10 pF on a line that the reference's 10 uA charges and settles (time constant C n kT/q over I, 42 ns) would put the bias start near 300 ns. The source gate line is therefore left unfiltered, and the cascode line sits behind 1 Mohm and 3 pF (0.008 LSB). The filtered output gate line of bias_ref alone keeps the line within 0.03 ps/mV of a supply step, because the DAC's reference current no longer follows the supply (short bias-chain deck at tt, ss and ff while designing, schematic). The source line can be filtered once each dump sits at the output's level, which makes the leakage independent of the code. With the fixed leg of 896 LSB and the source line behind 1 Mohm, the nominal DAC's deck at ss missed by 0.057 LSB at code 1023; with the dumps held at the output's level by an ideal voltage source and the dump switches drawn as lvt devices like the output switches, it missed by 0.0016 LSB, and with that level 20 mV high or low by 0.028 and 0.023 LSB (the model bench's DAC deck at ss, changed by hand, schematic). The dump level must therefore track the output within about 10 mV, which takes a regulator that holds it in lock and through standby, when the line's bias is off; it is not built.
 
 Load by diode stacks
    To make the cell's load device capacitance without more devices, the five-high diode stacks were widened from 20 to 30 and 38 fins, in the cells and in line_bias's replica alike. The line's delay at code 0 rose only from 25.4 to 28.5 ps a cell at tt against 37.6 ps with the 3 fF load capacitors, so matching it would have needed stacks near 80 fins, which change the load's curve (short bias-chain deck while designing, schematic). Each output instead carries an NMOS gate of 46 fins to vss, which gives the tt delay of the 3 fF capacitors within 1% (1271 against 1278 ps over 34 cells at code 0), so the lock power is kept.
