@@ -85,7 +85,7 @@ Operation
 ---------
 
 Power-up
-   bias_ref is always on and needs no enable. After the supply ramp its output reaches 1% of its final value within 36 to 79 ns, and the line's current and swing within 97 ns (ff), 126 ns (tt) and 146 ns (ss), and 228 ns with slow devices at 0 C (power-up ramp of the bias chain, schematic). Until then the search's decisions read late, so hold ``rst_n`` low through the ramp and release it once the supply is up. The cold-lock figures below count from that release with the measured bias start.
+   bias_ref is always on and needs no enable. After the supply ramp its output reaches 1% of its final value within 36 to 79 ns, and the line's current and swing within 129 ns (ff), 176 ns (tt) and 170 ns (ss) (power-up ramp of the bias chain in the sign-off run of commit d5c3233, schematic), and 228 ns with slow devices at 0 C (power-up ramp while designing on commit a108172). Until then the search's decisions read late, so hold ``rst_n`` low through the ramp and release it once the supply is up. The cold-lock figures below count from that release with the measured bias start.
 
 Cold lock
    After reset the controller holds code 1023, full current and the shortest delay, and searches down in coarse steps of 16 codes. Each coarse code is held for L+1+search_wait updates, its first L+1 decisions are discarded, and the majority of the rest judges it early or late. A lock point is accepted where three clear early coarse codes are followed by a late one, which marks zero phase error, and rejected when it lies within 48 codes of code 1023, so the loop never locks against the top rail. The loop then steps one code per decision and asserts ``lock`` at the second reversal. Cold lock takes at most 2048 input cycles at 2.4 GHz.
@@ -105,7 +105,7 @@ Search failure
 Results
 -------
 
-Every figure below comes from the sign-off run of commit a108172 (``signoff run`` inside ``.ci/run`` on a fresh clone), except the column at 0.3 fF, which comes from ``make wireload`` on commit 20203e9, before the bias chain was rebuilt, and was not run again. "Schematic" means transistors with estimated wire loads, and "model" the loop model fitted to the same run's transistor benches. A row marked "not met" is listed among the open items with its reason.
+Every figure below comes from the sign-off run of commit d5c3233 (``signoff run`` inside ``.ci/run`` on a fresh clone), except the column at 0.3 fF, which comes from ``make wireload`` on commit 20203e9, before the bias chain was rebuilt, and was not run again. "Schematic" means transistors with estimated wire loads, and "model" the loop model fitted to the same run's transistor benches. A row marked "not met" is listed among the open items with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -125,37 +125,37 @@ Every figure below comes from the sign-off run of commit a108172 (``signoff run`
      - schematic, controller in Icarus Verilog
    * - Static phase error, fixed-seed arbiter and replica offsets, worst of five seeds
      - 8 ps
-     - 5.53 ps early (tt, seed 4), 6.69 ps early (ss, seed 4), 5.49 ps early (ff, seed 4)
+     - 5.79 ps early (tt, seed 4), 6.64 ps early (ss, seed 4), 5.72 ps early (ff, seed 4)
      - tt, ss, ff
      - not met: 10.23, 10.80 and 10.59 ps
      - schematic
    * - Deterministic jitter
      - 10 ps pp
-     - 1.35 (tt), 0.65 (ss), 0.82 (ff) ps pp
+     - 1.36 (tt), 0.47 (ss), 0.89 (ff) ps pp
      - tt, ss, ff
      - 0.90, 0.55 and 2.32 ps pp
      - schematic
    * - Power in lock, 3.2 GHz
      - 3 mW
-     - 2.93 mW (2.55 mW analog, 383 uW controller)
+     - 2.94 mW (2.55 mW analog, 393 uW controller)
      - tt
      - not met: 3.06 mW
      - schematic and routed netlist
    * - Model against transistors, code trajectory after the preset
      - 20%
-     - 7.96% (tt), 4.08% (ss), 5.60% (ff)
+     - 7.96% (tt), 4.33% (ss), 5.36% (ff)
      - tt, ss, ff
      - 6.32, 4.01 and 5.27%
      - model and schematic
    * - Output duty cycle, five mismatch seeds of converter and drivers, 2.4 and 3.2 GHz
      - 47 to 53%
-     - 51.32% (tt), 48.56% (ss), 51.09% (ff)
+     - 51.40% (tt), 48.54% (ss), 51.09% (ff)
      - tt, ss, ff
      - 51.67, 51.71 and 51.23%
      - schematic
    * - Power in standby
      - 150 uW
-     - 83.8 uW (71.0 uW at ss and 105.4 uW at ff)
+     - 82.0 uW (69.6 uW at ss and 103.2 uW at ff)
      - tt
      - 55.7 uW
      - schematic
@@ -167,37 +167,37 @@ Every figure below comes from the sign-off run of commit a108172 (``signoff run`
      - schematic, controller in Icarus Verilog
    * - Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz
      - 1.0 ps rms
-     - not met: 3.12 ps rms, 2.87 ps of it from the bias nets vbn and vbp
+     - not met: 3.13 ps rms, 2.89 ps of it from the bias nets vbn and vbp
      - tt
      - 3.38 ps rms
      - schematic, an estimate from ``.noise`` and kicked sensitivities
    * - Line range
      - 460 ps at ff
-     - 577 ps (ff), 562 ps (tt), 473 ps (ss)
+     - 683.5 ps (ff), 667.0 ps (tt), 561.2 ps (ss)
      - ff
      - 541 ps
      - schematic
    * - Code step with five DAC mismatch seeds
      - 6 ps at ss
-     - 2.15 ps
+     - 2.59 ps
      - ss
      - 1.64 ps
      - schematic
    * - Cold lock at 2.4 GHz, worst of 22 start phases
      - 2048 cycles
-     - 1240 (tt), 1664 (ss), 1220 (ff), from power-up with the measured bias start of 126, 146 and 97 ns
+     - 1280 (tt), 1364 (ss), 1192 (ff), from power-up with the measured bias start of 176, 170 and 129 ns
      - tt, ss, ff
      - 1212, 1308 and 1240
      - model
    * - Relock after an 8-code drift in standby
      - 64 cycles
-     - 50 (tt), 50 (ss), 50 (ff); on transistors from wake 49.5, 53.6 and 53.4
+     - 50 (tt), 50 (ss), 50 (ff); on transistors from wake 49.5, 49.6 and 53.4
      - tt, ss, ff
      - 50, 50 and 46
      - model, and schematic
    * - Added jitter for 20 mV of 10 MHz supply ripple
      - 10 ps pp
-     - 1.62 (tt), 7.62 (ss), 0.59 (ff) ps, lock held
+     - 0.90 (tt), 6.05 (ss), 1.05 (ff) ps, lock held
      - tt, ss, ff
      - 19.1, 21.0 and 17.8 ps
      - model
@@ -231,7 +231,7 @@ Wire load and corner crossings
 
 No analog block is drawn on ASAP7, so every schematic carries an estimated 0.15 fF on each local net, and ``make wireload`` runs every bench again at 0.3 fF. At the doubled load the static phase error exceeds its 8 ps limit at every corner and the lock power exceeds 3 mW at tt, because the replica branch, at a quarter of the main path's width and current, slows about four times as much as the main path. Every other row holds. The column "At 0.3 fF" above gives each row's figure there, from the bias chain before it was rebuilt, and the report Doubled wire load gives every row at every corner with the margin's change.
 
-The shortest benches also ran once at the crossings of the corners (slow devices at 0 C, fast devices at 100 C and 0.665 V, and the passives at the opposite end of their spread from the devices), on the present bias chain (schematic). With the passives against the devices every row holds: the line's range reads 480 ps with slow devices and fast passives and 562 ps with fast devices and slow passives, against 264 ps before the current reference and the load followed the devices. Fast devices hot at low supply still fall short, with a range of 412 ps, under the 440 ps that every start phase of 2.4 GHz needs, so cold lock fails there. With slow devices at 0 C the top now starts, from a power-up ramp of the whole top, and standby passes (0 runts, relock 25.6 cycles), but the model bench's four-cell segments take 174 ps at code 0, over half a 3.2 GHz period, so it can't read the line there. The report Corner crossings gives each crossing's rows, failures too.
+The shortest benches also ran once at the crossings of the corners (slow devices at 0 C, fast devices at 100 C and 0.665 V, and the passives at the opposite end of their spread from the devices), on commit 6d180a7 (schematic). With fast devices hot at low supply and with the passives against the devices every row of the duty, standby and model benches holds: the line's range reads 492.8 ps hot at low supply, where it read 412 ps before the fixed leg was cut to 896 LSB, and 568.0 and 674.7 ps with the passives against the devices, and cold lock takes 1116 to 1332 cycles. With slow devices at 0 C the top starts from a power-up ramp of the whole top and standby passes (0 runts, relock 25.6 cycles), but the model bench reads no row there, because at code 0 and 3.2 GHz the line's swing reaches only 0.275 V and its edges move 3.5 ps from one to the next, and the duty bench's window holds too few cycles. The report Corner crossings gives each crossing's rows, failures too.
 
 Tracking range
 --------------
@@ -253,7 +253,7 @@ Plots
 
 .. figure:: noise_by_source.png
 
-   Random jitter by source at tt, an estimate from ``.noise`` and simulated impulse sensitivities (noise bench of commit e71d27e, whose 3.41 ps rms and shares the sign-off run repeats, schematic).
+   Random jitter by source at tt, an estimate from ``.noise`` and simulated impulse sensitivities (noise bench in the sign-off run of commit d5c3233, 3.13 ps rms, schematic).
 
 .. figure:: controller_layout.png
 

@@ -180,28 +180,28 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - R4.1
      - The bias nets vbn and vbp carry 3.19 of the 3.41 ps rms of random jitter at tt, through line_bias, the DAC and bias_ref, with a delay gain of 6.2 ps/mV on vbp.
      - serious
-     - In part. bias_ref's output gate line sits behind 1 Mohm with 3 pF to vdd and the DAC's cascode gate line behind 1 Mohm with 3 pF to vss, each below 100 kHz, so bias_ref's resistors and core no longer reach the line above the corner. The DAC's source gate line is not filtered, because the units' gate leakage through a filter resistor changes with the code (see the design failures). A lower gm/I on the devices that turn vbn and vbp into current, a vbp loop narrow only in lock, and the controller's clock gate are not built.
-     - The noise bench at tt prints each source's share and the total: 3.12 ps rms, of which the bias nets give 2.87 ps (3.19 before) and bias_ref's resistors no longer appear among the largest terms, the line's delay gain 5.96 ps/mV on vbp (the sign-off run of commit a108172, schematic, an estimate). The random-jitter row stays open (listed as pending).
+     - In part. bias_ref's output gate line sits behind 1 Mohm with 3 pF to vdd and the DAC's cascode gate line behind 0.85 Mohm with 3 pF to vss, each below 100 kHz, so bias_ref's resistors and core no longer reach the line above the corner. The DAC's source gate line is not filtered, because the units' gate leakage through a filter resistor changes with the code (see the design failures). A lower gm/I on the devices that turn vbn and vbp into current, a vbp loop narrow only in lock, and the controller's clock gate are not built.
+     - The noise bench at tt prints each source's share and the total: 3.13 ps rms, of which the bias nets give 2.89 ps (3.19 before) and bias_ref's resistors no longer appear among the largest terms (the sign-off run of commit d5c3233, schematic, an estimate); the line's delay gain on vbp read 5.96 ps/mV in the sign-off run of commit a108172. The random-jitter row stays open (listed as pending).
    * - R4.2
      - The line's delay scales with the ideal passives (an ideal 3 fF load and a beta multiplier through an ideal resistor), so the range falls to 264 ps with slow devices and fast passives and to 303 ps with fast devices hot at 0.665 V.
      - serious
-     - Each cell output is loaded by a 46-fin NMOS gate in place of 3 fF, and bias_ref's core resistor is a stack of five triode rvt devices, so the current and the load follow the device corner. The swing reference keeps its ideal resistor, which sets the swing and not the current. Range bands are not built.
-     - ``make crossings`` (the report Corner crossings): 562 ps with fast devices and slow passives and 480 ps with slow devices and fast passives, against 264 ps before, but 412 ps with fast devices hot at 0.665 V, under 440 ps (listed as pending). The model bench's line range in the sign-off run of commit a108172: 562 (tt), 473 (ss) and 577 ps (ff), schematic.
+     - Each cell output is loaded by a 46-fin NMOS gate in place of 3 fF, and bias_ref's core resistor is a stack of five triode rvt devices, so the current and the load follow the device corner. The DAC's fixed leg is fourteen 64-LSB units (896 LSB), so the current spans 2.14:1 and the range is about 20% longer than at 2:1. The swing reference keeps its ideal resistor, which sets the swing and not the current. Range bands are not built, since no crossing read needs one.
+     - ``make crossings`` on commit 6d180a7 (the report Corner crossings): 674.7 ps with fast devices and slow passives, 568.0 ps with slow devices and fast passives (264 ps in the first loop) and 492.8 ps with fast devices hot at 0.665 V (303 ps in the first loop, 412 ps at a 1024-LSB fixed leg); with slow devices at 0 C the model bench reads no row at code 0 and 3.2 GHz (listed as pending). The model bench's line range in the sign-off run of commit d5c3233: 667.0 (tt), 561.2 (ss) and 683.5 ps (ff), schematic.
    * - R4.3
      - The whole top finds no DC operating point with slow devices at 0 C, so a reference that does not start cannot be told from a solver that fails.
      - serious
-     - A power-up ramp of the bias chain from 0 V supplies at every corner gives the bias start, and the operating point falls back to a ramp of the whole top where every DC attempt fails.
-     - The model bench's power-up ramp: bias start 126 (tt), 146 (ss) and 97 ns (ff), bias_ref's own start 56, 79 and 36 ns (the sign-off run of commit a108172, schematic), and 228 ns with slow devices at 0 C (power-up ramp while designing). ``make crossings`` at slow devices and 0 C takes the operating point from the whole top's ramp.
+     - A power-up ramp of the bias chain from 0 V supplies at every corner gives the bias start, and the operating point falls back to a ramp of the whole top where the DC attempt at the first code fails.
+     - The model bench's power-up ramp: bias start 176 (tt), 170 (ss) and 129 ns (ff), bias_ref's own start 55, 79 and 36 ns (the sign-off run of commit d5c3233, schematic), and 228 ns with slow devices at 0 C (power-up ramp while designing on commit a108172). ``make crossings`` at slow devices and 0 C takes the operating point from the whole top's ramp, and the standby bench there passes (0 runts, relock 25.6 cycles, commit 6d180a7).
    * - R4.4
      - The supply reaches the delay through the DAC's bias, so the path moves 0.37 to 0.46 ps/mV within 3 ns of a supply step and 20 mV of 10 MHz ripple gives 15.9 to 18.5 ps.
      - serious
      - bias_ref's output gate line is filtered with its capacitor on vdd, so the DAC's reference current holds through a supply step, and the DAC's cascode line with its capacitor on vss.
-     - The model bench's supply-step gains: the line with its bias -0.006, -0.013 and +0.005 ps/mV and the path -0.097, -0.147 and -0.045 ps/mV at tt, ss and ff (schematic), and the ripple row, 1.62, 7.62 and 0.59 ps against 10 ps (model), in the sign-off run of commit a108172.
+     - The model bench's supply-step gains: the line with its bias +0.022, +0.053 and +0.047 ps/mV and the path -0.063, -0.082 and +0.001 ps/mV at tt, ss and ff (schematic), and the ripple row, 0.90, 6.05 and 1.05 ps against 10 ps (model), in the sign-off run of commit d5c3233.
    * - R4.5
      - With vbp lifted to vdd in standby and a narrow vbp loop, the wake takes about 10 updates and relock about 84 cycles.
      - serious
      - vbp is held on its capacitor through standby by a transmission gate that opens the vbp loop, and is no longer lifted. The vbp loop is not narrowed, so it is wide in every state.
-     - The standby bench's relock on transistors, 49.5 (tt), 53.6 (ss) and 53.4 cycles (ff) from wake, and the line's current three updates after wake, 0.2% high (tt) and 19% low (ss), in the sign-off run of commit a108172 (schematic).
+     - The standby bench's relock on transistors, 49.5 (tt), 49.6 (ss) and 53.4 cycles (ff) from wake, and the line's current three updates after wake, 0.1% high (tt) and 19% low (ss), in the sign-off run of commit d5c3233 (schematic).
    * - R4.6
      - The plan's search text accepted a lock point after one early coarse code and set search_fail only when code 0 read late.
      - serious
@@ -211,7 +211,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - A band change costs a whole failed search, 2904 cycles at 2.4 GHz against 2048.
      - serious
      - No band is built, and none is needed at the sign-off corners.
-     - The model bench's cold lock at 2.4 GHz at the three corners with no band and the measured bias start: 1240 (tt), 1664 (ss) and 1220 cycles (ff) in the sign-off run of commit a108172 (model). No logic bench case needs a band, since no band exists.
+     - The model bench's cold lock at 2.4 GHz at the three corners with no band and the measured bias start: 1280 (tt), 1364 (ss) and 1192 cycles (ff) in the sign-off run of commit d5c3233 (model), and 1116 to 1332 cycles at the crossings where the model bench reads (commit 6d180a7). No logic bench case needs a band, since no band exists.
    * - R4.8
      - The latency was taken as 3 everywhere, so the lock-time budgets were short.
      - moderate

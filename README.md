@@ -20,30 +20,30 @@ The line's current and load follow the devices rather than the ideal passives. E
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit a108172, which ended SIGNOFF OPEN: every failure was on the pending list. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
+Every figure below names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or the model. No layout of the analog blocks exists, since ASAP7 has no analog sign-off deck. "The sign-off run" is `signoff run` inside `.ci/run` on a fresh clone of commit d5c3233, which ended SIGNOFF OPEN: every failure was on the pending list. The full list of rows that are not met yet, with their best figures, is `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
-| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at every corner, judged over 16 updates in lock with decisions both ways (50% late at tt, 38% at ss, 56% at ff), a code span of 1 and the arbiter's phase error within three code steps of its offset | tt, ss, ff | `loop` bench in the sign-off run | schematic |
-| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.53 ps early (tt, seed 4, 5.85 predicted), 6.69 ps early (ss, seed 4, 7.32 predicted), 5.49 ps early (ff, seed 4, 5.78 predicted) | tt, ss, ff | same | schematic |
-| Deterministic jitter | 10 ps pp | 1.35 ps pp (tt), 0.65 ps pp (ss), 0.82 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
-| Power in lock | 3 mW | 2.93 mW: 2.55 mW analog and 383 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
-| Model against transistors, code trajectory after the preset | 20% | 7.96% (tt), 4.08% (ss), 5.60% (ff) | tt, ss, ff | same | model and schematic |
-| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.32% (tt), 48.56% (ss), 51.09% (ff); without mismatch 50.19 and 50.28% (tt), 50.03 and 50.09% (ss), 50.08 and 50.12% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
-| Power in standby | 150 uW | 83.8 uW (tt); 71.0 uW (ss), 105.4 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
+| Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at every corner, judged over 16 updates in lock with decisions both ways (44% late at tt, 56% at ss, 56% at ff), a code span of 1 and the arbiter's phase error within three code steps of its offset | tt, ss, ff | `loop` bench in the sign-off run | schematic |
+| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.79 ps early (tt, seed 4, 5.84 predicted), 6.64 ps early (ss, seed 4, 7.32 predicted), 5.72 ps early (ff, seed 4, 5.77 predicted) | tt, ss, ff | same | schematic |
+| Deterministic jitter | 10 ps pp | 1.36 ps pp (tt), 0.47 ps pp (ss), 0.89 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
+| Power in lock | 3 mW | 2.94 mW: 2.55 mW analog and 393 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
+| Model against transistors, code trajectory after the preset | 20% | 7.96% (tt), 4.33% (ss), 5.36% (ff) | tt, ss, ff | same | model and schematic |
+| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.40% (tt), 48.54% (ss), 51.09% (ff); without mismatch 50.24 and 50.26% (tt), 50.02 and 50.12% (ss), 50.08 and 50.12% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
+| Power in standby | 150 uW | 82.0 uW (tt); 69.6 uW (ss), 103.2 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
 | Runt pulses through standby entry and exit | 0 | 0 on `dll_clk` and `upd_clk` at every corner, held code kept | tt, ss, ff | same | schematic, controller in Icarus |
-| Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 3.12 ps rms estimated, of which vbn and vbp through line_bias and the DAC 2.87 ps, the line's own devices 1.16 ps, d2s and out_drv 0.29 ps, clk_rx 0.21 ps, the source resistors 0.04 ps and the splitters 0.03 ps, at lock code 574 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
-| Line range | 460 ps at ff | 577 ps (ff); 562 ps (tt) and 473 ps (ss) | ff | `model` bench in the sign-off run | schematic |
-| Code step, five DAC mismatch seeds | 6 ps at ss | 2.15 ps (seed 2, code 191 to 192, DNL +2.35 LSB) | ss | same | schematic |
-| Cold lock at 2.4 GHz, worst of 22 start phases, from power-up with the measured bias start | 2048 cycles | 1240 (tt), 1664 (ss), 1220 (ff), every phase locked; bias start 126, 146 and 97 ns | tt, ss, ff | same | model, bias start on the schematic |
-| Relock after an 8-code drift in standby, worst way | 64 cycles | 50 (tt), 50 (ss), 50 (ff) (model); 49.5 cycles from wake on transistors at tt, 53.6 at ss and 53.4 at ff (`standby` bench) | tt, ss, ff | same | model, and schematic |
-| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | 1.62 ps (tt), 7.62 ps (ss), 0.59 ps (ff), with lock held through the ripple | tt, ss, ff | `model` bench in the sign-off run | model |
+| Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 3.13 ps rms estimated, of which vbn and vbp through line_bias and the DAC 2.89 ps, the line's own devices 1.15 ps, d2s and out_drv 0.29 ps, clk_rx 0.21 ps, the source resistors 0.04 ps and the splitters 0.03 ps, at lock code 705 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
+| Line range | 460 ps at ff | 683.5 ps (ff); 667.0 ps (tt) and 561.2 ps (ss) | ff | `model` bench in the sign-off run | schematic |
+| Code step, five DAC mismatch seeds | 6 ps at ss | 2.59 ps (seed 2, code 191 to 192, DNL +2.35 LSB) | ss | same | schematic |
+| Cold lock at 2.4 GHz, worst of 22 start phases, from power-up with the measured bias start | 2048 cycles | 1280 (tt), 1364 (ss), 1192 (ff), every phase locked; bias start 176, 170 and 129 ns | tt, ss, ff | same | model, bias start on the schematic |
+| Relock after an 8-code drift in standby, worst way | 64 cycles | 50 (tt), 50 (ss), 50 (ff) (model); 49.5 cycles from wake on transistors at tt, 49.6 at ss and 53.4 at ff (`standby` bench) | tt, ss, ff | same | model, and schematic |
+| Added jitter for 20 mV of 10 MHz supply ripple | 10 ps pp | 0.90 ps (tt), 6.05 ps (ss), 1.05 ps (ff), with lock held through the ripple | tt, ss, ff | `model` bench in the sign-off run | model |
 | Controller cases around the loop model | 0 failures | 0 of 44 cases failed | none | `logic` bench in the sign-off run | RTL and model |
 | Controller outputs unknown after reset | 0 | 0 | none | same | RTL |
 | Controller setup and hold slack, slow and fast libraries, 5% derate | 0 ns or more | setup 0.016 ns (the `late` path at the slow library), hold 0.023 ns (fast library) | slow, fast | `flow` bench in the sign-off run | the controller's routed layout |
 | Routing violations | 0 | 0 | none | same | the controller's routed layout |
 
-Beside the rows, the model bench prints the loop latency L (2 at every corner at 3.2 and 2.4 GHz, model), the fall-back to full start-up after a standby drift too large to relock, and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner. Within 2 to 3 ns of a 15 mV supply step the path from the input to `dll_clk` moves -0.097 ps/mV at tt, -0.147 ps/mV at ss and -0.045 ps/mV at ff, against -0.43 ps/mV at tt before the bias chain was filtered, and the line with its bias moves at most 0.013 ps/mV, so d2s, out_drv and the splitters now carry most of it (model bench in the sign-off run, schematic). The standby bench gives the DAC's current 0.61, 0.42 and 0.37% high one, two and three updates after wake at tt (0.48 to 0.25% at ss, 0.67 to 0.43% at ff), while the line's current is 59% low one update after wake at tt and still 19% low three updates after wake at ss, because line_bias recharges vbn from the DAC's current (see the design failures). vbp is held through standby, so the relock's phase error reads 0.76 ps (tt), 0.92 ps (ss) and -0.04 ps (ff), printed and not judged.
+Beside the rows, the model bench prints the loop latency L (2 at every corner at 3.2 and 2.4 GHz, model), the fall-back to full start-up after a standby drift too large to relock, and the lock claims of a line too short for the period (none, with search_fail set). The arbiter sweep gives no wrong decision at any corner. Within 2 to 3 ns of a 15 mV supply step the path from the input to `dll_clk` moves -0.063 ps/mV at tt, -0.082 ps/mV at ss and +0.001 ps/mV at ff, against -0.43 ps/mV at tt before the bias chain was filtered, and the line with its bias +0.022, +0.053 and +0.047 ps/mV, against the architecture's split of 0.05 (model bench in the sign-off run, schematic). The standby bench gives the DAC's current 0.55, 0.39 and 0.33% high one, two and three updates after wake at tt (0.42 to 0.22% at ss, 0.59 to 0.37% at ff), while the line's current is 59% low one update after wake at tt and still 19% low three updates after wake at ss, because line_bias recharges vbn from the DAC's current (see the design failures). vbp is held through standby, so the relock's phase error reads 0.57 ps (tt), 0.58 ps (ss) and -0.18 ps (ff), printed and not judged.
 
 Lock power by block at tt, from the supply meters over the judged window of the sign-off run's tt loop (the blocks add up to the supply's power within 1%):
 
@@ -53,11 +53,11 @@ Lock power by block at tt, from the supply meters over the judged window of the 
 | clk_rx | 91 | 150 |
 | Replica branch: drv_r, replica splitter, pad_emu, clk_rx_r | 243 | 350 |
 | Converters: d2s, d2s_r, d2s_ref, d2s_fb | 151 | 200 |
-| Output: out_drv and four splitters into 30 fF | 177 | 120 |
-| Bias: bias_ref, dac, line_bias | 214 | 180 |
-| Detector: arbiter_pd, ref buffer and fb dummy, div4 | 20 | 60 |
-| Controller, routed with its clock tree | 383 | 100 |
-| Total | 2931 | 3000 |
+| Output: out_drv and four splitters into 30 fF | 178 | 120 |
+| Bias: bias_ref, dac, line_bias | 212 | 180 |
+| Detector: arbiter_pd, ref buffer and fb dummy, div4 | 21 | 60 |
+| Controller, routed with its clock tree | 393 | 100 |
+| Total | 2940 | 3000 |
 
 The bias blocks draw 28 uW more than before, most of it the 40 uA copy that drives bias_ref's filtered output gate line.
 
@@ -215,23 +215,23 @@ Four faults are planted by the sign-off in a copy of the project. `tests/faults/
 
 ## CPU time
 
-The table gives the CPU time of each bench in the sign-off run of commit a108172 on this machine (8 cores of an AMD EPYC, as `lscpu` names it), where each bench ran one ngspice run at a time on the one core that the sign-off grants it, against the architecture's budget for the slower machines that CI also runs on. One ngspice run of the whole analog top took about 20 CPU seconds per simulated nanosecond here. The same sign-off has taken about twice as long on the slower machines, so the figures below must be doubled to compare them with the budgets.
+The table gives the CPU time of each bench in the sign-off run of commit d5c3233 on this machine (8 cores of an AMD EPYC, as `lscpu` names it), where each bench ran one ngspice run at a time on the one core that the sign-off grants it, against the architecture's budget for the slower machines that CI also runs on. One ngspice run of the whole analog top took about 20 CPU seconds per simulated nanosecond here. The same sign-off has taken about twice as long on the slower machines, so the figures below must be doubled to compare them with the budgets.
 
 | Bench | tt | ss | ff | Budget at the slowest corner |
 |---|---|---|---|---|
-| `loop`: operating point, short-line probe and replica pairs | 212 s | 192 s | 203 s | |
-| `loop`: closed loop with the worst seed | 804 s | 1011 s | 899 s | |
-| `loop`: controller flow and its power, after the closed loop | 114 s | not run | not run | |
-| `loop`: whole bench | 19.0 minutes | 20.1 minutes | 18.4 minutes | 24 minutes |
-| `model`: whole bench, power-up ramp (about 50 s) and loop model included | 5.7 minutes | 6.5 minutes (DAC steps 54 s) | 7.1 minutes | 8 minutes |
-| `standby`: whole bench | 7.8 minutes | 7.4 minutes | 10.3 minutes (2 ps) | 10 minutes |
-| `duty`: whole bench | 3.0 minutes | 2.6 minutes | 3.8 minutes | 4 minutes |
-| `noise`: whole bench | 2.5 minutes | not run | not run | 4 minutes |
-| `flow` | 6.8 minutes (route stage 5.0) | | | 10 minutes |
+| `loop`: operating point, short-line probe and replica pairs | 209 s | 183 s | 199 s | |
+| `loop`: closed loop with the worst seed | 846 s | 1122 s | 908 s | |
+| `loop`: controller flow and its power, after the closed loop | 109 s | not run | not run | |
+| `loop`: whole bench | 19.5 minutes | 21.8 minutes | 18.5 minutes | 24 minutes |
+| `model`: whole bench, power-up ramp (50 to 58 s) and loop model included | 7.8 minutes | 8.2 minutes (DAC steps 48 s) | 9.6 minutes | 8 minutes |
+| `standby`: whole bench | 7.9 minutes | 7.1 minutes | 10.9 minutes (2 ps) | 10 minutes |
+| `duty`: whole bench | 2.8 minutes | 2.6 minutes | 3.7 minutes | 4 minutes |
+| `noise`: whole bench | 2.7 minutes | not run | not run | 4 minutes |
+| `flow` | 7.1 minutes (route stage 5.1) | | | 10 minutes |
 | `logic` | 5 s of loop model, with Icarus | | | 1 minute |
-| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 3.0 minutes (duty), 5.9 minutes (flow) | 2.6 minutes (duty) | 3.4 minutes (duty), 7.3 minutes (model) | 30 minutes in all |
+| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 3.1 minutes (duty), 6.1 minutes (flow) | 2.8 minutes (duty) | 3.8 minutes (duty), 10.4 minutes (model) | 30 minutes in all |
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 121 CPU minutes and the four faults to 22 more, and the whole `.ci/run`, installation and tests included, took 144.5 CPU minutes by `/usr/bin/time` over 31 minutes of wall time. On a machine half as fast that is about 290 CPU minutes against 200, and the standby bench at ff is over its budget even here, so the sign-off time stays on the pending list. For comparison, the sign-off of commit 4c3ea37 took 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 130 CPU minutes and the four faults to 26 more, and the whole `.ci/run`, installation and tests included, took 158 CPU minutes by `/usr/bin/time` (9383 s user and 105 s system) over 34 minutes of wall time, while the corner crossings ran beside it for its first 13 minutes. On a machine half as fast that is about 316 CPU minutes against 200. The model bench is over its 8 minutes at ss and ff, since its open-loop runs now give the line 3 ns to fill and 2.5 ns to settle after each large step, and the standby bench at ff is over its 10 minutes, so the sign-off time stays on the pending list. For comparison, the sign-off of commit a108172 took 144.5 CPU minutes here, that of commit 4c3ea37 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
 
 | Block | Devices | Budget |
 |---|---|---|
@@ -243,6 +243,6 @@ Each figure adds the CPU time of every ngspice run of the bench, with the flow's
 | the rest: bias_ref 31, line_bias 34, four d2s, the replica splitter, pad_emu, arbiter_pd, div4 and the top's buffers | 291 | 250 |
 | analog top | 1366 | 920 |
 
-The counts are of BSIM-CMG instances in the netlists of commit a108172. The device budget is not met (listed as pending): the line's load gates and the bias chain's filters added 88 devices to the 1278 of the first loop.
+The counts are of BSIM-CMG instances in the netlists of commit a108172, which the later commits leave unchanged in number. The device budget is not met (listed as pending): the line's load gates and the bias chain's filters added 88 devices to the 1278 of the first loop.
 
 `make crossings` runs the duty, standby and model benches at four crossings of the corners, 12 bench runs outside CI. Each ran once on the present bias chain (the report Corner crossings gives the commits), about 7 to 11 CPU minutes a run, and with slow devices at 0 C each bench first spends about 15 CPU minutes on failed DC attempts and the whole top's power-up ramp. `make wireload` reruns every bench with a row on the schematic at every corner, 13 bench runs outside CI. On commit 20203e9 they took 255 CPU minutes as the benches printed them, four benches at a time beside other runs of the machine (the loop bench 34 to 60 minutes a corner), and their figures are in `doc/wire_load.rst`. `make dac-steps-check` takes about two CPU minutes beside an ss model bench.
