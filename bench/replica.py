@@ -231,7 +231,7 @@ def pair_offsets(corner, pieces, code, folder, seeds=SEEDS, period=None):
 
     # Find the short deck's operating point at the code once, for every seed to start from
     top, name, _ = write_top(corner, folder / "operating_point", None, short=True)
-    initial = pieces.operating_point(corner, codes=(code,), top=(top, name), folder=folder / "operating_point")
+    initial = pieces.operating_point(corner, code=code, top=(top, name), folder=folder / "operating_point")
 
     # Run each seed's pairs and arbiter
     cases = [None, *seeds]

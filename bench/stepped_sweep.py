@@ -115,14 +115,13 @@ def settled(edge, window, period, vdd, taps, wave, what):
               + path_delay(edge, OUTPUT_AFTER_LINE, window, period, what))
 
     # Check the sums against the edges paired by count
-    ends = {"line": ("rx", "line", line, "line"), "loop": ("ref", "fb", loop, "replica loop"),
-            "output": ("src", "dll_clk", output, "output path")}
-    paired = {}
-    for name, (first, last, summed, label) in ends.items():
+    paths = {"line": ("rx", "line", line, "line"), "loop": ("ref", "fb", loop, "replica loop"),
+             "output": ("src", "dll_clk", output, "output path")}
+    paired, shifts = {}, {}
+    for name, (first, last, summed, label) in paths.items():
         lost = lost_time(edge[first], edge[last], window, summed, period, f"{label} {what}")
         paired[name] = settled_pairs(edge[first], edge[last], window, period, f"{label} {what}", lost)
-    shifts = {name: whole_periods(paired[name], summed, period, f"{name} {what}")
-              for name, summed in (("line", line), ("loop", loop), ("output", output))}
+        shifts[name] = whole_periods(paired[name], summed, period, f"{name} {what}")
 
     time = wave["time"]
     end = (time >= window[1] - 2 * period) & (time <= window[1])

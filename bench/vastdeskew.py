@@ -61,7 +61,7 @@ START_SETTLE_PS = 2
 LOOP_CODES = (0, 341, 682, 1023)
 POWER_CORNER = "tt_0p70v_25c"
 INITIAL = []
-OPERATING_CODES = (0, 1023, 512)
+OPERATING_CODE = 0
 CLOCK_START = 0.2e-9
 # Taps every two cells: with slow devices at 0 C four cells at code 0 took 174 ps, over half a 3.2 GHz period,
 # so a segment's delay could not be paired edge to edge
@@ -157,12 +157,11 @@ def probes():
 
 # Operating point
 
-def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
+def operating_point(corner, code=OPERATING_CODE, top=None, folder=None):
     """Node voltages with the clock stopped, as initial conditions for every later run of the corner.
 
-    The first of the codes is solved (the others are not tried). top gives another analog top as (file, subcircuit
-    name), and
-    folder the place for the runs (the corner's folder by default).
+    The DC solution is found at code. top gives another analog top as (file, subcircuit name), and folder the
+    place for the runs (the corner's folder by default).
 
     The whole deck reaches its DC solution only through source stepping, so each corner solves it once
     and each transient finds its own operating point from these voltages.
@@ -172,9 +171,9 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
     stalled there at every code. The supplies are therefore stepped with en_conv low, which parks fb low,
     and en_conv is then raised in DC steps from that solution.
 
-    Where the first code does not solve (slow devices at 0 C, where codes 0, 1023 and 512 all failed), the top is
-    ramped from 0 V supplies at that code with en_conv low and then raised, and the steady state at the end of the
-    ramp serves instead.
+    Where the code does not solve (slow devices at 0 C, where codes 0, 1023 and 512 all failed), the top is ramped
+    from 0 V supplies at that code with en_conv low and then raised, and the steady state at the end of the ramp
+    serves instead.
     """
     def initial_conditions(state, run_folder):
         conditions = [f".ic v({name})={value:.6g}" for name, value in state.items()
@@ -184,7 +183,6 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
         return path
 
     extra, subcircuit = ((top[0],), top[1]) if top else ((), "vastdeskew_top")
-    code = codes[0]
     run_folder = (folder or corner.folder) / f"operating_point_{code}"
     run_folder.mkdir(parents=True, exist_ok=True)
     lines = head(corner, f"vastdeskew operating point at code {code}", run_folder, extra, initial=False)
@@ -200,8 +198,8 @@ def operating_point(corner, codes=OPERATING_CODES, top=None, folder=None):
     try:
         ngspice.run("\n".join(lines) + "\n", run_folder, "operating_point")
     except SimulationError as error:
-        # Where the first code found none (slow devices at 0 C), codes 1023 and 512 found none either, after about
-        # four CPU minutes each, so the ramp follows at once
+        # Where code 0 found none (slow devices at 0 C), codes 1023 and 512 found none either, after about four CPU
+        # minutes each, so the ramp follows at once
         print(f"no operating point at code {code}: {error}", flush=True)
     else:
         state = ngspice.last_values(run_folder / "state.raw")
@@ -1017,7 +1015,7 @@ def loop(corner):
 
     # Solve the top at the preset, so that the first decisions see a settled bias
     spent = children_cpu()
-    INITIAL[-1:] = [operating_point(corner, codes=(preset, *OPERATING_CODES), folder=folder)]
+    INITIAL[-1:] = [operating_point(corner, code=preset, folder=folder)]
     cpu["operating_point"] += children_cpu() - spent
 
     # Run the whole loop with that seed's pairs and arbiter until the wrapper's judge sees it settled. It starts

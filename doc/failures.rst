@@ -234,3 +234,6 @@ Cascode filter's leakage drop
 
 Operating points tried at every code
    With slow devices at 0 C the whole top finds no DC solution at code 0, 1023 or 512, and each attempt took about four CPU minutes before it failed, so with the whole top's ramp after them the standby bench did not finish within its 30 minutes and the duty bench not within its 20 (make crossings on commit be3ac1b). No point run so far has solved at a later code where code 0 failed, so only the first code is tried now, and the ramp follows at once where it fails.
+
+Line at code 0 with slow devices at 0 C
+   With the fixed leg of 896 LSB and slow devices at 0 C, the model bench's first window at code 0 and 3.2 GHz found the line's two-cell segments near 98 ps and their delays moving 2 to 3 ps from one edge to the next, and the line's output swing at 0.275 V against 0.305 V at code 341, while vbn, vbp and the DAC's current held still (make crossings on commit 6d180a7, schematic). Each cell takes about 49 ps there, so its output does not settle within half a 3.2 GHz period and each edge depends on the ones before it, and the bench stops on its 2 ps spread. The architecture asks for a full swing at code 0 only at 2.4 GHz, and at 3.2 GHz down to the lowest code the search visits, which was not run at this crossing. A reading of the line at code 0 at 2.4 GHz is not built, so the model bench reads no row at that crossing (listed as pending).

@@ -113,7 +113,7 @@ In lock the code moves only after `win` agreeing decisions, and the L decisions 
 
 ## Benches
 
-The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top with the clock stopped, and every transient starts from it. Where no code solves, as with slow devices at 0 C, the supplies of the whole top are ramped from 0 V with the clock held still and en_conv raised once the bias has started, and the run's last point serves as the operating point once every supply current above 1 uA has held within 0.01% over its last 40 ns.
+The bench script is run by `signoff` at each corner of the specification with the corner's header and netlist. Each corner first finds the DC operating point of the whole analog top at code 0 (the loop bench at its preset) with the clock stopped, and every transient starts from it. Where that code does not solve, as with slow devices at 0 C, where codes 1023 and 512 did not solve either, the supplies of the whole top are ramped from 0 V with the clock held still and en_conv raised once the bias has started, and the run's last point serves as the operating point once every supply current above 1 uA has held within 0.01% over its last 40 ns.
 
 The `model` mode does the block measurements at each corner and runs the loop model on them:
 
