@@ -231,7 +231,7 @@ The table gives the CPU time of each bench in the sign-off run of commit d5c3233
 | `logic` | 5 s of loop model, with Icarus | | | 1 minute |
 | Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 3.1 minutes (duty), 6.1 minutes (flow) | 2.8 minutes (duty) | 3.8 minutes (duty), 10.4 minutes (model) | 30 minutes in all |
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 130 CPU minutes and the four faults to 26 more, and the whole `.ci/run`, installation and tests included, took 158 CPU minutes by `/usr/bin/time` (9383 s user and 105 s system) over 34 minutes of wall time, while the corner crossings ran beside it for its first 13 minutes. On a machine half as fast that is about 316 CPU minutes against 200. The model bench is over its 8 minutes at ss and ff, since its open-loop runs now give the line 3 ns to fill and 2.5 ns to settle after each large step, and the standby bench at ff is over its 10 minutes, so the sign-off time stays on the pending list. For comparison, the sign-off of commit a108172 took 144.5 CPU minutes here, that of commit 4c3ea37 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 130 CPU minutes and the four faults to 26 more, and the whole `.ci/run`, installation and tests included, took 158 CPU minutes by `/usr/bin/time` (9383 s user and 105 s system) over 34 minutes of wall time, while the corner crossings ran beside it for its first 13 minutes. Two later runs of the same design, on commits 82d7fba and ef334bc with nothing running beside them, took 165 and 172 CPU minutes. On a machine half as fast that is about 316 to 344 CPU minutes against 200. The model bench is over its 8 minutes at ss and ff, since its open-loop runs now give the line 3 ns to fill and 2.5 ns to settle after each large step, and the standby bench at ff is over its 10 minutes, so the sign-off time stays on the pending list. For comparison, the sign-off of commit a108172 took 144.5 CPU minutes here, that of commit 4c3ea37 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
 
 | Block | Devices | Budget |
 |---|---|---|
