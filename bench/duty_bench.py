@@ -23,6 +23,9 @@ PROBE_CODES = (0, 1023)
 FREQUENCIES = (("24g", 1 / 2.4e9), ("32g", 1 / 3.2e9))
 DUTY_CEILING = "3p"
 START_CEILINGS = {"ff": "2p"}
+# The first run holds the replica loop's whole periods at the lock code and NOMINAL_SETTLE more. With slow devices
+# at 0 C and 3.2 GHz the line lost its first four pulses, and after a fixed 2 ns only two whole cycles had reached
+# dll_clk by the run's end.
 NOMINAL_SETTLE = 2.0e-9
 BIAS_SETTLE = 3.0e-9
 BIAS_CEILING = "20p"
@@ -236,7 +239,7 @@ def settled_state(pieces, corner, code, seeds, initial, folder):
     return restart_conditions(binary_last_values(folder / "state.raw"), folder / "initial.spice"), cpu
 
 
-def frequency_duties(pieces, corner, code, tag, period, initial):
+def frequency_duties(pieces, corner, code, periods, tag, period, initial):
     """Nominal and seeded duties at one frequency: a first run from the settled bias, then restarts from its end.
 
     A restart takes every node voltage of the run before it, so the line is already running at the lock code, and
@@ -253,7 +256,7 @@ def frequency_duties(pieces, corner, code, tag, period, initial):
     found = {}
     for number, seeds in enumerate(pairs):
         if number == 0:
-            cycles = math.ceil(NOMINAL_SETTLE / period) + MEASURED_CYCLES + 1
+            cycles = periods + math.ceil(NOMINAL_SETTLE / period) + MEASURED_CYCLES + 1
             start_clock = pieces.CLOCK_START
         else:
             cycles = MEASURED_CYCLES + RESTART_SETTLE_CYCLES
@@ -289,14 +292,14 @@ def bench(corner, pieces):
     codes = {}
     for tag, period in FREQUENCIES:
         code, periods = lock_code(results, period, pieces.REJECTED_CODES)
-        codes[tag] = code
+        codes[tag] = (code, periods)
         figures[f"lock_code_{tag}"] = code
         figures[f"lock_periods_{tag}"] = periods
         print(f"{tag}: lock near code {code} at {periods} periods", flush=True)
 
     # Measure the nominal and seeded output paths, the two frequencies side by side, each a chain of restarts
     with ThreadPoolExecutor(min(pieces.WORKERS, len(FREQUENCIES))) as pool:
-        chains = {tag: pool.submit(frequency_duties, pieces, corner, codes[tag], tag, period, initial)
+        chains = {tag: pool.submit(frequency_duties, pieces, corner, *codes[tag], tag, period, initial)
                   for tag, period in FREQUENCIES}
     worst = {}
     for tag, _ in FREQUENCIES:

@@ -546,6 +546,43 @@ def model(corner):
     return figures
 
 
+# Mode: range
+
+# Codes and window of the line's range at 2.4 GHz, where the loop needs the whole of it. With slow devices at 0 C the
+# line at code 0 and 3.2 GHz swings short of full and its delay wanders by 4 ps from edge to edge for as long as it
+# runs (11 ns), so the model bench reads no settled delay there. The search at 3.2 GHz stops near code 500 there.
+RANGE_STEPS = ((0, 0.0), (1023, 0.0))
+
+
+def model_run_corner(run):
+    """Corner of a model bench's corner folder, and the operating point at code 0 that the bench solved there."""
+    corner = dac_steps.run_folder_corner(run)
+    found = [path for path in (Path(run) / f"operating_point_{OPERATING_CODE}" / "initial.spice",
+                               Path(run) / "operating_point_ramp" / "initial.spice") if path.is_file()]
+    if not found:
+        raise SimulationError(f"{run} holds no operating point at code {OPERATING_CODE}; run the model bench there first")
+    return corner, found[0]
+
+
+def line_range_24g(run):
+    """Line delay at codes 0 and 1023 with a 2.4 GHz clock, on the whole top from a model bench's operating point."""
+    corner, initial = model_run_corner(run)
+    INITIAL.append(initial)
+    folder = corner.folder / "range_24g"
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"line range at 2.4 GHz at {corner.name} from {initial}", flush=True)
+    pieces = [line for line in head(corner, "vastdeskew open loop at 2.4 GHz", folder) if line != "vdd vdd 0 {vdd}"]
+    pieces += input_clock(PERIOD_24) + top_instance()
+    ceiling = STEP_CEILINGS.get(corner.process, MODEL_STEP_CEILING)
+    found, _, cpu = open_loop_steps.run(pieces, probes(), tap_names(), RANGE_STEPS, PERIOD_24, corner.vdd, folder, ceiling)
+    delays = {step["code"]: step["line_segments"] for step in found}
+    swings = {step["code"]: step["line_swing"] for step in found}
+    return {"line_delay_code0_24g_ps": delays[0] * 1e12, "line_delay_code1023_24g_ps": delays[1023] * 1e12,
+            "line_range_24g_ps": (delays[0] - delays[1023]) * 1e12,
+            "line_swing_code0_24g_mv": swings[0] * 1e3, "line_swing_code1023_24g_mv": swings[1023] * 1e3,
+            "cpu_range_24g_s": cpu}
+
+
 # Mode: loop
 
 def controller(folder, preset):
@@ -1093,10 +1130,22 @@ def loop(corner):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=("model", "loop", *OWN_MODULES))
+    parser.add_argument("mode", choices=("model", "loop", "range", *OWN_MODULES))
     parser.add_argument("--stand-ins", default="", help="blocks to replace by behavioural stand-ins, comma separated (bring-up only)")
+    parser.add_argument("--run", type=Path, help="range: corner folder of a model bench run, such as .../spec/model/ss_0p665v_100c")
     arguments = parser.parse_args()
     mode = arguments.mode
+    if mode == "range":
+        if not arguments.run:
+            parser.error("range needs --run")
+        try:
+            figures = line_range_24g(arguments.run)
+        except (SimulationError, MeasureError, ValueError) as error:
+            print(f"error: {error}", flush=True)
+            return 1
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
     STAND_INS.extend(name for name in arguments.stand_ins.split(",") if name)
     if STAND_INS:
         print(f"behavioural stand-ins for {', '.join(STAND_INS)}: not a signed-off run", flush=True)

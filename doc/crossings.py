@@ -32,6 +32,9 @@ BENCHES = {
               ("line_range_ps", "code_step_max_ps", "cold_lock_cycles", "relock_cycles", "ripple_jitter_pp_ps",
                "bias_start_ns", "bias_ref_start_ns", "cpu_model_bench_min")),
 }
+# The line's range at 2.4 GHz, read after the model bench from its operating point
+RANGE_FIGURES = ("line_range_24g_ps", "line_delay_code0_24g_ps", "line_delay_code1023_24g_ps", "line_swing_code0_24g_mv",
+                 "cpu_range_24g_s")
 ROW = re.compile(r"^row (\w+), ([^:]*): (.*)$", re.M)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 SEE = re.compile(r"; see \S+")
@@ -61,6 +64,35 @@ def simulate(crossing, bench, folder):
     with open(f"{out}.log", "w") as log:
         status = subprocess.run(words, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
     print(f"  {bench} at {crossing} exited {status}", flush=True)
+    return status
+
+
+def read_range(folder, crossing):
+    """The line's range at 2.4 GHz after the model bench at a crossing, as the range mode printed it."""
+    log = Path(folder) / f"{crossing}_range.log"
+    if not log.is_file():
+        raise CrossingError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    figures = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise CrossingError(f"{log}: '{name} = {value}' is not a number") from None
+    errors = re.findall(r"^error: .*$", text, re.M)
+    if not errors and "line_range_24g_ps" not in figures:
+        errors = ["error: no line range was printed"]
+    return figures, errors
+
+
+def range_reading(crossing, folder):
+    """Read the line's range at 2.4 GHz from the model bench's corner folder at a crossing."""
+    run = bench_log(folder, crossing, "model").parent
+    words = [sys.executable, str(ROOT / "bench" / "vastdeskew.py"), "range", "--run", str(run)]
+    print(f"running the range at 2.4 GHz at {crossing}", flush=True)
+    with open(Path(folder) / f"{crossing}_range.log", "w") as log:
+        status = subprocess.run(words, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    print(f"  range at {crossing} exited {status}", flush=True)
     return status
 
 
@@ -114,6 +146,26 @@ def write_doc(folder, label):
                 shown = (shown + "; " if shown else "") + "bench error: " + errors[-1].removeprefix("error: ")
             body.append([crossing, corner + " " + " ".join(settings), verdicts, shown or "no figure printed"])
         table(lines, ["Crossing", "Corner and settings", "Rows", "Figures"], body)
+
+    # Add the line's range at 2.4 GHz
+    title = "Line range at 2.4 GHz (delay line and DAC, the whole top open loop)"
+    lines += [title, "-" * len(title), "",
+              "The model bench reads the range with a 3.2 GHz clock. This reading takes its operating point and runs",
+              "codes 0 and 1023 with a 2.4 GHz clock (`bench/vastdeskew.py range`), the frequency at which the loop",
+              "needs the whole range. No row of the sign-off judges it, and 440 ps is the least range that every",
+              "corner and crossing must hold.", ""]
+    body = []
+    for crossing, (corner, settings) in CROSSINGS.items():
+        try:
+            figures, errors = read_range(folder, crossing)
+        except CrossingError as error:
+            body.append([crossing, corner + " " + " ".join(settings), f"not run: {error}"])
+            continue
+        shown = ", ".join(f"{name} {figures[name]:.4g}" for name in RANGE_FIGURES if name in figures)
+        if errors:
+            shown = (shown + "; " if shown else "") + "error: " + errors[-1].removeprefix("error: ")
+        body.append([crossing, corner + " " + " ".join(settings), shown])
+    table(lines, ["Crossing", "Corner and settings", "Figures"], body)
     OUTPUT.write_text("\n".join(lines))
     print(f"wrote {OUTPUT}", flush=True)
 
@@ -133,8 +185,15 @@ def main():
         if unknown:
             parser.error(f"unknown bench {', '.join(unknown)}")
         jobs = [(crossing, bench) for bench in chosen for crossing in CROSSINGS]
+
+        def one(job):
+            status = simulate(*job, folder)
+            if job[1] == "model":
+                status = max(status, range_reading(job[0], folder))
+            return status
+
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            statuses = list(pool.map(lambda job: simulate(*job, folder), jobs))
+            statuses = list(pool.map(one, jobs))
         print(f"{sum(status != 0 for status in statuses)} of {len(jobs)} runs exited non-zero", flush=True)
     write_doc(folder, arguments.label)
     return 0

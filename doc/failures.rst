@@ -236,4 +236,7 @@ Operating points tried at every code
    With slow devices at 0 C the whole top finds no DC solution at code 0, 1023 or 512, and each attempt took about four CPU minutes before it failed, so with the whole top's ramp after them the standby bench did not finish within its 30 minutes and the duty bench not within its 20 (make crossings on commit be3ac1b). No point run so far has solved at a later code where code 0 failed, so only the first code is tried now, and the ramp follows at once where it fails.
 
 Line at code 0 with slow devices at 0 C
-   With the fixed leg of 896 LSB and slow devices at 0 C, the model bench's first window at code 0 and 3.2 GHz found the line's two-cell segments near 98 ps and their delays moving 2 to 3 ps from one edge to the next, and the line's output swing at 0.275 V against 0.305 V at code 341, while vbn, vbp and the DAC's current held still (make crossings on commit 6d180a7, schematic). Each cell takes about 49 ps there, so its output does not settle within half a 3.2 GHz period and each edge depends on the ones before it, and the bench stops on its 2 ps spread. The architecture asks for a full swing at code 0 only at 2.4 GHz, and at 3.2 GHz down to the lowest code the search visits, which was not run at this crossing. A reading of the line at code 0 at 2.4 GHz is not built, so the model bench reads no row at that crossing (listed as pending).
+   With the fixed leg of 896 LSB and slow devices at 0 C, the model bench's first window at code 0 and 3.2 GHz found the line's two-cell segments near 98 ps and their delays moving 2 to 3 ps from one edge to the next, and the line's output swing at 0.275 V against 0.305 V at code 341, while vbn, vbp and the DAC's current held still (make crossings on commit 6d180a7, schematic). Each cell takes about 49 ps there, so its output does not settle within half a 3.2 GHz period and each edge depends on the ones before it, and the bench stops on its 2 ps spread. The architecture asks for a full swing at code 0 only at 2.4 GHz, and at 3.2 GHz down to the lowest code the search visits. Held at code 0 for 16 ns, the line's delay still wandered between 1659.6 and 1668.4 ps with no trend from 3 to 14 ns, while vbn and vbp moved under 0.1 mV (the same deck run longer, schematic), so a longer window cannot settle it. The search at 3.2 GHz stops near code 497 there (duty bench's lock fit), so the line never runs at code 0 at that frequency unless a search fails. The line's range is now read as well with a 2.4 GHz clock from the model bench's operating point (`bench/vastdeskew.py range`, run by `make crossings`), where it reads 886.0 ps with a full swing of 0.622 V at code 0 (the model bench's folder of make crossings on commit 6d180a7, schematic). The model bench itself still reads no row at that crossing, since its loop model needs the delay at code 0 and 3.2 GHz (listed as pending). With a 2.4 GHz clock the line at code 0 also reads 60 ps longer than with a 3.2 GHz clock at tt and at ss (1447.3 against 1387.0 ps, and 1349.6 against 1288.8 ps, the sign-off run's open-loop deck of commit ef334bc with its clock changed, schematic), because no cell reaches its full swing within half a 3.2 GHz period, so the range that the model bench reads at 3.2 GHz is the shorter of the two. The loop model's cases at 2.4 GHz (cold lock among them) take the delay curve read at 3.2 GHz, which is that much short at code 0 and about half as much at code 341.
+
+Duty bench's first run with a long line
+   With slow devices at 0 C and 3.2 GHz the duty bench's first run held a fixed 2 ns of settling and its measured cycles, and the line lost its first four pulses while it filled, so the first edge reached dll_clk at 2.75 ns and only two whole cycles lay in the saved window (make crossings on commit 6d180a7, schematic). The first run now holds the replica loop's whole periods at the lock code as well.

@@ -79,7 +79,7 @@ Run every test, the whole sign-off and the list of open items (this is what CI r
 make test
 ```
 
-`make model CORNER=ss_0p665v_100c` runs the block measurements at one corner, and `make plots` redraws the plots in `doc/` from the last sign-off run. `make crossings` runs the shortest benches at the crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) outside CI and writes `doc/crossings.rst` with their rows, failures too. `make wireload` runs every bench that judges a row on the schematic (model, loop, standby, duty and noise) at every corner with each local net's wire load doubled to 0.3 fF, outside CI, and writes `doc/wire_load.rst` with each row's figure at both loads against the sign-off run in `WIRELOAD_BASE` (`python3 doc/wire_load.py --write-only` writes it again from earlier runs). `python3 doc/tracking_range.py FOLDER` writes `doc/tracking_range.rst`, the tracking range left after lock, from the model benches of a sign-off run folder. `python3 doc/noise_by_source.py FIGURES` draws `doc/noise_by_source.png` from the figures file of a noise bench run.
+`make model CORNER=ss_0p665v_100c` runs the block measurements at one corner, and `make plots` redraws the plots in `doc/` from the last sign-off run. `make crossings` runs the shortest benches at the crossings of the corners (slow and cold, fast and hot at low supply, and passives against transistors) outside CI and writes `doc/crossings.rst` with their rows, failures too, and the line's range at 2.4 GHz at each crossing. `make wireload` runs every bench that judges a row on the schematic (model, loop, standby, duty and noise) at every corner with each local net's wire load doubled to 0.3 fF, outside CI, and writes `doc/wire_load.rst` with each row's figure at both loads against the sign-off run in `WIRELOAD_BASE` (`python3 doc/wire_load.py --write-only` writes it again from earlier runs). `python3 doc/tracking_range.py FOLDER` writes `doc/tracking_range.rst`, the tracking range left after lock, from the model benches of a sign-off run folder. `python3 doc/noise_by_source.py FIGURES` draws `doc/noise_by_source.png` from the figures file of a noise bench run.
 
 ## Repository
 
@@ -245,4 +245,4 @@ Each figure adds the CPU time of every ngspice run of the bench, with the flow's
 
 The counts are of BSIM-CMG instances in the netlists of commit a108172, which the later commits leave unchanged in number. The device budget is not met (listed as pending): the line's load gates and the bias chain's filters added 88 devices to the 1278 of the first loop.
 
-`make crossings` runs the duty, standby and model benches at four crossings of the corners, 12 bench runs outside CI. Each ran once on the present bias chain (the report Corner crossings gives the commits), about 7 to 11 CPU minutes a run, and with slow devices at 0 C each bench first spends about 15 CPU minutes on failed DC attempts and the whole top's power-up ramp. `make wireload` reruns every bench with a row on the schematic at every corner, 13 bench runs outside CI. On commit 20203e9 they took 255 CPU minutes as the benches printed them, four benches at a time beside other runs of the machine (the loop bench 34 to 60 minutes a corner), and their figures are in `doc/wire_load.rst`. `make dac-steps-check` takes about two CPU minutes beside an ss model bench.
+`make crossings` runs the duty, standby and model benches at four crossings of the corners, 12 bench runs outside CI, and after each model bench reads the line's range with a 2.4 GHz clock from that bench's operating point (`python3 bench/vastdeskew.py range --run FOLDER`, about 2.5 CPU minutes). Each ran once on the present bias chain (the report Corner crossings gives the commits), about 7 to 11 CPU minutes a run, and with slow devices at 0 C each bench first spends about 15 CPU minutes on failed DC attempts and the whole top's power-up ramp. `make wireload` reruns every bench with a row on the schematic at every corner, 13 bench runs outside CI. On commit 20203e9 they took 255 CPU minutes as the benches printed them, four benches at a time beside other runs of the machine (the loop bench 34 to 60 minutes a corner), and their figures are in `doc/wire_load.rst`. `make dac-steps-check` takes about two CPU minutes beside an ss model bench.
