@@ -231,7 +231,7 @@ Wire load and corner crossings
 
 No analog block is drawn on ASAP7, so every schematic carries an estimated 0.15 fF on each local net, and ``make wireload`` runs every bench again at 0.3 fF. At the doubled load the static phase error exceeds its 8 ps limit at every corner and the lock power exceeds 3 mW at tt, because the replica branch, at a quarter of the main path's width and current, slows about four times as much as the main path. Every other row holds. The column "At 0.3 fF" above gives each row's figure there, from the bias chain before it was rebuilt, and the report Doubled wire load gives every row at every corner with the margin's change.
 
-The shortest benches also ran once at the crossings of the corners (slow devices at 0 C, fast devices at 100 C and 0.665 V, and the passives at the opposite end of their spread from the devices), on commit 6d180a7 (schematic). With fast devices hot at low supply and with the passives against the devices every row of the duty, standby and model benches holds: the line's range reads 492.8 ps hot at low supply, where it read 412 ps before the fixed leg was cut to 896 LSB, and 568.0 and 674.7 ps with the passives against the devices, and cold lock takes 1116 to 1332 cycles. With slow devices at 0 C the top starts from a power-up ramp of the whole top and standby passes (0 runts, relock 25.6 cycles), but the model bench reads no row there, because at code 0 and 3.2 GHz the line's swing reaches only 0.275 V and its edges move 3.5 ps from one to the next, and the duty bench's window holds too few cycles. The report Corner crossings gives each crossing's rows, failures too.
+The shortest benches also ran once at the crossings of the corners (slow devices at 0 C, fast devices at 100 C and 0.665 V, and the passives at the opposite end of their spread from the devices), on commit 6d180a7 (schematic). With fast devices hot at low supply and with the passives against the devices every row of the duty, standby and model benches holds: the line's range reads 492.8 ps hot at low supply, where it read 412 ps before the fixed leg was cut to 896 LSB, and 568.0 and 674.7 ps with the passives against the devices, and cold lock takes 1116 to 1332 cycles. With slow devices at 0 C the top starts from a power-up ramp of the whole top, standby passes (0 runts, relock 25.6 cycles) and the duty cycle reads 52.24% (commit 9f916f0), but the model bench reads no row there, because at code 0 and 3.2 GHz the line's swing stops short of full and its delay wanders by about 9 ps for as long as it runs. The line's range with a 2.4 GHz clock, the frequency at which the loop needs all of it, reads 886.0 ps there, and 518.9, 623.1 and 718.8 ps at the other three crossings (commit 9f916f0, from each model bench's operating point), so every crossing holds more than the 440 ps that a 2.4 GHz period needs and no range band is built. The report Corner crossings gives each crossing's rows, failures too.
 
 Tracking range
 --------------

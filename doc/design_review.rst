@@ -186,7 +186,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
      - The line's delay scales with the ideal passives (an ideal 3 fF load and a beta multiplier through an ideal resistor), so the range falls to 264 ps with slow devices and fast passives and to 303 ps with fast devices hot at 0.665 V.
      - serious
      - Each cell output is loaded by a 46-fin NMOS gate in place of 3 fF, and bias_ref's core resistor is a stack of five triode rvt devices, so the current and the load follow the device corner. The DAC's fixed leg is fourteen 64-LSB units (896 LSB), so the current spans 2.14:1 and the range is about 20% longer than at 2:1. The swing reference keeps its ideal resistor, which sets the swing and not the current. Range bands are not built, since no crossing read needs one.
-     - ``make crossings`` on commit 6d180a7 (the report Corner crossings): 674.7 ps with fast devices and slow passives, 568.0 ps with slow devices and fast passives (264 ps in the first loop) and 492.8 ps with fast devices hot at 0.665 V (303 ps in the first loop, 412 ps at a 1024-LSB fixed leg); with slow devices at 0 C the model bench reads no row at code 0 and 3.2 GHz (listed as pending). The model bench's line range in the sign-off run of commit d5c3233: 667.0 (tt), 561.2 (ss) and 683.5 ps (ff), schematic.
+     - ``make crossings`` on commit 6d180a7 (the report Corner crossings): 674.7 ps with fast devices and slow passives, 568.0 ps with slow devices and fast passives (264 ps in the first loop) and 492.8 ps with fast devices hot at 0.665 V (303 ps in the first loop, 412 ps at a 1024-LSB fixed leg); with slow devices at 0 C the model bench reads no row at code 0 and 3.2 GHz (listed as pending), and the range at 2.4 GHz from each model bench's operating point reads 886.0 ps there and 518.9 to 718.8 ps at the other crossings (commit 9f916f0). The model bench's line range in the sign-off run of commit d5c3233: 667.0 (tt), 561.2 (ss) and 683.5 ps (ff), schematic.
    * - R4.3
      - The whole top finds no DC operating point with slow devices at 0 C, so a reference that does not start cannot be told from a solver that fails.
      - serious
