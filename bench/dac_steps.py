@@ -414,14 +414,7 @@ def main():
     arguments = parser.parse_args()
 
     if arguments.command == "check":
-        try:
-            figures = check(arguments.run, arguments.seed)
-        except (SimulationError, MeasureError, ValueError) as error:
-            print(f"error: {error}", flush=True)
-            return 1
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        return 0
+        return ngspice.report(lambda: check(arguments.run, arguments.seed))
 
     line_delay = delay_fit(LINE_CODES, [delay * 1e-12 for delay in arguments.delays])
     return ngspice.bench_main("DAC code steps",

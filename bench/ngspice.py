@@ -126,15 +126,23 @@ def last_values(path):
     return found
 
 
-def bench_main(title, work, errors=()):
-    """Run a bench at the corner that signoff hands over and print its figures; return the exit status."""
+def report(work, errors=()):
+    """Run work and print its figures, or its error; return the exit status."""
     try:
-        corner = Corner()
-        print(f"{title} at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
-        figures = work(corner)
+        figures = work()
     except (SimulationError, MeasureError, ValueError, *errors) as error:
         print(f"error: {error}", flush=True)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def bench_main(title, work, errors=()):
+    """Run a bench at the corner that signoff hands over and print its figures; return the exit status."""
+    def at_corner():
+        corner = Corner()
+        print(f"{title} at {corner.name}, vdd {corner.vdd} V, {corner.temp} C", flush=True)
+        return work(corner)
+
+    return report(at_corner, errors)

@@ -1138,14 +1138,7 @@ def main():
     if mode == "range":
         if not arguments.run:
             parser.error("range needs --run")
-        try:
-            figures = line_range_24g(arguments.run)
-        except (SimulationError, MeasureError, ValueError) as error:
-            print(f"error: {error}", flush=True)
-            return 1
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        return 0
+        return ngspice.report(lambda: line_range_24g(arguments.run))
     STAND_INS.extend(name for name in arguments.stand_ins.split(",") if name)
     if STAND_INS:
         print(f"behavioural stand-ins for {', '.join(STAND_INS)}: not a signed-off run", flush=True)
