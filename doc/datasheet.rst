@@ -149,7 +149,7 @@ Every figure below comes from the sign-off run of commit d5c3233 (``signoff run`
      - model and schematic
    * - Output duty cycle, five mismatch seeds of converter and drivers, 2.4 and 3.2 GHz
      - 47 to 53%
-     - 51.40% (tt), 48.54% (ss), 51.09% (ff)
+     - 51.38% (tt), 48.53% (ss), 51.11% (ff), duty bench of commit 708211d
      - tt, ss, ff
      - 51.67, 51.71 and 51.23%
      - schematic

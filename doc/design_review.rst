@@ -180,7 +180,7 @@ The plan was read by reviewers who had no part in it and were given only the spe
    * - R4.1
      - The bias nets vbn and vbp carry 3.19 of the 3.41 ps rms of random jitter at tt, through line_bias, the DAC and bias_ref, with a delay gain of 6.2 ps/mV on vbp.
      - serious
-     - In part. bias_ref's output gate line sits behind 1 Mohm with 3 pF to vdd and the DAC's cascode gate line behind 0.85 Mohm with 3 pF to vss, each below 100 kHz, so bias_ref's resistors and core no longer reach the line above the corner. The DAC's source gate line is not filtered, because the units' gate leakage through a filter resistor changes with the code (see the design failures). A lower gm/I on the devices that turn vbn and vbp into current, a vbp loop narrow only in lock, and the controller's clock gate are not built.
+     - In part. bias_ref's output gate line sits behind 1 Mohm with 3 pF to vdd and the DAC's cascode gate line behind 0.85 Mohm with 3 pF to vss, each below 100 kHz, so bias_ref's resistors and core no longer reach the line above the corner. The DAC's source gate line is not filtered, because the units' gate leakage through a filter resistor changes with the code unless every dump sits at iout's level (see the design failures). A DAC with a dump regulator and the filtered source line meets the model and standby benches at ss (commit 8ec2e61, not merged, listed as pending). A lower gm/I on the devices that turn vbn and vbp into current, a vbp loop narrow only in lock, and the controller's clock gate are not built.
      - The noise bench at tt prints each source's share and the total: 3.13 ps rms, of which the bias nets give 2.89 ps (3.19 before) and bias_ref's resistors no longer appear among the largest terms (the sign-off run of commit d5c3233, schematic, an estimate); the line's delay gain on vbp read 5.96 ps/mV in the sign-off run of commit a108172. The random-jitter row stays open (listed as pending).
    * - R4.2
      - The line's delay scales with the ideal passives (an ideal 3 fF load and a beta multiplier through an ideal resistor), so the range falls to 264 ps with slow devices and fast passives and to 303 ps with fast devices hot at 0.665 V.

@@ -29,7 +29,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Deterministic jitter | 10 ps pp | 1.36 ps pp (tt), 0.47 ps pp (ss), 0.89 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
 | Power in lock | 3 mW | 2.94 mW: 2.55 mW analog and 393 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
 | Model against transistors, code trajectory after the preset | 20% | 7.96% (tt), 4.33% (ss), 5.36% (ff) | tt, ss, ff | same | model and schematic |
-| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.40% (tt), 48.54% (ss), 51.09% (ff); without mismatch 50.24 and 50.26% (tt), 50.02 and 50.12% (ss), 50.08 and 50.12% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in the sign-off run | schematic |
+| Output duty cycle with converter and driver mismatch, five seeds, 2.4 and 3.2 GHz | 47 to 53% | 51.38% (tt), 48.53% (ss), 51.11% (ff); without mismatch 50.22 and 50.24% (tt), 50.01 and 50.13% (ss), 50.10 and 50.13% (ff) at 2.4 and 3.2 GHz | tt, ss, ff | `duty` bench in `.ci/run` of commit 708211d, whose first run now also holds the loop's whole periods | schematic |
 | Power in standby | 150 uW | 82.0 uW (tt); 69.6 uW (ss), 103.2 uW (ff) | tt | `standby` bench in the sign-off run | schematic |
 | Runt pulses through standby entry and exit | 0 | 0 on `dll_clk` and `upd_clk` at every corner, held code kept | tt, ss, ff | same | schematic, controller in Icarus |
 | Random jitter, 3.2 GHz, 1 MHz to 1.6 GHz | 1.0 ps rms | not met: 3.13 ps rms estimated, of which vbn and vbp through line_bias and the DAC 2.89 ps, the line's own devices 1.15 ps, d2s and out_drv 0.29 ps, clk_rx 0.21 ps, the source resistors 0.04 ps and the splitters 0.03 ps, at lock code 705 | tt | `noise` bench in the sign-off run | schematic, an estimate from .noise and kicked sensitivities |
@@ -215,23 +215,23 @@ Four faults are planted by the sign-off in a copy of the project. `tests/faults/
 
 ## CPU time
 
-The table gives the CPU time of each bench in the sign-off run of commit d5c3233 on this machine (8 cores of an AMD EPYC, as `lscpu` names it), where each bench ran one ngspice run at a time on the one core that the sign-off grants it, against the architecture's budget for the slower machines that CI also runs on. One ngspice run of the whole analog top took about 20 CPU seconds per simulated nanosecond here. The same sign-off has taken about twice as long on the slower machines, so the figures below must be doubled to compare them with the budgets.
+The table gives the CPU time of each bench in `.ci/run` on a fresh clone of commit 708211d on this machine (8 cores of an AMD EPYC, as `lscpu` names it), where each bench ran one ngspice run at a time on the one core that the sign-off grants it, against the architecture's budget for the slower machines that CI also runs on. Experiments on the DAC ran beside it on up to four cores for its whole length, and the same design's benches took 20 to 30% less CPU time in the sign-off run of commit d5c3233 with nothing beside them (the model bench 7.8, 8.2 and 9.6 minutes, the standby bench 7.9, 7.1 and 10.9, the loop bench 19.5, 21.8 and 18.5). One ngspice run of the whole analog top took about 20 CPU seconds per simulated nanosecond there. The same sign-off has taken about twice as long on the slower machines, so the figures below must be doubled to compare them with the budgets.
 
 | Bench | tt | ss | ff | Budget at the slowest corner |
 |---|---|---|---|---|
-| `loop`: operating point, short-line probe and replica pairs | 209 s | 183 s | 199 s | |
-| `loop`: closed loop with the worst seed | 846 s | 1122 s | 908 s | |
-| `loop`: controller flow and its power, after the closed loop | 109 s | not run | not run | |
-| `loop`: whole bench | 19.5 minutes | 21.8 minutes | 18.5 minutes | 24 minutes |
-| `model`: whole bench, power-up ramp (50 to 58 s) and loop model included | 7.8 minutes | 8.2 minutes (DAC steps 48 s) | 9.6 minutes | 8 minutes |
-| `standby`: whole bench | 7.9 minutes | 7.1 minutes | 10.9 minutes (2 ps) | 10 minutes |
-| `duty`: whole bench | 2.8 minutes | 2.6 minutes | 3.7 minutes | 4 minutes |
-| `noise`: whole bench | 2.7 minutes | not run | not run | 4 minutes |
-| `flow` | 7.1 minutes (route stage 5.1) | | | 10 minutes |
+| `loop`: operating point, short-line probe and replica pairs | 275 s | 254 s | 275 s | |
+| `loop`: closed loop with the worst seed | 1030 s | 1322 s | 1075 s | |
+| `loop`: controller flow and its power, after the closed loop | 136 s | not run | not run | |
+| `loop`: whole bench | 24.1 minutes | 26.3 minutes | 22.6 minutes | 24 minutes |
+| `model`: whole bench, power-up ramp (71 to 75 s) and loop model included | 10.3 minutes | 11.0 minutes (DAC steps 67 s) | 13.0 minutes | 8 minutes |
+| `standby`: whole bench | 10.4 minutes | 9.6 minutes | 12.5 minutes (2 ps) | 10 minutes |
+| `duty`: whole bench | 4.2 minutes | 3.9 minutes | 5.6 minutes | 4 minutes |
+| `noise`: whole bench | 3.3 minutes | not run | not run | 4 minutes |
+| `flow` | 7.8 minutes (route stage 5.6) | | | 10 minutes |
 | `logic` | 5 s of loop model, with Icarus | | | 1 minute |
-| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 3.1 minutes (duty), 6.1 minutes (flow) | 2.8 minutes (duty) | 3.8 minutes (duty), 10.4 minutes (model) | 30 minutes in all |
+| Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 3.2 minutes (duty), 6.2 minutes (flow) | 2.9 minutes (duty) | 3.8 minutes (duty), 10.2 minutes (model) | 30 minutes in all |
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 130 CPU minutes and the four faults to 26 more, and the whole `.ci/run`, installation and tests included, took 158 CPU minutes by `/usr/bin/time` (9383 s user and 105 s system) over 34 minutes of wall time, while the corner crossings ran beside it for its first 13 minutes. Two later runs of the same design, on commits 82d7fba and ef334bc with nothing running beside them, took 165 and 172 CPU minutes. On a machine half as fast that is about 316 to 344 CPU minutes against 200. The model bench is over its 8 minutes at ss and ff, since its open-loop runs now give the line 3 ns to fill and 2.5 ns to settle after each large step, and the standby bench at ff is over its 10 minutes, so the sign-off time stays on the pending list. For comparison, the sign-off of commit a108172 took 144.5 CPU minutes here, that of commit 4c3ea37 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The whole `.ci/run`, installation and tests included, took 193 CPU minutes by `/usr/bin/time` (11446 s user and 123 s system) over 40 minutes of wall time. Three earlier runs of the same analog design with nothing beside them, on commits d5c3233, 82d7fba and ef334bc, took 158, 165 and 172 CPU minutes, and the duty bench's first run has since grown by the loop's whole periods at the lock code (three to four cycles). On a machine half as fast that is about 316 to 386 CPU minutes against 200. The model bench is over its 8 minutes at every corner in this run and at ss and ff without load beside it, since its open-loop runs give the line 3 ns to fill and 2.5 ns to settle after each large step, and the standby bench at ff is over its 10 minutes, so the sign-off time stays on the pending list. For comparison, the sign-off of commit a108172 took 144.5 CPU minutes here, that of commit 4c3ea37 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
 
 | Block | Devices | Budget |
 |---|---|---|
