@@ -549,8 +549,8 @@ def model(corner):
 # Mode: range
 
 # Codes and window of the line's range at 2.4 GHz, where the loop needs the whole of it. With slow devices at 0 C the
-# line at code 0 and 3.2 GHz swings short of full and its delay wanders by 4 ps from edge to edge for as long as it
-# runs (11 ns), so the model bench reads no settled delay there. The search at 3.2 GHz stops near code 500 there.
+# line at code 0 and 3.2 GHz swings short of full and its delay wandered over 9 ps for the 11 ns that it was held
+# there, so the model bench reads no settled delay. The search at 3.2 GHz stops near code 500 there.
 RANGE_STEPS = ((0, 0.0), (1023, 0.0))
 
 
