@@ -242,4 +242,4 @@ Duty bench's first run with a long line
    With slow devices at 0 C and 3.2 GHz the duty bench's first run held a fixed 2 ns of settling and its measured cycles, and the line lost its first four pulses while it filled, so the first edge reached dll_clk at 2.75 ns and only two whole cycles lay in the saved window (make crossings on commit 6d180a7, schematic). The first run now holds the replica loop's whole periods at the lock code as well.
 
 Dump regulator's slow settling after power-up
-   With the dumps held at iout's level by an OTA and an NMOS follower, and the source gate line filtered through 0.5 Mohm and 5 pF, the summed unit currents met the code-step method within 0.012 LSB at ss, but the power-up ramp stopped the model bench, since the DAC's current still moved 0.30% over the last fifth of its 500 ns (model bench at ss while designing on commit 8d3deb0 with the DAC changed, schematic). The units' gate leakage drops about 0.6 mV across the filter resistor, and that drop builds up over microseconds after the bypass opens. Of the versions between, one read a path supply gain of -0.65 ps/mV and 29.4 ps of ripple at ss, and another's DAC current still moved 0.12% over the ramp's last fifth (model bench at ss while designing). The design of commit 8ec2e61 (branch dac-dump, not merged) copies iout through 5 Mohm onto 100 fF, filters the source line through 0.7 Mohm and 3.6 pF, and lengthens the bypass timer to 500 ns and the start-up boost to 75 ns. It meets every model-bench row at ss (supply gain +0.005 ps/mV, ripple 2.84 ps, bias start 144.9 ns) and the standby bench at ss, and has not run at the other corners (listed as pending).
+   With the dumps held at iout's level by an OTA and an NMOS follower, and the source gate line filtered through 0.5 Mohm and 5 pF, the summed unit currents met the code-step method within 0.012 LSB at ss, but the power-up ramp stopped the model bench, since the DAC's current still moved 0.30% over the last fifth of its 500 ns (model bench at ss while designing on commit 8d3deb0 with the DAC changed, schematic). The units' gate leakage drops about 0.6 mV across the filter resistor, and that drop builds up over microseconds after the bypass opens. Of the versions between, one read a path supply gain of -0.65 ps/mV and 29.4 ps of ripple at ss, and another's DAC current still moved 0.12% over the ramp's last fifth (model bench at ss while designing). The design of commit 8ec2e61 (branch dac-dump, not merged) copies iout through 5 Mohm onto 100 fF, filters the source line through 0.7 Mohm and 3.6 pF, and lengthens the bypass timer to 500 ns and the start-up boost to 75 ns. It meets every model-bench row at ss (supply gain +0.005 ps/mV, ripple 2.84 ps, bias start 144.9 ns) and the standby bench at ss, and the model bench's rows at tt and ff, where the ripple rises to 1.87 and 3.32 ps (model bench at each corner while designing, schematic and model). Once the source line is filtered, 0.02 LSB of summed current is about 0.4 uV on the filtered line, below ngspice's default voltage tolerance of 1 uV, and changes with no effect at DC moved the check by up to 0.01 LSB. The copy of iout follows with a 0.6 us time constant, so dumped tails step by a few millivolts during the search's large code moves. It is listed as pending until it has run at every corner and crossing.
