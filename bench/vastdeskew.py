@@ -391,6 +391,12 @@ def children_cpu():
     return times.children_user + times.children_system
 
 
+def open_loop_pieces(corner, title, folder, period):
+    """Deck pieces of an open-loop run without its supply, which the steps set, and the corner's step ceiling."""
+    pieces = [line for line in head(corner, title, folder) if line != "vdd vdd 0 {vdd}"]
+    return pieces + input_clock(period) + top_instance(), STEP_CEILINGS.get(corner.process, MODEL_STEP_CEILING)
+
+
 def model_steps(corner):
     """Settled figures at each code and supply of MODEL_STEPS from the open-loop runs of MODEL_STEP_RUNS at once.
 
@@ -399,10 +405,8 @@ def model_steps(corner):
     def one(index):
         folder = corner.folder / f"steps_{index + 1}"
         folder.mkdir(parents=True, exist_ok=True)
-        pieces = [line for line in head(corner, "vastdeskew open loop stepping code and supply", folder) if line != "vdd vdd 0 {vdd}"]
-        pieces += input_clock(PERIOD_32) + top_instance()
+        pieces, ceiling = open_loop_pieces(corner, "vastdeskew open loop stepping code and supply", folder, PERIOD_32)
         steps = MODEL_STEP_RUNS[index]
-        ceiling = STEP_CEILINGS.get(corner.process, MODEL_STEP_CEILING)
 
         # Save the bias nets and the DAC's meter in the run with the supply step alone
         lines, extra = probes(), []
@@ -571,9 +575,7 @@ def line_range_24g(run):
     folder = corner.folder / "range_24g"
     folder.mkdir(parents=True, exist_ok=True)
     print(f"line range at 2.4 GHz at {corner.name} from {initial}", flush=True)
-    pieces = [line for line in head(corner, "vastdeskew open loop at 2.4 GHz", folder) if line != "vdd vdd 0 {vdd}"]
-    pieces += input_clock(PERIOD_24) + top_instance()
-    ceiling = STEP_CEILINGS.get(corner.process, MODEL_STEP_CEILING)
+    pieces, ceiling = open_loop_pieces(corner, "vastdeskew open loop at 2.4 GHz", folder, PERIOD_24)
     found, _, cpu = open_loop_steps.run(pieces, probes(), tap_names(), RANGE_STEPS, PERIOD_24, corner.vdd, folder, ceiling)
     delays = {step["code"]: step["line_segments"] for step in found}
     swings = {step["code"]: step["line_swing"] for step in found}
