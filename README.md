@@ -231,7 +231,7 @@ The table gives the CPU time of each bench in `.ci/run` on a fresh clone of comm
 | `logic` | 5 s of loop model, with Icarus | | | 1 minute |
 | Faults: duty bench with d2s's copied fins, model bench with the oversized fixed leg (ff alone), flow bench with its timing repair skipped, logic bench with the inverted verdict | 3.2 minutes (duty), 6.2 minutes (flow) | 2.9 minutes (duty) | 3.8 minutes (duty), 10.2 minutes (model) | 30 minutes in all |
 
-Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The whole `.ci/run`, installation and tests included, took 193 CPU minutes by `/usr/bin/time` (11446 s user and 123 s system) over 40 minutes of wall time. Three earlier runs of the same analog design with nothing beside them, on commits d5c3233, 82d7fba and ef334bc, took 158, 165 and 172 CPU minutes, and the duty bench's first run has since grown by the loop's whole periods at the lock code (three to four cycles). On a machine half as fast that is about 316 to 386 CPU minutes against 200. The model bench is over its 8 minutes at every corner in this run and at ss and ff without load beside it, since its open-loop runs give the line 3 ns to fill and 2.5 ns to settle after each large step, and the standby bench at ff is over its 10 minutes, so the sign-off time stays on the pending list. For comparison, the sign-off of commit a108172 took 144.5 CPU minutes here, that of commit 4c3ea37 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
+Each figure adds the CPU time of every ngspice run of the bench, with the flow's and Icarus's runs where the bench has them. The rows add up to about 165 CPU minutes and the four faults to 26 more, against 200 on the slower machines, so with the doubling above the sum is about 380 there, and a 2-core CI machine could not finish it in its 120 minutes. The whole `.ci/run`, installation and tests included, took 193 CPU minutes by `/usr/bin/time` (11446 s user and 123 s system) over 40 minutes of wall time. Three earlier runs of the same analog design with nothing beside them, on commits d5c3233, 82d7fba and ef334bc, took 158, 165 and 172 CPU minutes, and the duty bench's first run has since grown by the loop's whole periods at the lock code (three to four cycles). On a machine half as fast that is about 316 to 386 CPU minutes against 200. The model bench is over its 8 minutes at every corner in this run and at ss and ff without load beside it, since its open-loop runs give the line 3 ns to fill and 2.5 ns to settle after each large step, and the standby bench at ff is over its 10 minutes, so the sign-off time stays on the pending list. For comparison, the sign-off of commit a108172 took 144.5 CPU minutes here, that of commit 4c3ea37 134 CPU minutes on one machine, with the closed loop at 687 s (tt) and 1167 s (ss), and that of commit 854fc7e, with the same benches, 275 on a slower one. Which kind this machine is was not measured beside them, so the doubling above is an estimate.
 
 | Block | Devices | Budget |
 |---|---|---|
