@@ -5,7 +5,7 @@ vastdeskew is the read-path delay-locked loop of a DRAM device. You feed it the 
 
 The delay line is a chain of 34 differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units of 64 LSBs above a fixed leg of 896 LSBs) sets the cells' tail current over a 2.14:1 span, so the delay falls as the code rises. A replica of the receiver and the output path closes the loop, an arbiter compares the reference and feedback edges, and the controller (``rtl/dll_ctrl.sv``), clocked at a quarter of the input clock, moves the code.
 
-The line's current and load follow the devices rather than the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer holds both filters bypassed for about 170 and 240 ns after power-up (the DAC's also after a long standby), so they do not slow the start. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
+The line's current and load follow the devices rather than the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer that counts from the start of the supply ramp holds both filters bypassed for about 170 and 240 ns (the DAC's also after a long standby), so they do not slow the start after a 10 ns ramp. After a slower ramp the timer runs out before the supply is up and the filters settle over microseconds, so ``rst_n`` must then stay low for 25 us after the supply is up. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
 
 .. code-block:: text
 
@@ -25,9 +25,12 @@ Pins
 ============================  =========  =========================================================================
 Pin                           Direction  Function
 ============================  =========  =========================================================================
-CK_t, CK_c                    in         Input clock, 2.4 to 3.2 GHz, each side swinging 0.3 V below vdd, driven through 50 ohm
+CK_t, CK_c                    in         Input clock, 2.4 to 3.2 GHz, each side swinging 0.3 V below vdd, driven through 50 ohm.
+                                         The static phase error below holds for 30 ps 20 to 80% edges at the 50 ohm source, and a
+                                         faster edge leaves dll_clk earlier.
 dll_clk                       out        Output clock, CMOS, for a load of 30 fF
-rst_n                         in         Asynchronous reset, active low. Release it with the input clock running.
+rst_n                         in         Asynchronous reset, active low. Release it with the input clock running, once the supply is
+                                         up after a 10 ns ramp, or 25 us after the supply is up after a slower ramp (Power-up).
 stby                          in         Standby request, synchronized to upd_clk inside the controller
 upd_clk                       out        Update clock, the input clock divided by 4. The register bus is sampled on its rising edge.
 reg_addr[2:0]                 in         Register address
@@ -85,7 +88,9 @@ Operation
 ---------
 
 Power-up
-   bias_ref is always on and needs no enable. After the supply ramp its output reaches 1% of its final value within 36 to 79 ns, and the line's current and swing within 129 ns (ff), 176 ns (tt) and 170 ns (ss) (power-up ramp of the bias chain in the sign-off run of commit d5c3233, schematic), and 228 ns with slow devices at 0 C (power-up ramp while designing on commit a108172). Until then the search's decisions read late, so hold ``rst_n`` low through the ramp and release it once the supply is up. The cold-lock figures below count from that release with the measured bias start.
+   bias_ref is always on and needs no enable. After a 10 ns supply ramp its output reaches 1% of its final value within 36 to 79 ns, and the line's current and swing within 129 ns (ff), 176 ns (tt) and 170 ns (ss) (power-up ramp of the bias chain in the sign-off run of commit d5c3233, schematic), and 228 ns with slow devices at 0 C (power-up ramp while designing on commit a108172). Until then the search's decisions read late, so after a 10 ns ramp hold ``rst_n`` low through the ramp and release it once the supply is up. The cold-lock figures below count from that release with the measured bias start.
+
+   The power-up timer charges from vdd, so it counts from the start of the ramp. After a ramp longer than the timer it runs out before the supply is up, and bias_ref's filtered output gate line then settles at its own rate. After a supply ramp slower than 10 ns, hold ``rst_n`` low for 25 us after the supply is up. With a 10 us ramp the line's current and swing came within 1% of their final values 21.0 us after the ramp at ss and 21.9 us with slow devices at 0 C, where the DAC's current ended the ramp at 1% of its final value, so the filter started from almost nothing (the power-up ramp of the bias chain with a 10 us ramp, 50 us after it and a 0.5 ns ceiling on the time step, commit 784b43a, schematic).
 
 Cold lock
    After reset the controller holds code 1023, full current and the shortest delay, and searches down in coarse steps of 16 codes. Each coarse code is held for L+1+search_wait updates, its first L+1 decisions are discarded, and the majority of the rest judges it early or late. A lock point is accepted where three clear early coarse codes are followed by a late one, which marks zero phase error, and rejected when it lies within 48 codes of code 1023, so the loop never locks against the top rail. The loop then steps one code per decision and asserts ``lock`` at the second reversal. Cold lock takes at most 2048 input cycles at 2.4 GHz.
@@ -125,7 +130,7 @@ Every figure below comes from the sign-off run of commit d5c3233 (``signoff run`
      - schematic, controller in Icarus Verilog
    * - Static phase error, fixed-seed arbiter and replica offsets, worst of five seeds
      - 8 ps
-     - 5.79 ps early (tt, seed 4), 6.64 ps early (ss, seed 4), 5.72 ps early (ff, seed 4)
+     - 5.79 ps early (tt, seed 4), 6.64 ps early (ss, seed 4), 5.72 ps early (ff, seed 4), with 30 ps 20 to 80% edges on CK_t and CK_c through 50 ohm; a faster edge leaves dll_clk earlier
      - tt, ss, ff
      - not met: 10.23, 10.80 and 10.59 ps
      - schematic

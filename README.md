@@ -4,7 +4,7 @@ vastdeskew is the read-path delay-locked loop of a DRAM device, designed on the 
 
 The delay line is a chain of differential diff-amp cells with replica-biased PMOS loads. A 10-bit segmented current-steering DAC (six binary LSBs and fifteen thermometer units above a fixed leg of 896 LSBs) sets the cells' tail current over a 2.14:1 span, so delay falls as the code rises. A replica of receiver and output path closes the loop, an arbiter compares the reference and feedback edges, and a SystemVerilog controller on a divide-by-4 update clock moves the code.
 
-The line's current and load follow the devices rather than the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer holds both filters bypassed for about 170 and 240 ns after power-up (the DAC's also after a long standby), so they do not slow the start. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
+The line's current and load follow the devices rather than the ideal passives. Each cell output is loaded by a MOS gate, and bias_ref's core resistor is a stack of triode devices. bias_ref's output gate line and the DAC's cascode gate line are filtered below 100 kHz, each capacitor on the rail of the driven devices' sources, so a supply step leaves the DAC's current where it was. A timer that counts from the start of the supply ramp holds both filters bypassed for about 170 and 240 ns (the DAC's also after a long standby), so they do not slow the start after a 10 ns ramp. After a slower ramp the timer runs out before the supply is up and the filters settle over microseconds, so `rst_n` must then stay low for 25 us after the supply is up. In standby line_bias opens its vbp loop and vbp stays on its capacitor to vdd.
 
 ```
  CK_t/CK_c --Rs,Cpad--> clk_rx ==> delay_line ==> d2s --> out_drv --> 4 x splitter --> dll_clk (30 fF)
@@ -25,7 +25,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
 | Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at every corner, judged over 16 updates in lock with decisions both ways (44% late at tt, 56% at ss, 56% at ff), a code span of 1 and the arbiter's phase error within three code steps of its offset | tt, ss, ff | `loop` bench in the sign-off run | schematic |
-| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.79 ps early (tt, seed 4, 5.84 predicted), 6.64 ps early (ss, seed 4, 7.32 predicted), 5.72 ps early (ff, seed 4, 5.77 predicted) | tt, ss, ff | same | schematic |
+| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.79 ps early (tt, seed 4, 5.84 predicted), 6.64 ps early (ss, seed 4, 7.32 predicted), 5.72 ps early (ff, seed 4, 5.77 predicted), with 30 ps 20 to 80% edges on CK_t and CK_c through 50 ohm; a faster edge leaves `dll_clk` earlier | tt, ss, ff | same | schematic |
 | Deterministic jitter | 10 ps pp | 1.36 ps pp (tt), 0.47 ps pp (ss), 0.89 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
 | Power in lock | 3 mW | 2.94 mW: 2.55 mW analog and 393 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
 | Model against transistors, code trajectory after the preset | 20% | 7.96% (tt), 4.33% (ss), 5.36% (ff) | tt, ss, ff | same | model and schematic |
@@ -124,7 +124,7 @@ The `model` mode does the block measurements at each corner and runs the loop mo
 - One delay cell's `.noise` at the fitted lock code, giving its noise factor F on its own kT/C and the line's thermal jitter.
 - The arbiter and div4 on transistors with fb walking against ref, which shows when `late` changes against the update edge.
 - The loop model at that corner's parameters (`model/README.md`): cold lock at 2.4 GHz over 16 start phases spread over a period and the phases at the zero crossing at code 1023 and at code 975, each with 2 ps either side; relock after an 8-code drift in standby each way; 20 mV of 10 MHz supply ripple in lock; a standby drift too large to relock; and a line too short for the period. The bit delay (0.1 ns) and the wake settling (three updates) are assumed and printed as such, and the bias start comes from the power-up ramp below.
-- A power-up ramp of the bias chain at code 0 (bias_ref, the DAC, line_bias, the whole line and both receivers, the clock held still), with the supply ramped from 0 V over 10 ns and 500 ns after it at a 100 ps ceiling. `bias_start_ns` is the time after the ramp at which the line's supply current and its output swing have both come within 1% of their final values for good, and `bias_ref_start_ns` the same for bias_ref's output to the DAC. The bench fails when a value has not held still over the run's last fifth, or has settled below a tenth of its design value, as a reference that never starts would.
+- A power-up ramp of the bias chain at code 0 (bias_ref, the DAC, line_bias, the whole line and both receivers, the clock held still), with the supply ramped from 0 V over 10 ns and 500 ns after it at a 100 ps ceiling. `bias_start_ns` is the time after the ramp at which the line's supply current and its output swing have both come within 1% of their final values for good, and `bias_ref_start_ns` the same for bias_ref's output to the DAC. The bench fails when a value has not held still over the run's last fifth, or has settled below a tenth of its design value, as a reference that never starts would. The same ramp ran once outside the sign-off with the supply ramped over 10 us, 50 us after it and a 0.5 ns ceiling (`power_up()` in `bench/power_up.py` with those arguments, on the corner files that `signoff sim` wrote for the model bench, commit 784b43a, 23 CPU minutes a corner, schematic). The line's current and swing then came within 1% 21.0 us after the ramp at ss and 21.9 us with slow devices at 0 C, and bias_ref's output 19.4 and 21.4 us, because the timer runs out during so slow a ramp. These set the datasheet's 25 us wait on `rst_n` after a slow ramp.
 
 The `loop` mode measures delay against code on a copy of the top whose line has five cells, at codes 0, 341, 682 and 1023 (`bench/line_probe.py`). Each code's bias first settles for 5 ns with the clock stopped at a 20 ps ceiling on the time step, and a run of 1.9 ns of its own, then times the replica loop from rx through the line's segments and the replica path to fb, less rx to ref, and the output path from the source to `dll_clk`, each segment shorter than half a period, at a 2 ps ceiling. The other 29 cells are added at the interior cells' measured delay, and a code fails whose loop delay still moves 1 ps from one edge to the next. The loop delay is fitted as a quadratic in 1/(1024 + code), whose largest miss at the probed codes is printed, and the bench picks the lock point that the start-up search would find. A short line costs less than the whole top's stepped runs, and no figure that the bench reports needs the whole line here.
 
