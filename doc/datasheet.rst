@@ -130,7 +130,7 @@ Every figure below comes from the sign-off run of commit d5c3233 (``signoff run`
      - schematic, controller in Icarus Verilog
    * - Static phase error, fixed-seed arbiter and replica offsets, worst of five seeds
      - 8 ps
-     - 5.79 ps early (tt, seed 4), 6.64 ps early (ss, seed 4), 5.72 ps early (ff, seed 4), with 30 ps 20 to 80% edges on CK_t and CK_c through 50 ohm; a faster edge leaves dll_clk earlier
+     - 5.79 ps early (tt, seed 4), 6.64 ps early (ss, seed 4), 5.72 ps early (ff, seed 4), with 30 ps 20 to 80% edges on CK_t and CK_c at the 50 ohm source; a faster edge leaves dll_clk earlier
      - tt, ss, ff
      - not met: 10.23, 10.80 and 10.59 ps
      - schematic

@@ -25,7 +25,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Row | Limit | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
 | Lock on transistors from a preset 60 ps from the lock point, 3.2 GHz, with the worst mismatch seed | locks | locked at every corner, judged over 16 updates in lock with decisions both ways (44% late at tt, 56% at ss, 56% at ff), a code span of 1 and the arbiter's phase error within three code steps of its offset | tt, ss, ff | `loop` bench in the sign-off run | schematic |
-| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.79 ps early (tt, seed 4, 5.84 predicted), 6.64 ps early (ss, seed 4, 7.32 predicted), 5.72 ps early (ff, seed 4, 5.77 predicted), with 30 ps 20 to 80% edges on CK_t and CK_c through 50 ohm; a faster edge leaves `dll_clk` earlier | tt, ss, ff | same | schematic |
+| Static phase error with fixed-seed arbiter and replica offsets, worst of seeds 1 to 5 | 8 ps | 5.79 ps early (tt, seed 4, 5.84 predicted), 6.64 ps early (ss, seed 4, 7.32 predicted), 5.72 ps early (ff, seed 4, 5.77 predicted), with 30 ps 20 to 80% edges on CK_t and CK_c at the 50 ohm source; a faster edge leaves `dll_clk` earlier | tt, ss, ff | same | schematic |
 | Deterministic jitter | 10 ps pp | 1.36 ps pp (tt), 0.47 ps pp (ss), 0.89 ps pp (ff), in the mismatched runs | tt, ss, ff | same | schematic |
 | Power in lock | 3 mW | 2.94 mW: 2.55 mW analog and 393 uW of controller | tt | same; the controller from OpenROAD on the stock flow's netlist routed to global routing with its clock tree, with each pin's activity from a replay of the run's decisions | schematic and routed netlist |
 | Model against transistors, code trajectory after the preset | 20% | 7.96% (tt), 4.33% (ss), 5.36% (ff) | tt, ss, ff | same | model and schematic |
